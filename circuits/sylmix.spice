@@ -1,0 +1,11 @@
+* sylmix: 2.4 GHz single-balanced mixer, top level
+
+.include sylmix_core.spice
+.include sylmix_bias.spice
+.include sylmix_coupling.spice
+
+.subckt sylmix vdd vss rf lo_p lo_n iref range_hl if_p if_n
+xcore vdd vss rfn lo_gp lo_gn vb_cg vb_sink iref range_b out_p out_n if_p if_n sylmix_core
+xbias vdd vss iref range_hl range_b vb_cg vb_lo vb_sink sylmix_bias
+xcpl vss rf rfn lo_p lo_n lo_gp lo_gn vb_lo vb_cg vb_sink out_p out_n sylmix_coupling
+.ends sylmix
