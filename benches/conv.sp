@@ -1,5 +1,5 @@
 Sylmix conversion gain, offset and supply power
-.include ../circuits/sylmix.spice
+.include circuits/sylmix.spice
 
 .param vdd=1.2 range_hl=0
 .param prf_dbm=-40
