@@ -5,10 +5,10 @@
 xc_rf rfn rf cap_cmim w=81.6u l=81.6u
 xw_rf rf vss cparasitic c=50f
 
-* LO coupling: 1 pF against about 0.1 pF of switch gate
-xc_lop lo_gp lo_p cap_cmim w=25.8u l=25.8u
-xc_lon lo_gn lo_n cap_cmim w=25.8u l=25.8u
-* LO bias: 10 kohm rppd, corner 16 MHz with 1 pF
+* LO coupling: 2 pF, so the switch gates keep most of the LO swing
+xc_lop lo_gp lo_p cap_cmim w=36.5u l=36.5u
+xc_lon lo_gn lo_n cap_cmim w=36.5u l=36.5u
+* LO bias: 10 kohm rppd, corner 8 MHz with 2 pF
 xr_lop vb_lo lo_gp vss rppd w=0.5u l=19u
 xr_lon vb_lo lo_gn vss rppd w=0.5u l=19u
 
