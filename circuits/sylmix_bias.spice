@@ -26,7 +26,7 @@ xmcg vb_cg vb_cg vss vss sg13_lv_nmos w=1u l=4u ng=1
 * switch at 1/8 (its balanced current density). The replica M2 gate ties to the
 * replica M1 drain, so vb_sink is the voltage at which M2 sinks the M1 current
 * with its drain at the RF node's voltage (review R4, R7)
-xrsw vb_lo vb_lo vb_sink vss sg13_lv_nmos w=20u l=0.13u ng=2
+xrsw vb_lo vb_lo vb_sink vss sg13_lv_nmos w=20u l=0.25u ng=2
 xrm1 vb_sink vb_cg rrf vss sg13_lv_nmos w=12.5u l=0.13u ng=1
-xrm2 rrf vb_sink vss vss sg13_lv_nmos w=6.25u l=0.5u ng=1
+xrm2 rrf vb_sink vss vss sg13_lv_nmos w=8u l=1u ng=1
 .ends sylmix_bias
