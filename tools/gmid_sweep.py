@@ -28,7 +28,6 @@ OP_QUANTITIES = ("ids", "gm", "gds", "cgg")
 COLUMNS = ("device", "l_um", "vgs", "id_a", "gm_s", "gds_s", "cgg_f",
            "gm_id", "id_w", "ft_hz", "gm_gds")
 LOOKUP_KEYS = ("id_w", "ft_hz", "gm_gds", "vgs")
-NGSPICE_TIMEOUT_S = 120
 
 
 class SweepError(RuntimeError):
@@ -85,12 +84,8 @@ def run_ngspice(device):
     deck = RUN_DIR / f"{device}.sp"
     write_deck(device, deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN_DIR, env=env,
-                                capture_output=True, text=True,
-                                timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"ngspice timed out after {NGSPICE_TIMEOUT_S} s on {deck}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN_DIR, env=env,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (RUN_DIR / f"{device}.log").write_text(log)
 
