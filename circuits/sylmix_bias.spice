@@ -1,32 +1,49 @@
-* sylmix_bias: iref mirrors, replica stack, range decode
+* sylmix_bias: iref mirrors, vb_cg and vb_lo leg, vb_sink replica, range decode
 
 .subckt sylmix_bias vdd vss iref range_hl range_b vb_cg vb_lo vb_sink
 * range decode
+* minimum length, PMOS twice as wide for a centred trip point
 xinv_n range_b range_hl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xinv_p range_b range_hl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* iref diode, also the gate of the buffer sinks (vb_buf); gm/ID near 10 S/A at 20 uA
+* iref diode and its copy
+* also the gate of the buffer sinks (vb_buf); gm/ID near 10 at 20 uA
 xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
+* the same size as xmref, because a half-width copy ran about 14 % low at slow_cold
 xmn_p pd iref vss vss sg13_lv_nmos w=4u l=1u ng=1
 
-* PMOS mirror, weak inversion so the legs run down to 0.1 V across them
-xmp_d pd pd vdd vdd sg13_lv_pmos w=54u l=0.5u ng=2
-xmp_rep vb_lo pd vdd vdd sg13_lv_pmos w=108u l=0.5u ng=4
-xmp_cg vb_cg pd vdd vdd sg13_lv_pmos w=27u l=0.5u ng=1
-* high-linearity legs, each behind a wide switch so its drop stays near 10 mV
-xsw_rep sr range_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4
-xmp_rep2 vb_lo pd sr vdd sg13_lv_pmos w=108u l=0.5u ng=4
-xsw_cg sc range_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xmp_cg2 vb_cg pd sc vdd sg13_lv_pmos w=27u l=0.5u ng=1
+* PMOS mirror
+* Every finger in this mirror must stay 27u wide. The lv_pmos model changes its current
+* density by about 15 % per micron of finger width here, so ratios are set by finger count.
+* diode: six fingers at 22 uA, gm/ID near 24, so each leg works down to 0.1 V across it
+xmp_d pd pd vdd vdd sg13_lv_pmos w=162u l=0.5u ng=6
+* vb_cg leg: three fingers, 11 uA
+xmp_cg vb_lo pd vdd vdd sg13_lv_pmos w=81u l=0.5u ng=3
+* vb_sink leg: eleven fingers, 42 uA, so the 1/16 replica sets M1 near 0.68 mA
+xmp_sink vb_sink pd vdd vdd sg13_lv_pmos w=297u l=0.5u ng=11
+* high-linearity copy of the vb_sink leg, 42 uA more
+xmp_sink2 sh pd vdd vdd sg13_lv_pmos w=297u l=0.5u ng=11
+* The switch sits in the drain so that both copies keep the same gate and source.
+* Its drop of 60 to 100 mV only costs headroom, and this leg has more than 0.3 V spare.
+xsw_sink vb_sink range_b sh vdd sg13_lv_pmos w=40u l=0.13u ng=4
 
-* vb_cg diode: strong inversion, sets the RF node near 0.22 V
-xmcg vb_cg vb_cg vss vss sg13_lv_nmos w=1u l=4u ng=1
+* vb_cg and vb_lo leg
+* 5 kohm, 55 mV at 11 uA: vb_lo above vb_cg adds to the 0.12 V that M1's VGS
+* exceeds the switches' VGS, and gives M1 about 0.16 V across it
+xr_lo vb_lo vb_cg vss rppd w=1u l=19u
+* one switch finger, 10u at L=0.25u; holds the replica M1 drain at the common node's
+* voltage and hangs below vb_cg, so it costs no headroom
+xrsw vb_cg vb_lo rcom vss sg13_lv_nmos w=10u l=0.25u ng=1
+* one M1 finger (12.5u) at a quarter of the core density, gm/ID near 24 against 18.
+* The RF node sits 55 mV (LP) and 90 mV (HL) below rrf for that reason.
+xrm1 rcom vb_cg rrf vss sg13_lv_nmos w=12.5u l=0.13u ng=1
+* 28 kohm, 0.31 V at 11 uA: the RF node follows this I*R and not a VGS difference
+xr_rf rrf vss vss rppd w=1u l=108u
 
-* replica stack: M1 and M2 at 1/16 (same 12.5 um fingers, so the same Vth), one
-* switch at 1/8 (its balanced current density). The replica M2 gate ties to the
-* replica M1 drain, so vb_sink is the voltage at which M2 sinks the M1 current
-* with its drain at the RF node's voltage (review R4, R7)
-xrsw vb_lo vb_lo vb_sink vss sg13_lv_nmos w=20u l=0.25u ng=2
-xrm1 vb_sink vb_cg rrf vss sg13_lv_nmos w=12.5u l=0.13u ng=1
-xrm2 rrf vb_sink vss vss sg13_lv_nmos w=8u l=1u ng=1
+* vb_sink replica
+* one M1 finger at the core density (gm/ID 18 LP, 15 HL), so that rsink follows the RF node
+xrm1s vb_sink vb_cg rsink vss sg13_lv_nmos w=12.5u l=0.13u ng=1
+* one M2 finger, 1/16 of the core sink, gm/ID 10 as in the core; its drain at the
+* RF node's voltage keeps the drain-induced threshold shift out of the ratio
+xrm2 rsink vb_sink vss vss sg13_lv_nmos w=8u l=1u ng=1
 .ends sylmix_bias
