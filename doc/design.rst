@@ -57,7 +57,19 @@ We worked down the stack from the match, then up from the headroom at 1.08 V.
    * - Bias
      - see sylmix_bias
      - Replica devices use the core's finger widths, so that their thresholds
-       match.
+       match. PMOS mirror fingers are all 27 um wide, since the lv_pmos model's
+       current density moves by about 15 % per micron of finger width there.
+       Ratios are set by finger count.
+
+The bias generator has two legs below the PMOS mirror. The first (11 uA) runs
+from vb_lo through a 5 kohm rppd to vb_cg, then through one switch finger and one
+M1 finger into a 28 kohm rppd. The RF node then sits at that fixed I*R less a small
+VGS step, near 0.25 V at every corner, and M1 keeps about 0.16 V across it. The
+second leg (42 uA in LP, doubled in HL by a copy switched in at its drain) is the
+vb_sink replica, one M1 finger on one M2 finger, with M2's gate on the M1 drain.
+Its M2 then sits within a few mV of the RF node's voltage (review R7), and the
+core's M2 carries 16 times its current. The range pin adds only the second
+vb_sink copy, so vb_cg and vb_lo do not move between ranges.
 
 Operating point
 ---------------
@@ -75,26 +87,31 @@ nets at 60 MHz and 2.44 GHz.
 Load node and follower (review R3)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The load node's budget is 0.6 pF. It measures LOAD_TYP_LP fF at typical and
-LOAD_HOT_LP fF at slow_hot, both in LP, so its pole sits well above 1 GHz with
+The load node's budget is 0.6 pF. It measures 281 fF at typical and
+294 fF at slow_hot, both in LP, so its pole sits well above 1 GHz with
 0.92 kohm and costs nothing at 60 MHz. The follower sink (xms_p) keeps
-SINK_TYP V across it against a VDSsat of SINK_TYP_SAT V at typical, and
-SINK_HOT V against SINK_HOT_SAT V at slow_hot, where the body effect lifts the
+0.50 V across it against a VDSsat of 0.19 V at typical, and
+0.31 V against 0.23 V at slow_hot, where the body effect lifts the
 follower's threshold.
 
 RF node (review R4)
 ~~~~~~~~~~~~~~~~~~~
 
-The RF node was budgeted at 0.45 pF. At typical it measures RF_TYP_LP fF in LP
-and RF_TYP_HL fF in HL (M1's gate-source and source junction, M2's drain, the
+The RF node was budgeted at 0.45 pF. At typical it measures 357 fF in LP
+and 458 fF in HL (M1's gate-source and source junction, M2's drain, the
 estimated 30 fF of wiring, and the far side of C_rf). C_rf itself is 10 pF
-(6.5 ohm at 2.44 GHz) and is in series in every S11 run.
+(6.5 ohm at 2.44 GHz) and is in series in every S11 run. LP holds its budget at
+every corner we read (375 fF at slow_hot). HL exceeds it (520 fF at slow_hot)
+because M2's drain junction grows as it is pushed toward triode at 1.3 mA, but
+HL's lower input resistance leaves S11 at -11.9 dB there, so we keep M2's size,
+which LP's match and noise need.
 
 Gain budget
 -----------
 
-At typical in LP, a run that also saved the device currents (outside CI) split
-the conversion as follows. M1 carries 0.77 of the ideal RF current emf/(Rs+Rin),
+At typical in LP, a one-off run of the conv deck that also saved M1's and the
+switches' currents (outside CI, with the first switch pair) split the conversion
+as follows. M1 carries 0.77 of the ideal RF current emf/(Rs+Rin),
 and 0.74 of that reached the switches with the first, larger switch pair, the
 rest going into the common node's capacitance. The switches turned 0.73 of the
 ideal 2/pi into IF current, and the follower passes 0.60 of the load voltage.
@@ -103,19 +120,72 @@ The smaller pair and 2 pF LO coupling raised the gain from 9.1 dB to 10.6 dB.
 Simulation time (review R2)
 ---------------------------
 
-One conv run at typical takes 5.6 s of CPU on the schematic, and one s11 run
-2.9 s (ngspice 45, one thread, the run decks of ``signoff run`` rerun by hand).
+One conv run at typical takes 4.8 s of CPU on the schematic, and one s11 run
+2.5 s (ngspice 45, one thread, the decks of ``make typical`` rerun by hand).
 sylmix_core holds 10 transistors with 84 fingers in all. The extracted core will
 hold one device per finger, so ``tools/finger_timing.py`` reruns those decks with
-each finger of the core as its own instance: conv then takes 19.7 s and s11
-10.0 s. A whole ``signoff run`` took 9.2 CPU-minutes on the schematic (2.4 minutes
-with -j 4). With every run but the 60 mismatch samples on the extracted core, we
-expect about 15 CPU-minutes, and 28 if the mismatch runs are extracted too, which
-is about 7 minutes with -j 4.
+each finger of the core as its own instance: conv then takes 18.9 s and s11
+10.3 s. A whole ``signoff run`` took 8.8 CPU-minutes on the schematic (1.6
+minutes with -j 6). With every run but the 60 mismatch samples on the extracted
+core, we expect about 15 CPU-minutes, and about 25 if the mismatch runs are
+extracted too, which is under 5 minutes with -j 6.
 
-Note that the unfolded netlist gave an S11 about 1 dB worse (-9.5 dB against
--10.5 dB at typical in LP), because each finger then has its own unshared
+Note that the unfolded netlist gave an S11 about 1 dB worse (-9.4 dB against
+-10.3 dB at typical in LP), because each finger then has its own unshared
 junctions. The drawn core must share source and drain diffusions.
+
+Results across corners
+----------------------
+
+The first full ``signoff run signoff/sylmix.toml`` on the schematic (every
+corner, 30 mismatch samples at slow_cold and slow_hot) gave the worst case of
+each row below. Every transistor row is met. The model's rows are not measured
+yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+   * - gain_lp
+     - 9.44 dB
+     - fast_cold
+     - at least 8 dB
+   * - function (HL)
+     - 2.88 dB
+     - fast_cold
+     - at least 0 dB
+   * - s11
+     - -9.42 dB
+     - slow_hot, LP
+     - at most -8 dB
+   * - compression_hl
+     - -0.16 dB
+     - slow_hot
+     - within 1 dB
+   * - mismatch_gain_lp
+     - 10.05 dB
+     - slow_hot, sample 25
+     - at least 7 dB
+   * - mismatch_offset_lp
+     - 3.3 mV
+     - slow_hot, sample 29
+     - within 40 mV
+   * - range_current_ratio
+     - 1.946
+     - fast_hot
+     - 1.8 to 2.2
+   * - range_if_cm
+     - -11.5 mV
+     - slow_cold
+     - within 50 mV
+
+HL gain is lowest at the fast corners, where rsil is 14 % low and the HL load
+is halved as well. We have not yet split that loss into its parts. It has
+margin against its row, which only asks for conversion, and it is the first
+thing the corner work will look at.
 
 Design failures
 ---------------
@@ -136,4 +206,9 @@ vb_lo headroom at 1.08 V
   slow_cold in HL and the PMOS leg feeding it starved. The range pin then gave
   only 1.46 times the LP current. The project row range_current_ratio caught
   it. Moving the switches to L = 0.25 um and M2 to L = 1 um lowered vb_lo by
-  about 45 mV and raised the ratio to 1.79, still short of 1.8.
+  about 45 mV and raised the ratio to 1.79, still short of 1.8. The same bias set
+  the RF node as the difference of two unlike VGS values, so it rose from 0.15 V
+  cold to 0.41 V hot while the common node stayed put, and M1 had 30 mV across
+  it at fast_hot in HL. The bias now sets the RF node from an I*R drop and
+  doubles only the vb_sink leg, so vb_lo no longer moves with range. The ratio is
+  1.95 to 1.97 at every corner, and M1 keeps at least 0.15 V.
