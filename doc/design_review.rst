@@ -35,8 +35,8 @@ that now covers it. A finding marked for a later part is built with that part.
      - A long-channel follower loads the load node with its gate-to-bulk
        capacitance (about 10 pF at L = 2 um), which costs 10 dB at 60 MHz.
      - high
-     - Followers at L = 0.5 um and 160 um of total width. The load node carries
-       0.27 pF at typical (budget 0.6 pF). The follower sink's VDS against VDSsat
+     - Followers at L = 0.5 um and 40 um wide. The load node carries
+       0.28 pF at typical (budget 0.6 pF). The follower sink's VDS against VDSsat
        is read from .op at typical and slow_hot.
      - conv at every corner (gain_lp, function); operating point tables at
        typical and slow_hot in the design notes.
@@ -46,7 +46,7 @@ that now covers it. A finding marked for a later part is built with that part.
      - medium
      - LP current 0.65 mA, RL 0.92 kohm, the RF node budgeted at 0.45 pF, C_rf of
        10 pF in series in every estimate. The RF node measures 0.36 pF (LP) and
-       0.43 pF (HL) at typical.
+       0.46 pF (HL) at typical.
      - s11 at every corner, both ranges; RF node capacitance in the operating
        point tables.
    * - R5
