@@ -2,7 +2,7 @@
 
 .subckt sylmix_switch out_p out_n lo_gp lo_gn com vss
 * gm/ID near 20 S/A at balance in LP (2.0 A/m). L=0.25u lowers VGS by 80 mV
-* against 0.13u, which vb_lo needs at 1.08 V. Wider devices load the common node
+* against 0.13u, which leaves M1 more VDS for a given vb_lo. Wider devices load the common node
 * and the LO gates, and cost more gain than the steering gains.
 xm3 out_n lo_gp com vss sg13_lv_nmos w=160u l=0.25u ng=16
 xm4 out_p lo_gn com vss sg13_lv_nmos w=160u l=0.25u ng=16

@@ -31,13 +31,13 @@ We worked down the stack from the match, then up from the headroom at 1.08 V.
      - Reason
    * - M1 (common gate)
      - 200/0.13 um, 16
-     - gm/ID near 18 S/A at 0.69 mA, so 1/(gm+gmb) is about 65 ohm in LP and
+     - gm/ID near 18 S/A at 0.68 mA, so 1/(gm+gmb) is about 70 ohm in LP and
        the RF node stays small. L is minimum for fT (44 GHz at gm/ID 20).
    * - M2 (sink)
      - 128/1 um, 16
      - gm/ID near 10 S/A keeps its noise current well under M1's. L = 1 um
-       gives output resistance and a low threshold, because vb_sink also sets
-       the common node through the replica.
+       gives output resistance and a low threshold, which keeps the vb_sink
+       leg's headroom at 1.08 V.
    * - M3, M4 (switches)
      - 160/0.25 um, 16 each
      - gm/ID near 20 S/A at balance in LP (2.0 A/m). Larger pairs load the
@@ -212,3 +212,10 @@ vb_lo headroom at 1.08 V
   it at fast_hot in HL. The bias now sets the RF node from an I*R drop and
   doubles only the vb_sink leg, so vb_lo no longer moves with range. The ratio is
   1.95 to 1.97 at every corner, and M1 keeps at least 0.15 V.
+
+Mirror finger width
+  While the new bias was trimmed, narrowing the PMOS mirror fingers from 27 um to
+  25 um raised M1 to 925 uA, because the lv_pmos model's current density moves by
+  about 15 % per micron of finger width there. A half-width copy of the iref
+  diode also ran about 14 % low at slow_cold. Every mirror finger now keeps one
+  width, and ratios are set by finger count.

@@ -110,18 +110,11 @@ def test_missing_table_fails(tmp_path):
         measure.load_table(tmp_path / "none.dat")
 
 
-def test_garbled_table_fails(tmp_path):
+@pytest.mark.parametrize("line", ["2.0e-07 0.5 oops 1e-3\n", "2.0e-07 0.5\n"])
+def test_garbled_or_short_row_fails(tmp_path, line):
     path = write_table(tmp_path / "conv.dat", conv_columns(0.01))
     with open(path, "a") as handle:
-        handle.write("2.0e-07 0.5 oops 1e-3\n")
-    with pytest.raises(measure.MeasureError):
-        measure.load_table(path)
-
-
-def test_short_row_fails(tmp_path):
-    path = write_table(tmp_path / "conv.dat", conv_columns(0.01))
-    with open(path, "a") as handle:
-        handle.write("2.0e-07 0.5\n")
+        handle.write(line)
     with pytest.raises(measure.MeasureError):
         measure.load_table(path)
 
