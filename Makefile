@@ -5,7 +5,7 @@ CONFIG := signoff/sylmix.toml
 BENCHES := conv compress s11 ranges
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid typical table unit test clean
+.PHONY: all deps gmid layout typical table unit test clean
 
 all: typical table
 
@@ -16,6 +16,9 @@ gmid: build/gmid/sg13_lv_nmos.csv
 
 build/gmid/sg13_lv_nmos.csv: tools/gmid_sweep.py
 	$(PYTHON) tools/gmid_sweep.py
+
+layout:
+	$(PYTHON) tools/layout_core.py
 
 # one run per bench at the typical corner, schematic netlists
 typical:

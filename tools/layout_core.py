@@ -1,0 +1,454 @@
+#!/usr/bin/env python3
+"""Draw sylmix_core on SG13G2 and write build/gds/sylmix_core.gds."""
+import pathlib
+
+import gdstk
+
+# device sizes: total width (um), length (um), fingers
+M1 = dict(w=200.0, l=0.13, nf=16)           # common-gate transconductor
+M2 = dict(w=128.0, l=1.0, nf=16)            # current sink under it
+SWITCH = dict(w=160.0, l=0.25, nf=16)       # M3 and M4, each
+RANGE_SWITCH = dict(w=20.0, l=0.13, nf=2)   # PMOS range switches, each
+FOLLOWER = dict(w=40.0, l=0.5, nf=4)        # IF followers, each
+FOLLOWER_SINK = dict(w=30.0, l=1.0, nf=4)   # follower sinks, each
+LOAD = dict(w=1.0, l=131.0, segments=5)     # rsil RL and RL2, each
+
+# layers (sg13g2.lyp)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+POLYRES = (128, 0)
+RES = (24, 0)
+EXTBLOCK = (111, 0)
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# rules in nm (main_rules.md, and the kit's PCell code for enclosures)
+GRID = 5
+CONT_SIZE = 160                 # Cnt.a
+CONT_SPACE = 180                # Cnt.b
+ACTIV_OVER_CONT = 70            # Cnt.c
+POLY_OVER_CONT = 70             # Cnt.d
+POLY_TO_CONT = 110              # Cnt.f, gate to diffusion contact
+POLY_ENDCAP = 180               # Gat.c, gate past the active
+METAL1_ENDCAP = 50              # M1.c1
+VIA_SIZE = 190                  # V1.a, Vn.a
+VIA_SPACE = 220                 # V1.b, Vn.b
+VIA_SIDE = 10                   # V1.c
+VIA_ENDCAP = 50                 # V1.c1, Vn.c1
+PSD_OVER_PACTIV = 300           # pSD.c and pSD_i, as pmos_code.py draws it
+NWELL_OVER_PACTIV = 310         # NW.c
+NWELL_OVER_NTAP = 240           # NW.e
+RSIL_HEAD = 120 + CONT_SIZE + POLY_OVER_CONT    # Rsil.b, contact, Cnt.d
+RSIL_EXTBLOCK = 180             # Rsil.e
+RSIL_METAL_OVER_CONT = 50       # rsil_met_over_cont, raised to M1.c1
+
+# floorplan choices in nm
+STRIP = CONT_SIZE + 2 * ACTIV_OVER_CONT         # contacted diffusion strip
+BAR_GAP = 250                   # active to gate bar
+BAR = CONT_SIZE + 2 * POLY_OVER_CONT
+TRACK = 400                     # signal track on Metal2
+POWER_TRACK = 800
+TRACK_SPACE = 300
+RING = 800                      # substrate tie ring, as wide as a ptap1 at its minimum
+RING_PSD = 100
+RING_GAP = 1500                 # ring to anything inside
+COLUMN_GAP = 1500
+RES_PITCH = 2000
+GDS = pathlib.Path("build/gds/sylmix_core.gds")
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def nm(um):
+    return snap(um * 1000)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        number, kind = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x) / 1000, snap(y) / 1000), layer=number, texttype=kind))
+
+    def contacts(self, x0, y0, x1, y1, over):
+        """A row or column of contacts centred in a box, each `over` inside it."""
+        pitch = CONT_SIZE + CONT_SPACE
+        across = max(1, int((x1 - x0 - 2 * over + CONT_SPACE) // pitch))
+        along = max(1, int((y1 - y0 - 2 * over + CONT_SPACE) // pitch))
+        left = snap(x0 + (x1 - x0 - across * pitch + CONT_SPACE) / 2)
+        bottom = snap(y0 + (y1 - y0 - along * pitch + CONT_SPACE) / 2)
+        for i in range(across):
+            for j in range(along):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.rect(CONT, x, y, x + CONT_SIZE, y + CONT_SIZE)
+        return left, bottom, left + across * pitch - CONT_SPACE, bottom + along * pitch - CONT_SPACE
+
+    def via(self, cut, x, y, count=1):
+        """Vias in a row along x, centred at (x, y), with their metal below and above."""
+        below, above = {VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3)}[cut]
+        span = count * VIA_SIZE + (count - 1) * VIA_SPACE
+        left = x - span / 2
+        for i in range(count):
+            start = left + i * (VIA_SIZE + VIA_SPACE)
+            self.rect(cut, start, y - VIA_SIZE / 2, start + VIA_SIZE, y + VIA_SIZE / 2)
+        self.rect(below, left - VIA_SIDE, y - VIA_SIZE / 2 - VIA_ENDCAP, left + span + VIA_SIDE, y + VIA_SIZE / 2 + VIA_ENDCAP)
+        self.rect(above, left - VIA_ENDCAP, y - VIA_SIZE / 2 - VIA_SIDE, left + span + VIA_ENDCAP, y + VIA_SIZE / 2 + VIA_SIDE)
+
+
+class Stub:
+    """A vertical Metal1 lead from a device terminal to its track."""
+
+    def __init__(self, net, x, y, up):
+        self.net, self.x, self.y, self.up = net, x, y, up
+
+
+def mos_row(draw, x0, y0, finger, length, gates, strips, up_nets, bar_up, pmos=False):
+    """Fingers sharing one diffusion. gates holds a net per finger and strips a net per contacted strip.
+    Strips whose net is in up_nets leave upwards, the others downwards. The gate bar lies on the side
+    bar_up names, and it is contacted over each strip that leaves the other way."""
+    pitch = length + 2 * POLY_TO_CONT + CONT_SIZE
+    width = len(gates) * pitch + STRIP
+    top = y0 + finger
+    stubs = []
+    draw.rect(ACTIV, x0, y0, x0 + width, top)
+    if pmos:
+        draw.rect(PSD, x0 - PSD_OVER_PACTIV, y0 - PSD_OVER_PACTIV, x0 + width + PSD_OVER_PACTIV, top + PSD_OVER_PACTIV)
+
+    centres = [x0 + STRIP / 2 + i * pitch for i in range(len(strips))]
+    for x, net in zip(centres, strips):
+        draw.contacts(x - STRIP / 2, y0, x + STRIP / 2, top, ACTIV_OVER_CONT)
+        draw.rect(METAL1, x - CONT_SIZE / 2, y0, x + CONT_SIZE / 2, top)
+        stubs.append(Stub(net, x, top if net in up_nets else y0, net in up_nets))
+
+    bar_y = top + BAR_GAP if bar_up else y0 - BAR_GAP - BAR
+    poly_low = y0 - POLY_ENDCAP if bar_up else bar_y
+    poly_high = bar_y + BAR if bar_up else top + POLY_ENDCAP
+    for i in range(len(gates)):
+        left = centres[i] + CONT_SIZE / 2 + POLY_TO_CONT
+        draw.rect(GATPOLY, left, poly_low, left + length, poly_high)
+
+    # bar segments: runs of fingers on one gate net
+    start = 0
+    for i in range(1, len(gates) + 1):
+        if i < len(gates) and gates[i] == gates[start]:
+            continue
+        left = centres[start] + CONT_SIZE / 2 + POLY_TO_CONT
+        right = centres[i - 1] + CONT_SIZE / 2 + POLY_TO_CONT + length
+        draw.rect(GATPOLY, left, bar_y, right, bar_y + BAR)
+        for j in range(start + 1, i):
+            if (strips[j] in up_nets) != bar_up:
+                x = centres[j]
+                cont_y = bar_y + POLY_OVER_CONT
+                draw.rect(CONT, x - CONT_SIZE / 2, cont_y, x + CONT_SIZE / 2, cont_y + CONT_SIZE)
+                draw.rect(METAL1, x - CONT_SIZE / 2, cont_y - METAL1_ENDCAP, x + CONT_SIZE / 2, cont_y + CONT_SIZE + METAL1_ENDCAP)
+                stubs.append(Stub(gates[start], x, cont_y + CONT_SIZE / 2, bar_up))
+        start = i
+    return dict(stubs=stubs, left=x0, right=x0 + width, bottom=y0, top=top, centres=centres,
+                bar=(bar_y, bar_y + BAR), pitch=pitch)
+
+
+def rsil_strip(draw, x0, y0, length):
+    """One straight rsil segment as rsil_code.py draws it, body from y0 up. Returns its two head centres."""
+    width = nm(LOAD["w"])
+    top = y0 + length
+    draw.rect(POLYRES, x0, y0, x0 + width, top)
+    draw.rect(RES, x0, y0, x0 + width, top)
+    draw.rect(GATPOLY, x0, y0 - RSIL_HEAD, x0 + width, y0)
+    draw.rect(GATPOLY, x0, top, x0 + width, top + RSIL_HEAD)
+    draw.rect(EXTBLOCK, x0 - RSIL_EXTBLOCK, y0 - RSIL_HEAD - RSIL_EXTBLOCK, x0 + width + RSIL_EXTBLOCK, top + RSIL_HEAD + RSIL_EXTBLOCK)
+    heads = []
+    for cont_y in (y0 - 120 - CONT_SIZE, top + 120):
+        left, _, right, _ = draw.contacts(x0, cont_y, x0 + width, cont_y + CONT_SIZE, POLY_OVER_CONT)
+        draw.rect(METAL1, left - METAL1_ENDCAP, cont_y - RSIL_METAL_OVER_CONT, right + METAL1_ENDCAP, cont_y + CONT_SIZE + RSIL_METAL_OVER_CONT)
+        heads.append((x0 + width / 2, cont_y + CONT_SIZE / 2))
+    return heads
+
+
+def tie(draw, x0, y0, x1, y1, nwell=False):
+    """A contacted tap strip with Metal1 over it: ptap in the substrate, or ntap in an NWell."""
+    draw.rect(ACTIV, x0, y0, x1, y1)
+    if nwell:
+        draw.rect(NWELL, x0 - NWELL_OVER_NTAP, y0 - NWELL_OVER_NTAP, x1 + NWELL_OVER_NTAP, y1 + NWELL_OVER_NTAP)
+    else:
+        draw.rect(PSD, x0 - RING_PSD, y0 - RING_PSD, x1 + RING_PSD, y1 + RING_PSD)
+    left, bottom, right, top = draw.contacts(x0, y0, x1, y1, ACTIV_OVER_CONT)
+    draw.rect(METAL1, min(x0, left), min(y0, bottom - METAL1_ENDCAP), max(x1, right), max(y1, top + METAL1_ENDCAP))
+
+
+class Channel:
+    """Horizontal tracks stacked from y upwards, in the order given: (net, width, layer)."""
+
+    def __init__(self, y, tracks):
+        self.bottom = y
+        self.tracks = {}
+        for net, width, layer in tracks:
+            self.tracks[net] = [y, y + width, layer, None, None]
+            y += width + TRACK_SPACE
+        self.top = y - TRACK_SPACE
+
+    def centre(self, net):
+        low, high, *_ = self.tracks[net]
+        return (low + high) / 2
+
+    def reach(self, net, x):
+        track = self.tracks[net]
+        track[3] = x if track[3] is None else min(track[3], x)
+        track[4] = x if track[4] is None else max(track[4], x)
+
+    def connect(self, draw, stubs):
+        for stub in stubs:
+            if stub.net not in self.tracks or stub.up != (stub.y < self.bottom):
+                continue
+            low, high, layer, *_ = self.tracks[stub.net]
+            y = (low + high) / 2
+            if layer == METAL2:
+                draw.via(VIA1, stub.x, y)
+            draw.rect(METAL1, stub.x - CONT_SIZE / 2, stub.y, stub.x + CONT_SIZE / 2, y)
+            self.reach(stub.net, stub.x - VIA_SIZE / 2 - VIA_ENDCAP)
+            self.reach(stub.net, stub.x + VIA_SIZE / 2 + VIA_ENDCAP)
+
+    def draw(self, draw):
+        for low, high, layer, left, right in self.tracks.values():
+            if left is not None:
+                draw.rect(layer, left, low, right, high)
+
+
+def port(draw, channel, net, x_edge):
+    """Carry a track out to the block edge on Metal2 and label it there."""
+    low, high, layer, left, right = channel.tracks[net]
+    y = (low + high) / 2
+    if layer == METAL1:
+        end = left + VIA_SIZE if x_edge < left else right - VIA_SIZE
+        draw.via(VIA1, end, y)
+        draw.rect(METAL2, x_edge, y - TRACK / 2, end, y + TRACK / 2)
+    else:
+        channel.reach(net, x_edge)
+    draw.label(METAL2, net, x_edge + (300 if x_edge < left else -300), y)
+
+
+def abba(units):
+    return ["ABBA"[k % 4] for k in range(units)]
+
+
+def fingers(device):
+    finger = device["w"] / device["nf"]
+    assert abs(finger * 100 - round(finger * 100)) < 1e-6, f"finger width {finger} um is off the 10 nm grid"
+    return nm(finger), nm(device["l"])
+
+
+def floorplan():
+    draw = Drawing("sylmix_core")
+    inner = RING_PSD + RING + RING_GAP
+
+    # load array: segments interleaved so that each p and n pair shares a centroid
+    segments = LOAD["segments"]
+    half = ["a", "b", "c", "d"] * (segments // 2) + ["a", "c"] * (segments % 2)
+    partner = dict(a="b", b="a", c="d", d="c")
+    order = half + [partner[name] for name in reversed(half)]
+    loads = dict(a=("vdd", "out_p"), b=("vdd", "out_n"), c=("hl_p", "out_p"), d=("hl_n", "out_n"))
+
+    # bottom part: left stack (M2, M1, switch pair) and right column (sinks, followers)
+    sink_finger, sink_length = fingers(M2)
+    cg_finger, cg_length = fingers(M1)
+    switch_finger, switch_length = fingers(SWITCH)
+    follower_finger, follower_length = fingers(FOLLOWER)
+    fsink_finger, fsink_length = fingers(FOLLOWER_SINK)
+    pmos_finger, pmos_length = fingers(RANGE_SWITCH)
+
+    def row_width(count, length):
+        return count * (length + 2 * POLY_TO_CONT + CONT_SIZE) + STRIP
+
+    nf = M1["nf"]
+    cg_gates, cg_strips = ["vb_cg"] * nf, ["rfn", "com"] * (nf // 2) + ["rfn"]
+    nf = M2["nf"]
+    sink_gates, sink_strips = ["vb_sink"] * nf, ["vss", "rfn"] * (nf // 2) + ["vss"]
+    units = abba(2 * SWITCH["nf"] // 2)
+    drains = {"A": "out_n", "B": "out_p"}
+    lo = {"A": "lo_gp", "B": "lo_gn"}
+    switch_gates = ["com"] + [lo[unit] for unit in units for _ in range(2)] + ["com"]
+    switch_strips = ["com", "com"] + [net for unit in units for net in (drains[unit], "com")] + ["com"]
+    follower_units = abba(2 * FOLLOWER["nf"] // 2)
+    gate_of = {"A": "out_p", "B": "out_n"}
+    source_of = {"A": "if_p", "B": "if_n"}
+    follower_gates = [gate_of[unit] for unit in follower_units for _ in range(2)]
+    follower_strips = ["vdd"] + [net for unit in follower_units for net in (source_of[unit], "vdd")]
+    fsink_drains = abba(2 * FOLLOWER_SINK["nf"] // 2)
+    fsink_gates = ["vb_buf"] * (2 * FOLLOWER_SINK["nf"])
+    fsink_strips = ["vss"] + [net for unit in fsink_drains for net in (source_of[unit], "vss")]
+    pmos_gates = ["range_b"] * (2 * RANGE_SWITCH["nf"])
+    pmos_strips = ["vdd", "hl_p", "vdd", "hl_n", "vdd"]
+    assert RANGE_SWITCH["nf"] == 2, "the range switch row is drawn for two fingers each"
+
+    stack = max(row_width(len(sink_gates), sink_length), row_width(len(cg_gates), cg_length),
+                row_width(len(switch_gates), switch_length))
+    column = max(row_width(len(follower_gates), follower_length), row_width(len(fsink_gates), fsink_length))
+    array = len(order) * RES_PITCH + 2 * RES_PITCH
+    width = max(array, stack + 2 * COLUMN_GAP + RING + column)
+    left = inner
+    right = inner + width
+    stack_mid = left + stack / 2
+    column_mid = right - column / 2
+
+    # left stack, bottom up
+    y = RING_PSD + RING
+    bottom_channel = Channel(y + TRACK_SPACE, [("vb_sink", TRACK, METAL2)])
+    y = bottom_channel.top + TRACK_SPACE + BAR + BAR_GAP
+    sink = mos_row(draw, stack_mid - row_width(len(sink_gates), sink_length) / 2, y, sink_finger, sink_length,
+                   sink_gates, sink_strips, {"rfn"}, bar_up=False)
+    rf_channel = Channel(sink["top"] + TRACK_SPACE, [("rfn", POWER_TRACK, METAL1)])
+    y = rf_channel.top + TRACK_SPACE
+    cg = mos_row(draw, stack_mid - row_width(len(cg_gates), cg_length) / 2, y, cg_finger, cg_length,
+                 cg_gates, cg_strips, {"com"}, bar_up=True)
+    com_channel = Channel(cg["bar"][1] + TRACK_SPACE, [("vb_cg", TRACK, METAL2), ("com", POWER_TRACK, METAL1),
+                                                       ("lo_gp", TRACK, METAL2), ("lo_gn", TRACK, METAL2)])
+    y = com_channel.top + TRACK_SPACE + BAR + BAR_GAP
+    switch = mos_row(draw, stack_mid - row_width(len(switch_gates), switch_length) / 2, y, switch_finger, switch_length,
+                     switch_gates, switch_strips, {"out_p", "out_n"}, bar_up=False)
+
+    # dummies: gate and both sides on com, so LVS drops them; the gate is contacted on the com track
+    com_y = com_channel.centre("com")
+    for i in (0, len(switch_gates) - 1):
+        x = switch["centres"][i] + CONT_SIZE / 2 + POLY_TO_CONT + switch_length / 2
+        draw.rect(GATPOLY, x - switch_length / 2, com_y, x + switch_length / 2, switch["bar"][0])
+        draw.rect(GATPOLY, x - BAR / 2, com_y - BAR / 2, x + BAR / 2, com_y + BAR / 2)
+        draw.rect(CONT, x - CONT_SIZE / 2, com_y - CONT_SIZE / 2, x + CONT_SIZE / 2, com_y + CONT_SIZE / 2)
+        com_channel.reach("com", x - CONT_SIZE / 2 - METAL1_ENDCAP)
+        com_channel.reach("com", x + CONT_SIZE / 2 + METAL1_ENDCAP)
+
+    # right column, top aligned with the switch pair
+    follower_y = switch["top"] - follower_finger
+    buffer_channel = Channel(RING_PSD + RING + TRACK_SPACE, [("vb_buf", TRACK, METAL2)])
+    y = buffer_channel.top + TRACK_SPACE + BAR + BAR_GAP
+    fsink = mos_row(draw, column_mid - row_width(len(fsink_gates), fsink_length) / 2, y, fsink_finger, fsink_length,
+                    fsink_gates, fsink_strips, {"if_p", "if_n"}, bar_up=False)
+    if_channel = Channel(fsink["top"] + TRACK_SPACE, [("if_p", TRACK, METAL2), ("if_n", TRACK, METAL2)])
+    assert if_channel.top + TRACK_SPACE <= follower_y, "the follower column is taller than the stack"
+    follower = mos_row(draw, column_mid - row_width(len(follower_gates), follower_length) / 2, follower_y,
+                       follower_finger, follower_length, follower_gates, follower_strips, {"vdd"}, bar_up=True)
+
+    # channel under the loads, then the loads
+    link_tracks = [(f"link{k}", TRACK, METAL2) for k in range(4)]
+    out_channel = Channel(follower["bar"][1] + TRACK_SPACE, [("vdd", TRACK, METAL2), ("out_n", TRACK, METAL2),
+                                                             ("out_p", TRACK, METAL2)] + link_tracks)
+    body = out_channel.top + TRACK_SPACE + METAL1_ENDCAP + 120 + CONT_SIZE + TRACK_SPACE
+    length = nm(LOAD["l"] / segments)
+    assert length * segments == nm(LOAD["l"]), "load segments must add up to the load exactly"
+    heads = []
+    links = {0: [], 1: []}
+    for k in range(len(order) + 2):
+        x = left + k * RES_PITCH + (RES_PITCH - nm(LOAD["w"])) / 2
+        heads.append(rsil_strip(draw, x, body, length))
+    top_channel = Channel(heads[0][1][1] + CONT_SIZE / 2 + RSIL_METAL_OVER_CONT + TRACK_SPACE,
+                          [(f"link{k}", TRACK, METAL2) for k in range(4)]
+                          + [("vdd", POWER_TRACK, METAL2), ("hl_p", TRACK, METAL2), ("hl_n", TRACK, METAL2),
+                             ("range_b", TRACK, METAL2)])
+
+    # series links, alternating bottom and top; out at the left, supply side at the right
+    for name, (supply, out) in loads.items():
+        places = sorted((k + 1 for k, one in enumerate(order) if one == name), reverse=True)
+        top_channel.connect(draw, [Stub(supply, *heads[places[0]][1], True)])
+        out_channel.connect(draw, [Stub(out, *heads[places[-1]][0], False)])
+        for n, (a, b) in enumerate(zip(places, places[1:])):
+            links[n % 2].append((b, a))
+    for side, spans in links.items():
+        channel = out_channel if side == 0 else top_channel
+        ends = []
+        for a, b in sorted(spans):
+            track = next(t for t in range(len(ends) + 1) if t == len(ends) or ends[t] < a)
+            ends[track:track + 1] = [b]
+            low, high, *_ = channel.tracks[f"link{track}"]
+            for k in (a, b):
+                x, y = heads[k][side]
+                draw.via(VIA1, x, (low + high) / 2)
+                draw.rect(METAL1, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, (low + high) / 2)
+            draw.rect(METAL2, heads[a][side][0] - VIA_SIZE, low, heads[b][side][0] + VIA_SIZE, high)
+
+    # load dummies: both heads on the ring
+    for k in (0, len(order) + 1):
+        for x, y in heads[k]:
+            edge = RING_PSD if k == 0 else right + RING_GAP
+            draw.rect(METAL1, min(edge, x), y - 100, max(edge + RING, x), y + 100)
+
+    # range switches over the supply end of the loads, in their own NWell with an ntap above
+    pmos_width = row_width(len(pmos_gates), pmos_length)
+    pmos_x = (heads[len(order) - 3][1][0] + heads[len(order)][1][0]) / 2 - pmos_width / 2
+    pmos_y = top_channel.top + TRACK_SPACE + BAR + BAR_GAP + NWELL_OVER_PACTIV
+    pmos = mos_row(draw, pmos_x, pmos_y, pmos_finger, pmos_length, pmos_gates, pmos_strips, {"vdd"}, bar_up=False, pmos=True)
+    top_channel.connect(draw, pmos["stubs"])
+    ntap_y = pmos["top"] + PSD_OVER_PACTIV + 500
+    strap_x = column_mid
+    ntap_left = min(pmos_x, strap_x - 1000)
+    ntap_right = max(pmos["right"], strap_x + 1000)
+    tie(draw, ntap_left, ntap_y, ntap_right, ntap_y + RING, nwell=True)
+    for stub in pmos["stubs"]:
+        if stub.net == "vdd" and stub.up:
+            draw.rect(METAL1, stub.x - CONT_SIZE / 2, stub.y, stub.x + CONT_SIZE / 2, ntap_y + RING / 2)
+    draw.rect(NWELL, min(ntap_left, pmos_x) - NWELL_OVER_PACTIV, pmos_y - NWELL_OVER_PACTIV,
+              max(ntap_right, pmos["right"]) + NWELL_OVER_PACTIV, ntap_y + RING + NWELL_OVER_NTAP)
+
+    # vdd strap on Metal3 from the ntap down to the followers
+    strap_top = ntap_y + RING / 2
+    draw.via(VIA1, strap_x, strap_top, 3)
+    draw.via(VIA2, strap_x, strap_top, 3)
+    for channel in (top_channel, out_channel):
+        channel.reach("vdd", strap_x - 1000)
+        channel.reach("vdd", strap_x + 1000)
+        draw.via(VIA2, strap_x, channel.centre("vdd"), 3)
+    draw.rect(METAL3, strap_x - 700, out_channel.centre("vdd") - 300, strap_x + 700, strap_top + 300)
+    draw.label(METAL3, "vdd", strap_x, strap_top)
+
+    # wiring in each channel
+    for channel, rows in ((bottom_channel, [sink]), (rf_channel, [sink, cg]), (com_channel, [cg, switch]),
+                          (buffer_channel, [fsink]), (if_channel, [fsink, follower]), (out_channel, [switch, follower])):
+        for row in rows:
+            channel.connect(draw, row["stubs"])
+
+    # sources of the sinks drop straight onto the ring
+    outer_right = right + RING_GAP + RING + RING_PSD
+    for row in (sink, fsink):
+        for stub in row["stubs"]:
+            if stub.net == "vss":
+                draw.rect(METAL1, stub.x - CONT_SIZE / 2, RING_PSD, stub.x + CONT_SIZE / 2, stub.y)
+
+    # ports
+    for channel, net in ((bottom_channel, "vb_sink"), (rf_channel, "rfn"), (com_channel, "vb_cg"), (com_channel, "lo_gp"),
+                         (com_channel, "lo_gn"), (out_channel, "out_p"), (out_channel, "out_n")):
+        port(draw, channel, net, 0)
+    for channel, net in ((buffer_channel, "vb_buf"), (if_channel, "if_p"), (if_channel, "if_n"), (top_channel, "range_b")):
+        port(draw, channel, net, outer_right)
+    for channel in (bottom_channel, rf_channel, com_channel, buffer_channel, if_channel, out_channel, top_channel):
+        channel.draw(draw)
+
+    # substrate ties: the ring, and a strip between the stack and the column for LU.b
+    outer_top = ntap_y + RING + NWELL_OVER_NTAP + RING_GAP + RING + RING_PSD
+    edge = RING_PSD
+    for x0, y0, x1, y1 in ((edge, edge, outer_right - edge, edge + RING), (edge, outer_top - edge - RING, outer_right - edge, outer_top - edge),
+                           (edge, edge, edge + RING, outer_top - edge), (outer_right - edge - RING, edge, outer_right - edge, outer_top - edge)):
+        tie(draw, x0, y0, x1, y1)
+    middle = (left + stack + right - column) / 2
+    tie(draw, middle - RING / 2, edge + RING, middle + RING / 2, switch["top"] - 2000)
+    draw.label(METAL1, "vss", edge + RING / 2, edge + RING / 2)
+    return draw
+
+
+if __name__ == "__main__":
+    drawing = floorplan()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(drawing.cell)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(GDS)
