@@ -191,36 +191,47 @@ def tie(draw, x0, y0, x1, y1, nwell=False):
 
 
 class Channel:
-    """Horizontal tracks stacked from y upwards, in the order given: (net, width, layer)."""
+    """Horizontal tracks stacked from y upwards, in the order given: (name, width, layer). A net that both
+    neighbours use may take two tracks, "net/below" and "net/above", so that no lead crosses another."""
 
     def __init__(self, y, tracks):
         self.bottom = y
         self.tracks = {}
-        for net, width, layer in tracks:
-            self.tracks[net] = [y, y + width, layer, None, None]
+        for name, width, layer in tracks:
+            self.tracks[name] = [y, y + width, layer, None, None]
             y += width + TRACK_SPACE
         self.top = y - TRACK_SPACE
 
-    def centre(self, net):
-        low, high, *_ = self.tracks[net]
+    def centre(self, name):
+        low, high, *_ = self.tracks[name]
         return (low + high) / 2
 
-    def reach(self, net, x):
-        track = self.tracks[net]
+    def reach(self, name, x):
+        track = self.tracks[name]
         track[3] = x if track[3] is None else min(track[3], x)
         track[4] = x if track[4] is None else max(track[4], x)
 
+    def land(self, draw, name, x, y):
+        low, high, layer, *_ = self.tracks[name]
+        centre = (low + high) / 2
+        if layer == METAL2:
+            draw.via(VIA1, x, centre)
+        draw.rect(METAL1, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, centre)
+        self.reach(name, x - VIA_SIZE / 2 - VIA_ENDCAP)
+        self.reach(name, x + VIA_SIZE / 2 + VIA_ENDCAP)
+
     def connect(self, draw, stubs):
         for stub in stubs:
-            if stub.net not in self.tracks or stub.up != (stub.y < self.bottom):
-                continue
-            low, high, layer, *_ = self.tracks[stub.net]
-            y = (low + high) / 2
-            if layer == METAL2:
-                draw.via(VIA1, stub.x, y)
-            draw.rect(METAL1, stub.x - CONT_SIZE / 2, stub.y, stub.x + CONT_SIZE / 2, y)
-            self.reach(stub.net, stub.x - VIA_SIZE / 2 - VIA_ENDCAP)
-            self.reach(stub.net, stub.x + VIA_SIZE / 2 + VIA_ENDCAP)
+            below = stub.y < self.bottom
+            name = f"{stub.net}/{'below' if below else 'above'}"
+            name = name if name in self.tracks else stub.net
+            if name in self.tracks and stub.up == below:
+                self.land(draw, name, stub.x, stub.y)
+
+    def join(self, draw, net, x):
+        """Tie the two tracks of a split net together at x."""
+        self.land(draw, f"{net}/below", x, self.centre(f"{net}/above"))
+        self.land(draw, f"{net}/above", x, self.centre(f"{net}/below"))
 
     def draw(self, draw):
         for low, high, layer, left, right in self.tracks.values():
@@ -228,16 +239,17 @@ class Channel:
                 draw.rect(layer, left, low, right, high)
 
 
-def port(draw, channel, net, x_edge):
+def port(draw, channel, name, x_edge):
     """Carry a track out to the block edge on Metal2 and label it there."""
-    low, high, layer, left, right = channel.tracks[net]
+    net = name.split("/")[0]
+    low, high, layer, left, right = channel.tracks[name]
     y = (low + high) / 2
     if layer == METAL1:
         end = left + VIA_SIZE if x_edge < left else right - VIA_SIZE
         draw.via(VIA1, end, y)
         draw.rect(METAL2, x_edge, y - TRACK / 2, end, y + TRACK / 2)
     else:
-        channel.reach(net, x_edge)
+        channel.reach(name, x_edge)
     draw.label(METAL2, net, x_edge + (300 if x_edge < left else -300), y)
 
 
@@ -336,15 +348,17 @@ def floorplan():
     y = buffer_channel.top + TRACK_SPACE + BAR + BAR_GAP
     fsink = mos_row(draw, column_mid - row_width(len(fsink_gates), fsink_length) / 2, y, fsink_finger, fsink_length,
                     fsink_gates, fsink_strips, {"if_p", "if_n"}, bar_up=False)
-    if_channel = Channel(fsink["top"] + TRACK_SPACE, [("if_p", TRACK, METAL2), ("if_n", TRACK, METAL2)])
+    if_channel = Channel(fsink["top"] + TRACK_SPACE, [("if_p/below", TRACK, METAL2), ("if_n/below", TRACK, METAL2),
+                                                       ("if_p/above", TRACK, METAL2), ("if_n/above", TRACK, METAL2)])
     assert if_channel.top + TRACK_SPACE <= follower_y, "the follower column is taller than the stack"
     follower = mos_row(draw, column_mid - row_width(len(follower_gates), follower_length) / 2, follower_y,
                        follower_finger, follower_length, follower_gates, follower_strips, {"vdd"}, bar_up=True)
 
     # channel under the loads, then the loads
     link_tracks = [(f"link{k}", TRACK, METAL2) for k in range(4)]
-    out_channel = Channel(follower["bar"][1] + TRACK_SPACE, [("vdd", TRACK, METAL2), ("out_n", TRACK, METAL2),
-                                                             ("out_p", TRACK, METAL2)] + link_tracks)
+    out_channel = Channel(follower["bar"][1] + TRACK_SPACE, [("vdd", TRACK, METAL2), ("out_n/below", TRACK, METAL2),
+                                                             ("out_p/below", TRACK, METAL2), ("out_n/above", TRACK, METAL2),
+                                                             ("out_p/above", TRACK, METAL2)] + link_tracks)
     body = out_channel.top + TRACK_SPACE + METAL1_ENDCAP + 120 + CONT_SIZE + TRACK_SPACE
     length = nm(LOAD["l"] / segments)
     assert length * segments == nm(LOAD["l"]), "load segments must add up to the load exactly"
@@ -355,8 +369,8 @@ def floorplan():
         heads.append(rsil_strip(draw, x, body, length))
     top_channel = Channel(heads[0][1][1] + CONT_SIZE / 2 + RSIL_METAL_OVER_CONT + TRACK_SPACE,
                           [(f"link{k}", TRACK, METAL2) for k in range(4)]
-                          + [("vdd", POWER_TRACK, METAL2), ("hl_p", TRACK, METAL2), ("hl_n", TRACK, METAL2),
-                             ("range_b", TRACK, METAL2)])
+                          + [("vdd", POWER_TRACK, METAL2), ("hl_p/below", TRACK, METAL2), ("hl_n/below", TRACK, METAL2),
+                             ("hl_p/above", TRACK, METAL2), ("hl_n/above", TRACK, METAL2), ("range_b", TRACK, METAL2)])
 
     # series links, alternating bottom and top; out at the left, supply side at the right
     for name, (supply, out) in loads.items():
@@ -425,11 +439,19 @@ def floorplan():
             if stub.net == "vss":
                 draw.rect(METAL1, stub.x - CONT_SIZE / 2, RING_PSD, stub.x + CONT_SIZE / 2, stub.y)
 
+    # split tracks joined beyond their leads
+    for channel, nets, toward in ((out_channel, ("out_p", "out_n"), -1), (if_channel, ("if_p", "if_n"), 1),
+                                  (top_channel, ("hl_p", "hl_n"), -1)):
+        ends = [channel.tracks[f"{net}/{side}"][3 if toward < 0 else 4] for net in nets for side in ("below", "above")]
+        edge = min(ends) if toward < 0 else max(ends)
+        for n, net in enumerate(nets):
+            channel.join(draw, net, edge + toward * (400 + 600 * n))
+
     # ports
     for channel, net in ((bottom_channel, "vb_sink"), (rf_channel, "rfn"), (com_channel, "vb_cg"), (com_channel, "lo_gp"),
-                         (com_channel, "lo_gn"), (out_channel, "out_p"), (out_channel, "out_n")):
+                         (com_channel, "lo_gn"), (out_channel, "out_p/below"), (out_channel, "out_n/below")):
         port(draw, channel, net, 0)
-    for channel, net in ((buffer_channel, "vb_buf"), (if_channel, "if_p"), (if_channel, "if_n"), (top_channel, "range_b")):
+    for channel, net in ((buffer_channel, "vb_buf"), (if_channel, "if_p/above"), (if_channel, "if_n/above"), (top_channel, "range_b")):
         port(draw, channel, net, outer_right)
     for channel in (bottom_channel, rf_channel, com_channel, buffer_channel, if_channel, out_channel, top_channel):
         channel.draw(draw)
@@ -438,7 +460,8 @@ def floorplan():
     outer_top = ntap_y + RING + NWELL_OVER_NTAP + RING_GAP + RING + RING_PSD
     edge = RING_PSD
     for x0, y0, x1, y1 in ((edge, edge, outer_right - edge, edge + RING), (edge, outer_top - edge - RING, outer_right - edge, outer_top - edge),
-                           (edge, edge, edge + RING, outer_top - edge), (outer_right - edge - RING, edge, outer_right - edge, outer_top - edge)):
+                           (edge, edge + RING, edge + RING, outer_top - edge - RING),
+                           (outer_right - edge - RING, edge + RING, outer_right - edge, outer_top - edge - RING)):
         tie(draw, x0, y0, x1, y1)
     middle = (left + stack + right - column) / 2
     tie(draw, middle - RING / 2, edge + RING, middle + RING / 2, switch["top"] - 2000)
