@@ -254,6 +254,7 @@ def port(draw, channel, name, x_edge):
 
 
 def abba(units):
+    assert units % 4 == 0, "a common-centroid row needs an even number of units per device"
     return ["ABBA"[k % 4] for k in range(units)]
 
 
@@ -269,6 +270,7 @@ def floorplan():
 
     # load array: segments interleaved so that each p and n pair shares a centroid
     segments = LOAD["segments"]
+    assert segments % 2, "an odd segment count puts the supply and the output at opposite ends"
     half = ["a", "b", "c", "d"] * (segments // 2) + ["a", "c"] * (segments % 2)
     partner = dict(a="b", b="a", c="d", d="c")
     order = half + [partner[name] for name in reversed(half)]
@@ -289,17 +291,18 @@ def floorplan():
     cg_gates, cg_strips = ["vb_cg"] * nf, ["rfn", "com"] * (nf // 2) + ["rfn"]
     nf = M2["nf"]
     sink_gates, sink_strips = ["vb_sink"] * nf, ["vss", "rfn"] * (nf // 2) + ["vss"]
-    units = abba(2 * SWITCH["nf"] // 2)
-    drains = {"A": "out_n", "B": "out_p"}
+    # two-finger units, source outside: A units are M3, B units M4
+    units = abba(SWITCH["nf"])
     lo = {"A": "lo_gp", "B": "lo_gn"}
+    drains = {"A": "out_n", "B": "out_p"}
     switch_gates = ["com"] + [lo[unit] for unit in units for _ in range(2)] + ["com"]
     switch_strips = ["com", "com"] + [net for unit in units for net in (drains[unit], "com")] + ["com"]
-    follower_units = abba(2 * FOLLOWER["nf"] // 2)
+    follower_units = abba(FOLLOWER["nf"])
     gate_of = {"A": "out_p", "B": "out_n"}
     source_of = {"A": "if_p", "B": "if_n"}
     follower_gates = [gate_of[unit] for unit in follower_units for _ in range(2)]
     follower_strips = ["vdd"] + [net for unit in follower_units for net in (source_of[unit], "vdd")]
-    fsink_drains = abba(2 * FOLLOWER_SINK["nf"] // 2)
+    fsink_drains = abba(FOLLOWER_SINK["nf"])
     fsink_gates = ["vb_buf"] * (2 * FOLLOWER_SINK["nf"])
     fsink_strips = ["vss"] + [net for unit in fsink_drains for net in (source_of[unit], "vss")]
     pmos_gates = ["range_b"] * (2 * RANGE_SWITCH["nf"])
@@ -314,7 +317,7 @@ def floorplan():
     left = inner
     right = inner + width
     stack_mid = left + stack / 2
-    column_mid = right - column / 2
+    column_mid = left + stack + 2 * COLUMN_GAP + RING + column / 2
 
     # left stack, bottom up
     y = RING_PSD + RING
@@ -355,8 +358,8 @@ def floorplan():
                        follower_finger, follower_length, follower_gates, follower_strips, {"vdd"}, bar_up=True)
 
     # channel under the loads, then the loads
-    link_tracks = [(f"link{k}", TRACK, METAL2) for k in range(4)]
-    out_channel = Channel(follower["bar"][1] + TRACK_SPACE, [("vdd", TRACK, METAL2), ("out_n/below", TRACK, METAL2),
+    link_tracks = [(f"link{k}", TRACK, METAL2) for k in range(len(loads))]
+    out_channel = Channel(follower["bar"][1] + TRACK_SPACE, [("out_n/below", TRACK, METAL2), ("vdd", POWER_TRACK, METAL2),
                                                              ("out_p/below", TRACK, METAL2), ("out_n/above", TRACK, METAL2),
                                                              ("out_p/above", TRACK, METAL2)] + link_tracks)
     body = out_channel.top + TRACK_SPACE + METAL1_ENDCAP + 120 + CONT_SIZE + TRACK_SPACE
@@ -368,7 +371,7 @@ def floorplan():
         x = left + k * RES_PITCH + (RES_PITCH - nm(LOAD["w"])) / 2
         heads.append(rsil_strip(draw, x, body, length))
     top_channel = Channel(heads[0][1][1] + CONT_SIZE / 2 + RSIL_METAL_OVER_CONT + TRACK_SPACE,
-                          [(f"link{k}", TRACK, METAL2) for k in range(4)]
+                          link_tracks
                           + [("vdd", POWER_TRACK, METAL2), ("hl_p/below", TRACK, METAL2), ("hl_n/below", TRACK, METAL2),
                              ("hl_p/above", TRACK, METAL2), ("hl_n/above", TRACK, METAL2), ("range_b", TRACK, METAL2)])
 
@@ -405,15 +408,13 @@ def floorplan():
     pmos = mos_row(draw, pmos_x, pmos_y, pmos_finger, pmos_length, pmos_gates, pmos_strips, {"vdd"}, bar_up=False, pmos=True)
     top_channel.connect(draw, pmos["stubs"])
     ntap_y = pmos["top"] + PSD_OVER_PACTIV + 500
-    strap_x = column_mid
-    ntap_left = min(pmos_x, strap_x - 1000)
-    ntap_right = max(pmos["right"], strap_x + 1000)
-    tie(draw, ntap_left, ntap_y, ntap_right, ntap_y + RING, nwell=True)
+    strap_x = (pmos_x + pmos["right"]) / 2
+    tie(draw, pmos_x, ntap_y, pmos["right"], ntap_y + RING, nwell=True)
     for stub in pmos["stubs"]:
         if stub.net == "vdd" and stub.up:
             draw.rect(METAL1, stub.x - CONT_SIZE / 2, stub.y, stub.x + CONT_SIZE / 2, ntap_y + RING / 2)
-    draw.rect(NWELL, min(ntap_left, pmos_x) - NWELL_OVER_PACTIV, pmos_y - NWELL_OVER_PACTIV,
-              max(ntap_right, pmos["right"]) + NWELL_OVER_PACTIV, ntap_y + RING + NWELL_OVER_NTAP)
+    draw.rect(NWELL, pmos_x - NWELL_OVER_PACTIV, pmos_y - NWELL_OVER_PACTIV,
+              pmos["right"] + NWELL_OVER_PACTIV, ntap_y + RING + NWELL_OVER_NTAP)
 
     # vdd strap on Metal3 from the ntap down to the followers
     strap_top = ntap_y + RING / 2
@@ -439,6 +440,9 @@ def floorplan():
             if stub.net == "vss":
                 draw.rect(METAL1, stub.x - CONT_SIZE / 2, RING_PSD, stub.x + CONT_SIZE / 2, stub.y)
 
+    # the follower supply runs between the two outputs to keep their coupling down
+    out_channel.reach("vdd", out_channel.tracks["out_p/below"][3])
+
     # split tracks joined beyond their leads
     for channel, nets, toward in ((out_channel, ("out_p", "out_n"), -1), (if_channel, ("if_p", "if_n"), 1),
                                   (top_channel, ("hl_p", "hl_n"), -1)):
@@ -463,7 +467,7 @@ def floorplan():
                            (edge, edge + RING, edge + RING, outer_top - edge - RING),
                            (outer_right - edge - RING, edge + RING, outer_right - edge, outer_top - edge - RING)):
         tie(draw, x0, y0, x1, y1)
-    middle = (left + stack + right - column) / 2
+    middle = left + stack + COLUMN_GAP + RING / 2
     tie(draw, middle - RING / 2, edge + RING, middle + RING / 2, switch["top"] - 2000)
     draw.label(METAL1, "vss", edge + RING / 2, edge + RING / 2)
     return draw
