@@ -28,22 +28,23 @@ xmp_sink2 sh pd vdd vdd sg13_lv_pmos w=297u l=0.5u ng=11
 xsw_sink vb_sink range_b sh vdd sg13_lv_pmos w=40u l=0.13u ng=4
 
 * vb_cg and vb_lo leg
-* 5 kohm, 55 mV at 11 uA: vb_lo above vb_cg adds to the 0.12 V that M1's VGS
-* exceeds the switches' VGS, and gives M1 about 0.16 V across it
-xr_lo vb_lo vb_cg vss rppd w=1u l=19u
+* 9.6 kohm, 0.11 V at 11 uA: vb_lo above vb_cg adds to the 0.12 V that M1's VGS
+* exceeds the switches' VGS, and gives M1 about 0.2 V across it, 35 mV or more over VDSsat
+xr_lo vb_lo vb_cg vss rppd w=1u l=37u
 * one switch finger, 10u at L=0.25u; holds the replica M1 drain at the common node's
 * voltage and hangs below vb_cg, so it costs no headroom
 xrsw vb_cg vb_lo rcom vss sg13_lv_nmos w=10u l=0.25u ng=1
 * one M1 finger (12.5u) at a quarter of the core density, gm/ID near 24 against 18.
 * The RF node sits 55 mV (LP) and 90 mV (HL) below rrf for that reason.
 xrm1 rcom vb_cg rrf vss sg13_lv_nmos w=12.5u l=0.13u ng=1
-* 28 kohm, 0.31 V at 11 uA: the RF node follows this I*R and not a VGS difference
-xr_rf rrf vss vss rppd w=1u l=108u
+* 30.7 kohm, 0.34 V at 11 uA: the RF node follows this I*R and not a VGS difference.
+* It sits high enough to keep M2 out of triode in HL at fast_hot.
+xr_rf rrf vss vss rppd w=1u l=118u
 
 * vb_sink replica
 * one M1 finger at the core density (gm/ID 18 LP, 15 HL), so that rsink follows the RF node
 xrm1s vb_sink vb_cg rsink vss sg13_lv_nmos w=12.5u l=0.13u ng=1
-* one M2 finger, 1/16 of the core sink, gm/ID 10 as in the core; its drain at the
-* RF node's voltage keeps the drain-induced threshold shift out of the ratio
-xrm2 rsink vb_sink vss vss sg13_lv_nmos w=8u l=1u ng=1
+* one M2 finger, 1/16 of the core sink; its drain at the RF node's voltage keeps
+* the drain-induced threshold shift out of the ratio
+xrm2 rsink vb_sink vss vss sg13_lv_nmos w=6u l=0.25u ng=1
 .ends sylmix_bias
