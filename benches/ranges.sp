@@ -1,4 +1,4 @@
-Sylmix range pin: operating points of both ranges side by side
+Sylmix range pin and headroom: operating points of both ranges side by side
 .include circuits/sylmix.spice
 
 * Two copies of the mixer, one per range, each with its own sources and loads,
@@ -23,13 +23,47 @@ rlon_hl lo_n_hl 0 50
 rif_lp if_p_lp if_n_lp 2k
 rif_hl if_p_hl if_n_hl 2k
 
+* Observers: the core's own blocks, held by sources at the mixer's node voltages.
+* The drawn core's devices are renumbered in its extracted netlist, so its currents
+* and saturation voltages are read from these copies instead.
+.subckt observer vdd rfn com vb_cg vb_sink lo_gp lo_gn out_p out_n if_p if_n vb_buf
+xcg 0 rfn com vb_cg vb_sink sylmix_cg
+xsw out_p out_n lo_gp lo_gn com 0 sylmix_switch
+xbuf vdd out_p out_n if_p if_n vb_buf 0 sylmix_buffer
+.ends observer
+
+xobs_lp vdd o_rfn_lp o_com_lp o_cg_lp o_sink_lp o_gp_lp o_gn_lp o_outp_lp o_outn_lp o_ifp_lp o_ifn_lp o_buf_lp observer
+vo_rfn_lp o_rfn_lp 0 0
+vo_com_lp o_com_lp 0 0
+vo_cg_lp o_cg_lp 0 0
+vo_sink_lp o_sink_lp 0 0
+vo_gp_lp o_gp_lp 0 0
+vo_gn_lp o_gn_lp 0 0
+vo_outp_lp o_outp_lp 0 0
+vo_outn_lp o_outn_lp 0 0
+vo_ifp_lp o_ifp_lp 0 0
+vo_ifn_lp o_ifn_lp 0 0
+vo_buf_lp o_buf_lp 0 0
+
+xobs_hl vdd o_rfn_hl o_com_hl o_cg_hl o_sink_hl o_gp_hl o_gn_hl o_outp_hl o_outn_hl o_ifp_hl o_ifn_hl o_buf_hl observer
+vo_rfn_hl o_rfn_hl 0 0
+vo_com_hl o_com_hl 0 0
+vo_cg_hl o_cg_hl 0 0
+vo_sink_hl o_sink_hl 0 0
+vo_gp_hl o_gp_hl 0 0
+vo_gn_hl o_gn_hl 0 0
+vo_outp_hl o_outp_hl 0 0
+vo_outn_hl o_outn_hl 0 0
+vo_ifp_hl o_ifp_hl 0 0
+vo_ifn_hl o_ifn_hl 0 0
+vo_buf_hl o_buf_hl 0 0
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 op
-let m1_lp_ua = @n.xlp.xcore.xcg.xm1.nsg13_lv_nmos[ids]*1e6
-let m1_hl_ua = @n.xhl.xcore.xcg.xm1.nsg13_lv_nmos[ids]*1e6
-let m1_ratio = m1_hl_ua/m1_lp_ua
+
+* mixer nodes
 let load_cm_lp_v = (v(xlp.out_p)+v(xlp.out_n))/2
 let load_cm_hl_v = (v(xhl.out_p)+v(xhl.out_n))/2
 let if_cm_lp_v = (v(if_p_lp)+v(if_n_lp))/2
@@ -37,6 +71,90 @@ let if_cm_hl_v = (v(if_p_hl)+v(if_n_hl))/2
 let if_cm_diff_mv = 1e3*(if_cm_hl_v - if_cm_lp_v)
 let rfn_lp_v = v(xlp.rfn)
 let rfn_hl_v = v(xhl.rfn)
-print m1_lp_ua m1_hl_ua m1_ratio load_cm_lp_v load_cm_hl_v if_cm_lp_v if_cm_hl_v if_cm_diff_mv rfn_lp_v rfn_hl_v
+let com_lp_v = v(xlp.xcore.com)
+let com_hl_v = v(xhl.xcore.com)
+print load_cm_lp_v load_cm_hl_v if_cm_lp_v if_cm_hl_v if_cm_diff_mv rfn_lp_v rfn_hl_v com_lp_v com_hl_v
+
+* observers to the same voltages
+let node_rfn_lp = v(xlp.rfn)
+alter vo_rfn_lp dc = $&node_rfn_lp
+let node_com_lp = v(xlp.xcore.com)
+alter vo_com_lp dc = $&node_com_lp
+let node_cg_lp = v(xlp.vb_cg)
+alter vo_cg_lp dc = $&node_cg_lp
+let node_sink_lp = v(xlp.vb_sink)
+alter vo_sink_lp dc = $&node_sink_lp
+let node_gp_lp = v(xlp.lo_gp)
+alter vo_gp_lp dc = $&node_gp_lp
+let node_gn_lp = v(xlp.lo_gn)
+alter vo_gn_lp dc = $&node_gn_lp
+let node_outp_lp = v(xlp.out_p)
+alter vo_outp_lp dc = $&node_outp_lp
+let node_outn_lp = v(xlp.out_n)
+alter vo_outn_lp dc = $&node_outn_lp
+let node_ifp_lp = v(if_p_lp)
+alter vo_ifp_lp dc = $&node_ifp_lp
+let node_ifn_lp = v(if_n_lp)
+alter vo_ifn_lp dc = $&node_ifn_lp
+let node_buf_lp = v(iref_lp)
+alter vo_buf_lp dc = $&node_buf_lp
+let node_rfn_hl = v(xhl.rfn)
+alter vo_rfn_hl dc = $&node_rfn_hl
+let node_com_hl = v(xhl.xcore.com)
+alter vo_com_hl dc = $&node_com_hl
+let node_cg_hl = v(xhl.vb_cg)
+alter vo_cg_hl dc = $&node_cg_hl
+let node_sink_hl = v(xhl.vb_sink)
+alter vo_sink_hl dc = $&node_sink_hl
+let node_gp_hl = v(xhl.lo_gp)
+alter vo_gp_hl dc = $&node_gp_hl
+let node_gn_hl = v(xhl.lo_gn)
+alter vo_gn_hl dc = $&node_gn_hl
+let node_outp_hl = v(xhl.out_p)
+alter vo_outp_hl dc = $&node_outp_hl
+let node_outn_hl = v(xhl.out_n)
+alter vo_outn_hl dc = $&node_outn_hl
+let node_ifp_hl = v(if_p_hl)
+alter vo_ifp_hl dc = $&node_ifp_hl
+let node_ifn_hl = v(if_n_hl)
+alter vo_ifn_hl dc = $&node_ifn_hl
+let node_buf_hl = v(iref_hl)
+alter vo_buf_hl dc = $&node_buf_hl
+op
+
+* currents and VDS less VDSsat
+let m1_lp_ua = @n.xobs_lp.xcg.xm1.nsg13_lv_nmos[ids]*1e6
+let m1_hl_ua = @n.xobs_hl.xcg.xm1.nsg13_lv_nmos[ids]*1e6
+let m1_ratio = m1_hl_ua/m1_lp_ua
+print m1_lp_ua m1_hl_ua m1_ratio
+let headroom_m1_lp_mv = 1e3*(@n.xobs_lp.xcg.xm1.nsg13_lv_nmos[vds] - @n.xobs_lp.xcg.xm1.nsg13_lv_nmos[vdss])
+let headroom_m2_lp_mv = 1e3*(@n.xobs_lp.xcg.xm2.nsg13_lv_nmos[vds] - @n.xobs_lp.xcg.xm2.nsg13_lv_nmos[vdss])
+let headroom_m3_lp_mv = 1e3*(@n.xobs_lp.xsw.xm3.nsg13_lv_nmos[vds] - @n.xobs_lp.xsw.xm3.nsg13_lv_nmos[vdss])
+let headroom_m4_lp_mv = 1e3*(@n.xobs_lp.xsw.xm4.nsg13_lv_nmos[vds] - @n.xobs_lp.xsw.xm4.nsg13_lv_nmos[vdss])
+let headroom_sink_p_lp_mv = 1e3*(@n.xobs_lp.xbuf.xms_p.nsg13_lv_nmos[vds] - @n.xobs_lp.xbuf.xms_p.nsg13_lv_nmos[vdss])
+let headroom_sink_n_lp_mv = 1e3*(@n.xobs_lp.xbuf.xms_n.nsg13_lv_nmos[vds] - @n.xobs_lp.xbuf.xms_n.nsg13_lv_nmos[vdss])
+let headroom_m1_hl_mv = 1e3*(@n.xobs_hl.xcg.xm1.nsg13_lv_nmos[vds] - @n.xobs_hl.xcg.xm1.nsg13_lv_nmos[vdss])
+let headroom_m2_hl_mv = 1e3*(@n.xobs_hl.xcg.xm2.nsg13_lv_nmos[vds] - @n.xobs_hl.xcg.xm2.nsg13_lv_nmos[vdss])
+let headroom_m3_hl_mv = 1e3*(@n.xobs_hl.xsw.xm3.nsg13_lv_nmos[vds] - @n.xobs_hl.xsw.xm3.nsg13_lv_nmos[vdss])
+let headroom_m4_hl_mv = 1e3*(@n.xobs_hl.xsw.xm4.nsg13_lv_nmos[vds] - @n.xobs_hl.xsw.xm4.nsg13_lv_nmos[vdss])
+let headroom_sink_p_hl_mv = 1e3*(@n.xobs_hl.xbuf.xms_p.nsg13_lv_nmos[vds] - @n.xobs_hl.xbuf.xms_p.nsg13_lv_nmos[vdss])
+let headroom_sink_n_hl_mv = 1e3*(@n.xobs_hl.xbuf.xms_n.nsg13_lv_nmos[vds] - @n.xobs_hl.xbuf.xms_n.nsg13_lv_nmos[vdss])
+print headroom_m1_lp_mv headroom_m2_lp_mv headroom_m3_lp_mv headroom_m4_lp_mv headroom_sink_p_lp_mv headroom_sink_n_lp_mv
+print headroom_m1_hl_mv headroom_m2_hl_mv headroom_m3_hl_mv headroom_m4_hl_mv headroom_sink_p_hl_mv headroom_sink_n_hl_mv
+let all_mv = vector(12)
+let all_mv[0] = headroom_m1_lp_mv
+let all_mv[1] = headroom_m2_lp_mv
+let all_mv[2] = headroom_m3_lp_mv
+let all_mv[3] = headroom_m4_lp_mv
+let all_mv[4] = headroom_sink_p_lp_mv
+let all_mv[5] = headroom_sink_n_lp_mv
+let all_mv[6] = headroom_m1_hl_mv
+let all_mv[7] = headroom_m2_hl_mv
+let all_mv[8] = headroom_m3_hl_mv
+let all_mv[9] = headroom_m4_hl_mv
+let all_mv[10] = headroom_sink_p_hl_mv
+let all_mv[11] = headroom_sink_n_hl_mv
+let headroom_min_mv = vecmin(all_mv)
+print headroom_min_mv
 .endc
 .end
