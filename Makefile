@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 CONFIG := signoff/sylmix.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conv compress s11 ranges
+CROSSINGS := slow_cold_bcs fast_hot_lv fast_cold_lv slow_hot_hv
+GDS := build/gds/sylmix_core.gds
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid layout typical table unit test clean
+.PHONY: all deps gmid layout margins views typical table crossings unit test clean
 
 all: typical table
 
@@ -17,11 +20,18 @@ gmid: build/gmid/sg13_lv_nmos.csv
 build/gmid/sg13_lv_nmos.csv: tools/gmid_sweep.py
 	$(PYTHON) tools/gmid_sweep.py
 
-layout:
+layout: deps
 	$(PYTHON) tools/layout_core.py
 
-# one run per bench at the typical corner, schematic netlists
-typical:
+# LU.b and wide-metal margins of the drawn core, for the datasheet
+margins: layout
+	$(PYTHON) tools/layout_margins.py $(GDS)
+
+views: layout
+	$(PYTHON) tools/layout_png.py $(GDS) -o doc/layout.png
+
+# one run per bench at the typical corner
+typical: layout
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; \
 	done
@@ -29,12 +39,23 @@ typical:
 table:
 	$(PYTHON) tools/results_table.py build/signoff
 
+# each bench once at the crossings of the operating ranges, outside CI
+crossings: layout
+	@for bench in $(BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        signoff sim tools/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    done; \
+	done
+	$(PYTHON) tools/crossings_table.py > doc/crossings.rst
+
 unit: deps gmid
 	$(PYTHON) -m pytest -q tests/cases
 
-# CI: unit tests, then the whole sign-off; the unmet list is printed either way
-test: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# CI: unit tests, the layout, then every configuration; the unmet list is printed either way
+test: unit layout
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
 	echo "== signoff/pending =="; cat signoff/pending; \
 	exit $$status
 

@@ -6,10 +6,10 @@ import gdstk
 
 # device sizes: total width (um), length (um), fingers
 M1 = dict(w=200.0, l=0.13, nf=16)           # common-gate transconductor
-M2 = dict(w=128.0, l=1.0, nf=16)            # current sink under it
+M2 = dict(w=96.0, l=0.25, nf=16)            # current sink under it
 SWITCH = dict(w=160.0, l=0.25, nf=16)       # M3 and M4, each
 RANGE_SWITCH = dict(w=20.0, l=0.13, nf=2)   # PMOS range switches, each
-FOLLOWER = dict(w=40.0, l=0.5, nf=4)        # IF followers, each
+FOLLOWER = dict(w=120.0, l=0.5, nf=12)      # IF followers, each
 FOLLOWER_SINK = dict(w=30.0, l=1.0, nf=4)   # follower sinks, each
 LOAD = dict(w=1.0, l=131.0, segments=5)     # rsil RL and RL2, each
 
