@@ -295,8 +295,9 @@ def floorplan():
     units = abba(SWITCH["nf"])
     lo = {"A": "lo_gp", "B": "lo_gn"}
     drains = {"A": "out_n", "B": "out_p"}
-    switch_gates = ["com"] + [lo[unit] for unit in units for _ in range(2)] + ["com"]
-    switch_strips = ["com", "com"] + [net for unit in units for net in (drains[unit], "com")] + ["com"]
+    # an off dummy at each end: gate and outer side on vss, inner side shared with the first finger's com
+    switch_gates = ["vss"] + [lo[unit] for unit in units for _ in range(2)] + ["vss"]
+    switch_strips = ["vss", "com"] + [net for unit in units for net in (drains[unit], "com")] + ["vss"]
     follower_units = abba(FOLLOWER["nf"])
     gate_of = {"A": "out_p", "B": "out_n"}
     source_of = {"A": "if_p", "B": "if_n"}
@@ -335,15 +336,22 @@ def floorplan():
     switch = mos_row(draw, stack_mid - row_width(len(switch_gates), switch_length) / 2, y, switch_finger, switch_length,
                      switch_gates, switch_strips, {"out_p", "out_n"}, bar_up=False)
 
-    # dummies: gate and both sides on com, so LVS drops them; the gate is contacted on the com track
-    com_y = com_channel.centre("com")
-    for i in (0, len(switch_gates) - 1):
-        x = switch["centres"][i] + CONT_SIZE / 2 + POLY_TO_CONT + switch_length / 2
-        draw.rect(GATPOLY, x - switch_length / 2, com_y, x + switch_length / 2, switch["bar"][0])
-        draw.rect(GATPOLY, x - BAR / 2, com_y - BAR / 2, x + BAR / 2, com_y + BAR / 2)
-        draw.rect(CONT, x - CONT_SIZE / 2, com_y - CONT_SIZE / 2, x + CONT_SIZE / 2, com_y + CONT_SIZE / 2)
-        com_channel.reach("com", x - CONT_SIZE / 2 - METAL1_ENDCAP)
-        com_channel.reach("com", x + CONT_SIZE / 2 + METAL1_ENDCAP)
+    # dummies: off devices, gate and outer side tied to the substrate tie beside them. A dummy with its
+    # gate and both sides on com would be dropped by LVS, but the extractor then gives its unshared side
+    # the whole com node's junction area a second time (doc/design.rst, design failures)
+    bar_low, bar_high = switch["bar"]
+    mid_y = (switch["bottom"] + switch["top"]) / 2
+    tie_left = left + stack + COLUMN_GAP
+    for gate, strip, edge in ((0, 0, RING_PSD + RING), (len(switch_gates) - 1, len(switch_gates), tie_left)):
+        x = switch["centres"][strip]
+        gate_left = switch["centres"][gate] + CONT_SIZE / 2 + POLY_TO_CONT
+        pad_left = min(x - CONT_SIZE / 2 - POLY_OVER_CONT, gate_left)
+        pad_right = max(x + CONT_SIZE / 2 + POLY_OVER_CONT, gate_left + switch_length)
+        draw.rect(GATPOLY, pad_left, bar_low, pad_right, bar_high)
+        cont_y = bar_low + POLY_OVER_CONT
+        draw.rect(CONT, x - CONT_SIZE / 2, cont_y, x + CONT_SIZE / 2, cont_y + CONT_SIZE)
+        draw.rect(METAL1, x - CONT_SIZE / 2, cont_y - METAL1_ENDCAP, x + CONT_SIZE / 2, switch["bottom"])
+        draw.rect(METAL1, min(edge, x), mid_y - CONT_SIZE / 2, max(edge, x), mid_y + CONT_SIZE / 2)
 
     # right column, top aligned with the switch pair
     follower_y = switch["top"] - follower_finger
