@@ -127,6 +127,9 @@ let m1_lp_ua = @n.xobs_lp.xcg.xm1.nsg13_lv_nmos[ids]*1e6
 let m1_hl_ua = @n.xobs_hl.xcg.xm1.nsg13_lv_nmos[ids]*1e6
 let m1_ratio = m1_hl_ua/m1_lp_ua
 print m1_lp_ua m1_hl_ua m1_ratio
+let m2_lp_ua = @n.xobs_lp.xcg.xm2.nsg13_lv_nmos[ids]*1e6
+let m2_hl_ua = @n.xobs_hl.xcg.xm2.nsg13_lv_nmos[ids]*1e6
+print m2_lp_ua m2_hl_ua
 let headroom_m1_lp_mv = 1e3*(@n.xobs_lp.xcg.xm1.nsg13_lv_nmos[vds] - @n.xobs_lp.xcg.xm1.nsg13_lv_nmos[vdss])
 let headroom_m2_lp_mv = 1e3*(@n.xobs_lp.xcg.xm2.nsg13_lv_nmos[vds] - @n.xobs_lp.xcg.xm2.nsg13_lv_nmos[vdss])
 let headroom_m3_lp_mv = 1e3*(@n.xobs_lp.xsw.xm3.nsg13_lv_nmos[vds] - @n.xobs_lp.xsw.xm3.nsg13_lv_nmos[vdss])
