@@ -6,9 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conv compress s11 ranges
 CROSSINGS := slow_cold_bcs fast_hot_lv fast_cold_lv slow_hot_hv
 GDS := build/gds/sylmix_core.gds
+comma := ,
+space := $(empty) $(empty)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid layout margins views typical table crossings unit test clean
+.PHONY: all deps gmid layout margins views typical table crossings bias_step unit test clean
 
 all: typical table
 
@@ -42,11 +44,13 @@ table:
 # each bench once at the crossings of the operating ranges, outside CI
 crossings: layout
 	@for bench in $(BENCHES); do \
-	    for corner in $(CROSSINGS); do \
-	        signoff sim tools/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
-	    done; \
+	    signoff sim tools/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 || exit 1; \
 	done
 	$(PYTHON) tools/crossings_table.py > doc/crossings.rst
+
+# the range-pin step response of the bias, outside CI
+bias_step: layout
+	signoff sim tools/crossings.toml bias_step --corner slow_cold,fast_hot --samples 0
 
 unit: deps gmid
 	$(PYTHON) -m pytest -q tests/cases
