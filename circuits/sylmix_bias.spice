@@ -37,14 +37,15 @@ xrsw vb_cg vb_lo rcom vss sg13_lv_nmos w=10u l=0.25u ng=1
 * one M1 finger (12.5u) at a quarter of the core density, gm/ID near 24 against 18.
 * The RF node sits 55 mV (LP) and 90 mV (HL) below rrf for that reason.
 xrm1 rcom vb_cg rrf vss sg13_lv_nmos w=12.5u l=0.13u ng=1
-* 30.7 kohm, 0.34 V at 11 uA: the RF node follows this I*R and not a VGS difference.
-* It sits high enough to keep M2 out of triode in HL at fast_hot.
-xr_rf rrf vss vss rppd w=1u l=118u
+* 31.5 kohm, 0.35 V at 11 uA: the RF node follows this I*R and not a VGS difference.
+* It sits high enough to keep M2 out of triode in HL at fast_hot, also at 1.08 V;
+* the switches at slow_hot pay for each mV it rises
+xr_rf rrf vss vss rppd w=1u l=121u
 
 * vb_sink replica
 * one M1 finger at the core density (gm/ID 18 LP, 15 HL), so that rsink follows the RF node
 xrm1s vb_sink vb_cg rsink vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 * one M2 finger, 1/16 of the core sink; its drain at the RF node's voltage keeps
 * the drain-induced threshold shift out of the ratio
-xrm2 rsink vb_sink vss vss sg13_lv_nmos w=6u l=0.25u ng=1
+xrm2 rsink vb_sink vss vss sg13_lv_nmos w=6u l=0.2u ng=1
 .ends sylmix_bias

@@ -6,7 +6,7 @@ import gdstk
 
 # device sizes: total width (um), length (um), fingers
 M1 = dict(w=200.0, l=0.13, nf=16)           # common-gate transconductor
-M2 = dict(w=96.0, l=0.25, nf=16)            # current sink under it
+M2 = dict(w=96.0, l=0.2, nf=16)             # current sink under it
 SWITCH = dict(w=160.0, l=0.25, nf=16)       # M3 and M4, each
 RANGE_SWITCH = dict(w=20.0, l=0.13, nf=2)   # PMOS range switches, each
 FOLLOWER = dict(w=120.0, l=0.5, nf=12)      # IF followers, each
