@@ -22,22 +22,23 @@ that now covers it. A finding marked for a later part is built with that part.
      - The quarter-ratio sink fault is aimed at s11 (Rin near 250 ohm). The fault
        that must move a model figure is a follower sink at an eighth of its
        current. Each fault's figure is worked by hand before its row is chosen.
-     - Not built yet: the faults come with the model. Listed in signoff/pending.
+     - The quarter-ratio sink fault (tests/faults/quarter_sink_mirror.patch, its hand
+       figure in its header) fails s11 in ``signoff run``. The follower-sink
+       fault comes with the model and stays listed in signoff/pending.
    * - R2
      - The time budget assumed the schematic. On the extracted core every finger
        is a transistor, so the run grows 4 to 7 times and passes 2 hours on 2 cores.
      - high
      - The core is kept to 10 transistors of wide fingers (84 fingers in all), conv
        is 200 ns with a 50 ns window, and one conv and one s11 run are timed.
-     - CPU times and the extracted-run estimate in the design notes (section
-       "Simulation time"); CI duration.
+     - CPU time of one extracted conv run and the wall time of the whole CI in the
+       design notes (section "Simulation time").
    * - R3
      - A long-channel follower loads the load node with its gate-to-bulk
        capacitance (about 10 pF at L = 2 um), which costs 10 dB at 60 MHz.
      - high
-     - Followers at L = 0.5 um and 40 um wide. The load node carries
-       0.28 pF at typical (budget 0.6 pF). The follower sink's VDS against VDSsat
-       is read from .op at typical and slow_hot.
+     - Followers at L = 0.5 um, now 120 um wide for gain. The follower sinks'
+       VDS less VDSsat is judged by the headroom row at every corner.
      - conv at every corner (gain_lp, function); operating point tables at
        typical and slow_hot in the design notes.
    * - R4
@@ -71,8 +72,9 @@ that now covers it. A finding marked for a later part is built with that part.
      - medium
      - vb_sink comes from the replica stack, whose replica M2 has its drain at
        the RF node's voltage. Replica fingers equal the core's.
-     - conv prints M2's current at every corner (m2_ua); operating point tables
-       show the replica M2 at the same VDS as M2.
+     - the ranges bench prints M2's current in both ranges at every corner
+       (m2_lp_ua, m2_hl_ua, from its observer copies); operating point tables show
+       the replica M2 at the same VDS as M2.
    * - R8
      - The plan gave rsil as 11 % of process where the kit's corners give 14 %.
      - low
@@ -86,3 +88,34 @@ that now covers it. A finding marked for a later part is built with that part.
        project rows: the HL over LP current of M1 within 1.8 to 2.2, and the IF
        common mode of HL less LP within 50 mV.
      - ranges bench, rows range_current_ratio and range_if_cm.
+   * - C2
+     - Headroom was spent in the wrong place: at typical in HL, M2 was in triode
+       (VDS 0.217 V against VDSsat 0.241 V) and M1 had 22 mV in LP, while the
+       switches held 0.475 V against 0.125 V.
+     - medium
+     - The bias stack rose (rppd 9.6 kohm above vb_cg, 31.5 kohm under the
+       replica), which moved headroom from the switches to M1 and M2, and M2 went
+       to 96/0.2 um for a lower VDSsat. The aim of 50 mV is not met everywhere:
+       the design notes ("Headroom") give the split.
+     - project rows headroom (every corner) and headroom_fast_hot_low_supply
+       (the crossing of fast transistors with 1.08 V), both from the ranges bench.
+   * - C3
+     - The drawn core adds capacitance at the RF, common and load nodes where
+       gain_lp and s11 are decided.
+     - high
+     - The core was floorplanned and carried as wire loads, then drawn
+       (tools/layout_core.py). Every transistor row is judged on the extracted
+       core. The extraction first showed a switch dummy counted with the whole
+       common node's junction, which cost 0.9 dB; the dummies are now off
+       devices on vss (design notes, "Design failures").
+     - signoff/sylmix_core.toml (drc, lvs, pex, the swapped-drain fault), and
+       every row of signoff/sylmix.toml on the extracted core.
+   * - C4
+     - Each replica stack of the bias is a local feedback loop (xrm2 on vb_sink,
+       xrm1 on vb_cg).
+     - low
+     - A range-pin step at slow_cold and fast_hot, on the extracted core, shows
+       vb_sink jump and settle with one overshoot and no ringing, and vb_cg move
+       by at most 3.4 mV.
+     - bias_step bench (``make bias_step``), recorded in the design notes
+       ("Bias loops").
