@@ -3,7 +3,8 @@ Corner crossings
 
 The locked corners pair slow with cold or hot at 1.08 V and fast with 1.32 V. The crossings
 below take other combinations from the same ranges. Every bench runs once at each of them,
-on the schematic, through tools/crossings.toml (``make crossings``).
+with the extracted core, through tools/crossings.toml (``make crossings``, outside CI).
+This table is written by tools/crossings_table.py from those runs.
 
 .. list-table::
    :header-rows: 1

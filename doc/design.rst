@@ -34,14 +34,15 @@ We worked down the stack from the match, then up from the headroom at 1.08 V.
      - gm/ID near 18 S/A at 0.68 mA, so 1/(gm+gmb) is about 70 ohm in LP and
        the RF node stays small. L is minimum for fT (44 GHz at gm/ID 20).
    * - M2 (sink)
-     - 128/1 um, 16
-     - gm/ID near 10 S/A keeps its noise current well under M1's. L = 1 um
-       gives output resistance and a low threshold, which keeps the vb_sink
-       leg's headroom at 1.08 V.
+     - 96/0.25 um, 16
+     - W/L near 380 keeps its VDSsat near 0.2 V at 1.3 mA when hot, so it stays
+       out of triode in HL (review C2). Short L rather than more width, because
+       its drain junction sits on the RF node.
    * - M3, M4 (switches)
      - 160/0.25 um, 16 each
      - gm/ID near 20 S/A at balance in LP (2.0 A/m). Larger pairs load the
-       common node and the LO gates (see "Design failures").
+       common node and the LO gates (see "Design failures"). One 10 um finger
+       at each end of the array is an off dummy, gate and outer side on vss.
    * - RL (load)
      - rsil 1/131 um, about 0.92 kohm
      - 0.30 V drop at 0.33 mA per side. 1 um wide for matching.
@@ -49,8 +50,10 @@ We worked down the stack from the match, then up from the headroom at 1.08 V.
      - rsil 1/131 um behind 20/0.13 um PMOS
      - Halves the load in HL, so the drop stays near 0.30 V at twice the current.
    * - Followers
-     - 40/0.5 um, 4
+     - 120/0.5 um, 12
      - L at most 0.5 um keeps their gate-to-bulk load on the load node small.
+       gm/ID near 19 S/A gives a gain of 0.7 into 1 kohm, and the lower VGS
+       leaves the sink more VDS.
    * - Follower sinks
      - 30/1 um, 4
      - 7.5 times the iref diode, about 0.18 mA each.
@@ -62,9 +65,10 @@ We worked down the stack from the match, then up from the headroom at 1.08 V.
        Ratios are set by finger count.
 
 The bias generator has two legs below the PMOS mirror. The first (11 uA) runs
-from vb_lo through a 5 kohm rppd to vb_cg, then through one switch finger and one
-M1 finger into a 28 kohm rppd. The RF node then sits at that fixed I*R less a small
-VGS step, near 0.25 V at every corner, and M1 keeps about 0.16 V across it. The
+from vb_lo through a 9.6 kohm rppd to vb_cg, then through one switch finger and one
+M1 finger into a 30.7 kohm rppd. The RF node then sits at that fixed I*R less a small
+VGS step, near 0.27 V in LP and 0.24 V in HL at every corner, and M1 keeps about
+0.2 V across it. The
 second leg (42 uA in LP, doubled in HL by a copy switched in at its drain) is the
 vb_sink replica, one M1 finger on one M2 finger, with M2's gate on the M1 drain.
 Its M2 then sits within a few mV of the RF node's voltage (review R7), and the
@@ -87,60 +91,183 @@ nets at 60 MHz and 2.44 GHz.
 Load node and follower (review R3)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The load node's budget is 0.6 pF. It measures 281 fF at typical and
-294 fF at slow_hot, both in LP, so its pole sits well above 1 GHz with
-0.92 kohm and costs nothing at 60 MHz. The follower sink (xms_p) keeps
-0.50 V across it against a VDSsat of 0.19 V at typical, and
-0.31 V against 0.23 V at slow_hot, where the body effect lifts the
-follower's threshold.
+The load node's budget is 0.6 pF. On the schematic it measures 326 fF at typical
+and 340 fF at slow_hot, both in LP, so its pole sits well above 1 GHz with
+0.92 kohm and costs nothing at 60 MHz. The extracted core adds 43 fF of wiring
+to out_p. The follower sink (xms_p) keeps 0.56 V across it against a VDSsat of
+0.19 V at typical, and 0.37 V against 0.23 V at slow_hot, where the body effect
+lifts the follower's threshold.
 
 RF node (review R4)
 ~~~~~~~~~~~~~~~~~~~
 
-The RF node was budgeted at 0.45 pF. At typical it measures 357 fF in LP
-and 458 fF in HL (M1's gate-source and source junction, M2's drain, the
-estimated 30 fF of wiring, and the far side of C_rf). C_rf itself is 10 pF
-(6.5 ohm at 2.44 GHz) and is in series in every S11 run. LP holds its budget at
-every corner we read (375 fF at slow_hot). HL exceeds it (520 fF at slow_hot)
-because M2's drain junction grows as it is pushed toward triode at 1.3 mA, but
-HL's lower input resistance leaves S11 at -11.9 dB there, so we keep M2's size,
-which LP's match and noise need.
+The RF node was budgeted at 0.45 pF. On the schematic it measures 299 fF in LP and
+329 fF in HL at typical, and 306 fF and 341 fF at slow_hot (M1's gate-source and
+source junction, M2's drain, and the far side of C_rf). The extracted core adds
+34 fF of wiring, 21 fF of it to the common node across M1. C_rf itself is 10 pF
+(6.5 ohm at 2.44 GHz) and is in series in every S11 run.
 
 Gain budget
 -----------
 
 At typical in LP, a one-off run of the conv deck that also saved M1's and the
-switches' currents (outside CI, with the first switch pair) split the conversion
-as follows. M1 carries 0.77 of the ideal RF current emf/(Rs+Rin),
-and 0.74 of that reached the switches with the first, larger switch pair, the
-rest going into the common node's capacitance. The switches turned 0.73 of the
-ideal 2/pi into IF current, and the follower passes 0.60 of the load voltage.
-The smaller pair and 2 pF LO coupling raised the gain from 9.1 dB to 10.6 dB.
+switches' currents (outside CI, with the first switch pair and 40 um followers)
+split the conversion as follows. M1 carries 0.77 of the ideal RF current
+emf/(Rs+Rin), and 0.74 of that reached the switches with the first, larger switch
+pair, the rest going into the common node's capacitance. The switches turned 0.73
+of the ideal 2/pi into IF current, and the follower passed 0.60 of the load
+voltage. The smaller pair and 2 pF LO coupling raised the gain from 9.1 dB to
+10.6 dB, and 120 um followers (gain 0.7 into 1 kohm) added about 1 dB more.
+
+Headroom (review C2)
+--------------------
+
+The review found M2 in triode in HL at typical (VDS 0.217 V against VDSsat
+0.241 V) while the switches held 0.475 V against 0.125 V. The bias stack is
+set by two rppd: the one under the replica sets the RF node by I*R, and so M2's
+VDS; the one between vb_lo and vb_cg sets M1's VDS over the difference of M1's
+and a switch finger's VGS. Both were raised (28 to 31.5 kohm, 5 to 9.6 kohm), so
+the common node rose and the switches gave their excess to M1 and M2, and M2
+went from 128/1 um to 96/0.2 um, which lowers its VDSsat in HL from 0.24 V to
+0.18 V at typical. The switches at slow_hot pay for every millivolt the stack
+rises, so the stack stops where their headroom meets M1's there.
+
+The ranges bench prints each device's VDS less VDSsat in both ranges from its
+observer copies, and the project row headroom judges the least of them at every
+corner. In the ``signoff run`` of "Results across corners" the least figure is
+33 mV (M2, HL, fast_hot) and the others are 36 mV (M1, HL, slow_hot), 50 mV
+(typical), 65 mV (fast_cold) and 66 mV (slow_cold). At slow_hot the switches keep
+52 mV in LP. The aim of 50 mV is therefore met at typical, fast_cold and
+slow_cold only; M1 and M2 in HL at the hot corners are 14 to 17 mV short of it.
+The crossing of fast transistors with 1.08 V is the tightest case (14 mV,
+M2 in HL) and is kept as the project row headroom_fast_hot_low_supply.
+
+The drawn core (review C3)
+--------------------------
+
+The core was floorplanned first. Its wire loads were estimated from strap and bus
+lengths at the kit's Metal1 and Metal2 capacitance (rfn 40 fF, com 40 fF,
+out_p and out_n 30 fF each, lo_gp and lo_gn 25 fF each) and carried in the
+schematic while the corners were closed. They left with the drawn core.
+
+tools/layout_core.py draws sylmix_core with gdstk from the kit's rules written as
+named constants (``make layout`` writes build/gds/sylmix_core.gds). The stack on
+the left holds M2, M1 and the switch pair, bottom to top, each row one diffusion
+with its strips shared between fingers, and the channels between them carry
+vb_sink, rfn, vb_cg, com and the LO gates. M1 and M2 face each other across the
+rfn track rather than share one diffusion, because their fingers differ in width
+(12.5 um and 6 um); each row shares its own strips. M3 and M4 are an ABBA array of
+two-finger units with an off dummy at each end. The follower sinks and the
+followers, each an ABBA pair, stand in a column on the right, with a substrate tie
+strip between the two columns. Above them the rsil loads are 22 straight 26.2 um
+segments, five in series for each of RL and RL2 on each side, interleaved so that
+each p and n pair shares a centroid, with a dummy segment at each end. The range
+switches sit over the supply end of the loads in their own NWell, and a Metal3
+strap brings the supply down to the followers. A substrate ring closes the core.
+
+.. image:: layout.png
+   :width: 60%
+
+The picture is made from the GDS by ``tools/layout_png.py`` (``make views``).
+
+``signoff run signoff/sylmix_core.toml`` passes DRC (the kit's KLayout deck),
+LVS (14 devices and 13 ports) and extraction on that GDS: 4887 um2, and 344 fF of
+wiring capacitance. By node, summed over every coupling, the wiring is 61 fF on
+com, 43 fF and 40 fF on out_p and out_n, 34 fF on rfn and 17 fF and 15 fF on
+the LO gates, against the estimates above. The configuration's one row is LP
+conversion gain with the extracted core (10.20 dB worst, slow_hot), and its fault,
+the switch drains exchanged in the layout script, fails LVS.
+
+``tools/layout_margins.py`` reads the GDS for the datasheet's layout figures (it
+gates nothing, since the DRC deck judges those rules). On the drawn core the
+farthest N+ active outside NWell is 12.4 um from a substrate tie (LU.b allows
+20 um), the smallest space beside a wide Metal1 line is 1.305 um (0.22 um
+required) and beside a wide Metal2 line 0.300 um over a 43.5 um run (0.24 um
+required).
+
+Every transistor row below is judged on the extracted core. Against the
+schematic without wire loads (``signoff sim signoff/sylmix.toml conv s11
+--schematic --samples 0 --corner slow_hot,fast_cold,typical``), LP gain fell
+0.56 dB at slow_hot (10.76 to 10.20 dB), held at typical (11.32 to 11.34 dB) and
+rose 0.31 dB at fast_cold (10.15 to 10.46 dB), where HL gain rose 0.93 dB (4.25 to
+5.18 dB). S11 at slow_hot in LP went from -10.24 to -9.85 dB. The kit simulates
+schematic transistors with its pre-layout estimate of overlap capacitance and the
+extracted fingers without it, which is why the fast corners gained.
+
+Bias loops (review C4)
+----------------------
+
+``make bias_step`` runs benches/bias_step.sp at slow_cold and fast_hot with the
+extracted core: the range pin steps from LP to HL at 1 us and back at 5 us, with
+the RF and LO ports at rest. vb_cg and vb_lo have no range switch, so vb_cg only
+sees the disturbance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, edge
+     - vb_sink step
+     - Overshoot
+     - Settled to 1 % of the step
+     - vb_cg excursion, back within 1 mV
+   * - slow_cold, LP to HL
+     - +48.0 mV
+     - 19.1 mV (40 %)
+     - 28 ns
+     - 1.9 mV, 10 ns
+   * - slow_cold, HL to LP
+     - -48.0 mV
+     - 6.5 mV (14 %)
+     - 30 ns
+     - 1.1 mV, 9 ns
+   * - fast_hot, LP to HL
+     - +65.3 mV
+     - 45.3 mV (69 %)
+     - 34 ns
+     - 3.6 mV, 401 ns
+   * - fast_hot, HL to LP
+     - -65.3 mV
+     - 18.7 mV (29 %)
+     - 37 ns
+     - 2.3 mV, 394 ns
+
+Neither node rings: each passes its final value once (the bench counts
+crossings of the final value with 1 mV of hysteresis) and returns to it without
+passing back. A dump of the fast_hot waveform before the last change of M2's
+length showed vb_sink reach its peak within 4 ns of the edge, as the switched-in
+mirror copy and its PMOS switch kick the node, and then fall back as a single
+exponential of about 8 ns. The range pin is static in use, so the overshoot
+costs nothing; the settling times are the figures for the datasheet.
+
+.. include:: crossings.rst
+
+Every locked row holds at every crossing, and the project rows too after M2's
+change above. The LP gain aim (9.5 dB) holds everywhere (9.70 dB at slow_cold_bcs).
+The S11 aim (-10 dB) holds at every crossing (-10.04 dB at fast_hot_lv) but not at
+the locked slow_hot corner (see below).
 
 Simulation time (review R2)
 ---------------------------
 
-One conv run at typical takes 4.8 s of CPU on the schematic, and one s11 run
-2.5 s (ngspice 45, one thread, the decks of ``make typical`` rerun by hand).
-sylmix_core holds 10 transistors with 84 fingers in all. The extracted core will
-hold one device per finger, so ``tools/finger_timing.py`` reruns those decks with
-each finger of the core as its own instance: conv then takes 18.9 s and s11
-10.3 s. A whole ``signoff run`` took 8.8 CPU-minutes on the schematic (1.6
-minutes with -j 6). With every run but the 60 mismatch samples on the extracted
-core, we expect about 15 CPU-minutes, and about 25 if the mismatch runs are
-extracted too, which is under 5 minutes with -j 6.
-
-Note that the unfolded netlist gave an S11 about 1 dB worse (-9.4 dB against
--10.3 dB at typical in LP), because each finger then has its own unshared
-junctions. The drawn core must share source and drain diffusions.
+One conv run at typical takes 4.8 s of CPU on the schematic. With the extracted
+core (124 devices and their wiring capacitance) it takes 44.7 s of CPU (ngspice
+45, one thread, the run folder of the ``signoff run`` below rerun by hand on an
+idle machine), where the finger-unfolded schematic had led us to expect 18.9 s.
+The whole ``signoff run signoff/sylmix.toml`` (every row at every corner on the
+extracted core, 60 mismatch samples, two faults) took 8.5 minutes of wall time
+and 64 CPU-minutes on 8 cores, and ``signoff run signoff/sylmix_core.toml`` took
+55 s. The whole CI (.ci/run on a clean clone with an empty HOME, 8 cores) took
+CI_WALL of wall time.
 
 Results across corners
 ----------------------
 
-The first full ``signoff run signoff/sylmix.toml`` on the schematic (every
-corner, 30 mismatch samples at slow_cold and slow_hot) gave the worst case of
-each row below. Every transistor row is met. The model's rows are not measured
-yet.
+The figures below come from ``signoff run signoff/sylmix.toml -j 8`` on
+2026-12-24 with the design as committed (every corner, 30 mismatch samples at
+slow_cold and slow_hot), with the extracted sylmix_core and the bias and coupling
+schematics. (signoff's values.csv marks these rows "schematic", since the bias and
+coupling cells have no layout; each run's cells.spice holds the extracted core.)
+Every transistor row is met. The model's rows are not measured yet.
 
 .. list-table::
    :header-rows: 1
@@ -149,43 +276,87 @@ yet.
      - Worst
      - Where
      - Limit
+     - Netlist
    * - gain_lp
-     - 9.44 dB
-     - fast_cold
+     - 10.20 dB
+     - slow_hot
      - at least 8 dB
+     - extracted core
    * - function (HL)
-     - 2.88 dB
+     - 5.18 dB
      - fast_cold
      - at least 0 dB
+     - extracted core
+   * - function_typical
+     - 7.26 dB (HL)
+     - typical
+     - at least 0 dB
+     - extracted core
    * - s11
-     - -9.42 dB
+     - -9.85 dB
      - slow_hot, LP
      - at most -8 dB
+     - extracted core
    * - compression_hl
-     - -0.16 dB
+     - -0.23 dB
      - slow_hot
      - within 1 dB
+     - extracted core
+   * - power_lp
+     - 1.363 mW
+     - typical
+     - at most 1.5 mW
+     - extracted core
+   * - power_hl
+     - 2.203 mW
+     - typical
+     - at most 4 mW
+     - extracted core
    * - mismatch_gain_lp
-     - 10.05 dB
-     - slow_hot, sample 25
+     - 8.08 dB
+     - slow_hot, sample 3
      - at least 7 dB
+     - extracted core
    * - mismatch_offset_lp
-     - 3.3 mV
-     - slow_hot, sample 29
+     - 2.80 mV
+     - slow_cold, sample 8
      - within 40 mV
+     - extracted core
    * - range_current_ratio
-     - 1.946
+     - 1.959
      - fast_hot
      - 1.8 to 2.2
+     - extracted core
    * - range_if_cm
-     - -11.5 mV
-     - slow_cold
+     - -13.6 mV
+     - slow_hot
      - within 50 mV
+     - extracted core
+   * - headroom
+     - 32.8 mV
+     - fast_hot
+     - at least 0 mV
+     - extracted core
+   * - headroom_fast_hot_low_supply
+     - 14.4 mV
+     - fast_hot at 1.08 V
+     - at least 0 mV
+     - extracted core
+
+The S11 aim of -10 dB is missed by 0.15 dB at slow_hot in LP, where M1's gm/ID
+falls with temperature. The two ways to close it were tried on the schematic and
+rejected (see "Design failures"): M1 wider (240 um reached -10.00 dB and loads the
+RF node) or 9 % more current (power_lp rose to 1.45 mW of its 1.5 mW at typical,
+and the gain fell 0.5 dB with the load drop). The locked row (-8 dB) keeps
+1.85 dB.
+
+The worst mismatch sample at slow_hot loses 2.1 dB against the nominal run: its
+bias stack sits 15 mV higher and its M1 carries 6 % more current, so the switches
+keep 0.14 V across them instead of 0.20 V and come close to triode. The locked
+row (7 dB) keeps 1.08 dB.
 
 HL gain is lowest at the fast corners, where rsil is 14 % low and the HL load
-is halved as well. We have not yet split that loss into its parts. It has
-margin against its row, which only asks for conversion, and it is the first
-thing the corner work will look at.
+is halved as well.
 
 Design failures
 ---------------
@@ -219,3 +390,27 @@ Mirror finger width
   about 15 % per micron of finger width there. A half-width copy of the iref
   diode also ran about 14 % low at slow_cold. Every mirror finger now keeps one
   width, and ratios are set by finger count.
+
+Switch dummies on the common node
+  The first drawn switch array ended in dummies with their gate and both sides on
+  com, which LVS drops. The extractor then gave one dummy's unshared side the
+  whole common node's junction (72.6 um2 and 735 um of perimeter) on top of each
+  finger's own share, and LP gain at slow_hot (M2 then at L = 0.25 um) fell from 10.96 dB (the schematic
+  with the loads split as drawn) to 9.58 dB; with those two dummy lines deleted
+  from the extracted netlist it was 10.51 dB. The dummies are now off devices,
+  gate and outer side on vss, and stand in the switch schematic as xdum.
+
+M2 in triode at the crossing of fast transistors with 1.08 V
+  The first crossings run left M2 1.3 mV into triode in HL at ff, 1.08 V, 85 C,
+  with 96/0.25 um. At L = 0.2 um it kept 6.7 mV, and the RF node raised by 8 mV
+  (31.5 kohm under the replica) gave 14.4 mV. The case is now the project row
+  headroom_fast_hot_low_supply.
+
+Headroom and margin trade studies
+  On the schematic, while the corners were closed: M2 at L = 0.5 um (128, 160 and
+  200 um wide) and at 128/0.35 um needed more drain junction on the RF node for
+  the same VDSsat than the short device and were not kept; M1 at 240 um brought
+  S11 at slow_hot to only -10.00 dB; 9 % more M1 current took power_lp to 1.45 mW
+  and cost 0.5 dB of gain through the load drop; 24 um follower sinks, for more
+  VDS, cost 0.7 dB. None was kept.
+

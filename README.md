@@ -23,25 +23,34 @@ inductor and no tail source.
   iref, range_hl ──> bias: vb_cg, vb_lo, vb_sink (x1 LP, x2 HL), range switch drive
 ```
 
-## Results at typical
+## Results
 
-Schematic netlists with estimated wire loads, tt, 1.2 V, 27 C, -40 dBm RF, made by
-`make` (one `signoff sim` run per bench at the typical corner; the Run column
-names it).
+From `signoff run signoff/sylmix.toml -j 8` on 2026-12-24 (the run of "Results
+across corners" in doc/design.rst): the extracted sylmix_core with the bias and
+coupling schematics, every corner, 30 mismatch samples at slow_cold and
+slow_hot, -40 dBm RF. Typical is tt, 1.2 V, 27 C.
 
-| Figure | LP | HL | Unit | Limit | Run |
-|---|---|---|---|---|---|
-| Conversion gain, -40 dBm RF | 10.53 | 5.45 | dB | at least 8 (LP) | sim conv, typical |
-| Supply power with bias and buffer | 1.36 | 2.19 | mW | at most 1.5 (LP), 4 (HL) | sim conv, typical |
-| S11, worst of 2.40, 2.44, 2.48 GHz | -10.33 | -12.54 | dB | at most -8 | sim s11, typical |
-| Gain change at -26 dBm RF | - | -0.03 | dB | within 1 (HL) | sim compress, typical |
-| M1 current, HL over LP | 1.96 | (both) |  | 1.8 to 2.2 (project row) | sim ranges, typical |
-| IF common mode, HL less LP | -9.41 | (both) | mV | within 50 (project row) | sim ranges, typical |
+| Row | Typical LP | Typical HL | Worst | Where | Limit | Netlist |
+|---|---|---|---|---|---|---|
+| gain_lp, conversion gain (dB) | 11.34 | - | 10.20 | slow_hot | at least 8 | extracted core |
+| function, conversion gain (dB) | 11.34 | 7.26 | 5.18 | fast_cold, HL | at least 0 | extracted core |
+| s11, worst of 2.40, 2.44, 2.48 GHz (dB) | -10.77 | -13.89 | -9.85 | slow_hot, LP | at most -8 | extracted core |
+| compression_hl, gain change at -26 dBm (dB) | - | -0.05 | -0.23 | slow_hot | within 1 | extracted core |
+| power_lp, power_hl (mW) | 1.363 | 2.203 | - | typical only | at most 1.5 (LP), 4 (HL) | extracted core |
+| mismatch_gain_lp (dB) | - | - | 8.08 | slow_hot, sample 3 | at least 7 | extracted core |
+| mismatch_offset_lp (mV) | - | - | 2.80 | slow_cold, sample 8 | within 40 | extracted core |
+| range_current_ratio, M1 current HL over LP (project) | 1.971 | (both) | 1.959 | fast_hot | 1.8 to 2.2 | extracted core |
+| range_if_cm, IF common mode HL less LP (mV, project) | -10.3 | (both) | -13.6 | slow_hot | within 50 | extracted core |
+| headroom, least VDS less VDSsat (mV, project) | 50.3 | (both) | 32.8 | fast_hot | at least 0 | extracted core |
+| headroom_fast_hot_low_supply (mV, project) | - | - | 14.4 | fast_hot at 1.08 V | at least 0 | extracted core |
 
-Every transistor row also holds at the four other corners and in the 30
-mismatch samples at 1.08 V slow (doc/design.rst, "Results across corners"). The
-model, the core layout and the planned faults are not built yet, and
-signoff/pending lists them with every unmet row.
+The drawn core passes DRC, LVS and extraction (`signoff run
+signoff/sylmix_core.toml`: 4887 um2, 344 fF of wiring). The crossings of the
+operating ranges, the bias step response and the layout margins are in
+doc/design.rst. The model, the datasheet and the follower-sink fault are not
+built yet, and signoff/pending lists them with the model's rows.
+
+![sylmix_core as drawn](doc/layout.png)
 
 ## Ports
 
@@ -56,11 +65,15 @@ signoff/pending lists them with every unmet row.
 
 ## Commands
 
-    make          # the typical benches, then the results table above
-    make test     # CI: unit tests, then `signoff run signoff/sylmix.toml` and the pending list
+    make          # the layout, the typical benches, then a results table from them
+    make test     # CI: unit tests, the layout, `signoff run` on each configuration in signoff/, and the pending list
 
 `make test` installs the Python packages in requirements.txt and builds the gm/ID
-tables from the kit before it tests. `.ci/run` calls it.
+tables from the kit and the core's GDS before it tests. `.ci/run` calls it.
+Outside CI: `make layout` writes build/gds/sylmix_core.gds, `make views` draws
+doc/layout.png from it, `make margins` prints its LU.b and wide-metal figures,
+`make crossings` runs every bench at the four crossings and writes
+doc/crossings.rst, and `make bias_step` runs the range-pin step.
 
 ## Required tools
 
@@ -68,6 +81,7 @@ tables from the kit before it tests. `.ci/run` calls it.
   signed off. `SIGNOFF OPEN` means that everything that failed is on
   signoff/pending.
 - ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
+- KLayout, Magic and Netgen, which signoff runs for DRC, extraction and LVS.
 - Python 3.11 with the packages in requirements.txt.
 
 ## Layout of the repository
@@ -75,8 +89,8 @@ tables from the kit before it tests. `.ci/run` calls it.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the top cell sylmix |
-| benches/ | ngspice decks conv, compress, s11, ranges, and measure.py, which turns their waveforms into figures |
-| signoff/ | sylmix.toml, the locked sylmix.limits.toml, and pending |
-| tools/ | gm/ID sweep, operating point table, results table, finger-unfolded timing |
+| benches/ | ngspice decks conv, compress, s11, ranges and bias_step, and measure.py, which turns their waveforms into figures |
+| signoff/ | sylmix.toml, the locked sylmix.limits.toml, sylmix_core.toml (the drawn core) and pending |
+| tools/ | core layout script, layout margins and picture, gm/ID sweep, operating point table, results and crossings tables, finger-unfolded timing |
 | tests/ | unit tests (cases/) and planted faults (faults/) |
-| doc/ | design notes, review table, gm/ID plot, operating point tables |
+| doc/ | design notes, review table, crossings table, gm/ID plot, layout picture, operating point tables |
