@@ -257,7 +257,8 @@ The whole ``signoff run signoff/sylmix.toml`` (every row at every corner on the
 extracted core, 60 mismatch samples, two faults) took 8.5 minutes of wall time
 and 64 CPU-minutes on 8 cores, and ``signoff run signoff/sylmix_core.toml`` took
 55 s. The whole CI (.ci/run on a clean clone with an empty HOME, 8 cores) took
-CI_WALL of wall time.
+10.3 minutes of wall time (619 s; ``make test`` with the unit tests, the layout and
+both configurations).
 
 Results across corners
 ----------------------

@@ -154,17 +154,10 @@ def test_missing_file(tmp_path):
     assert len(result.stderr.strip().splitlines()) == 1
 
 
-def test_empty_file(tmp_path):
-    path = tmp_path / "empty.gds"
-    path.write_bytes(b"")
-    result = run(path)
-    assert result.returncode != 0
-    assert len(result.stderr.strip().splitlines()) == 1
-
-
-def test_garbled_file(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"not a stream file\n")
+@pytest.mark.parametrize("content", [b"", b"not a stream file\n"], ids=["empty", "garbled"])
+def test_unreadable_file(tmp_path, content):
+    path = tmp_path / "bad.gds"
+    path.write_bytes(content)
     result = run(path)
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1
