@@ -21,7 +21,7 @@ Every device was sized from the project's own gm/ID and fT tables
 Sizing
 ------
 
-We worked down the stack from the match, then up from the headroom at 1.08 V.
+The sizing works down the stack from the match, then up from the headroom at 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +251,8 @@ Simulation time (review R2)
 
 One conv run at typical takes 4.8 s of CPU on the schematic. With the extracted
 core (124 devices and their wiring capacitance) it takes 44.7 s of CPU (ngspice
-45, one thread, the run folder of the ``signoff run`` below rerun by hand on an
-idle machine), where the finger-unfolded schematic had led us to expect 18.9 s.
+45, one thread, the run folder of the ``signoff run`` below rerun alone with ngspice on an
+idle machine), against 18.9 s expected from the finger-unfolded schematic.
 The whole ``signoff run signoff/sylmix.toml`` (every row at every corner on the
 extracted core, 60 mismatch samples, two faults) took 8.5 minutes of wall time
 and 64 CPU-minutes on 8 cores, and ``signoff run signoff/sylmix_core.toml`` took
