@@ -29,7 +29,8 @@ xsw_sink vb_sink range_b sh vdd sg13_lv_pmos w=40u l=0.13u ng=4
 
 * vb_cg and vb_lo leg
 * 9.6 kohm, 0.11 V at 11 uA: vb_lo above vb_cg adds to the 0.12 V that M1's VGS
-* exceeds the switches' VGS, and gives M1 about 0.2 V across it, 35 mV or more over VDSsat
+* exceeds the switches' VGS, and gives M1 about 0.2 V across it, 33 mV or more over VDSsat
+* at the five corners (17 mV in HL with fast transistors at 1.08 V)
 xr_lo vb_lo vb_cg vss rppd w=1u l=37u
 * one switch finger, 10u at L=0.25u; holds the replica M1 drain at the common node's
 * voltage and hangs below vb_cg, so it costs no headroom
@@ -37,7 +38,7 @@ xrsw vb_cg vb_lo rcom vss sg13_lv_nmos w=10u l=0.25u ng=1
 * one M1 finger (12.5u) at a quarter of the core density, gm/ID near 24 against 18.
 * The RF node sits 55 mV (LP) and 90 mV (HL) below rrf for that reason.
 xrm1 rcom vb_cg rrf vss sg13_lv_nmos w=12.5u l=0.13u ng=1
-* 31.5 kohm, 0.35 V at 11 uA: the RF node follows this I*R and not a VGS difference.
+* 31.5 kohm, 0.34 V at 10.9 uA: the RF node follows this I*R and not a VGS difference.
 * It sits high enough to keep M2 out of triode in HL at fast_hot, also at 1.08 V;
 * the switches at slow_hot pay for each mV it rises
 xr_rf rrf vss vss rppd w=1u l=121u

@@ -415,3 +415,9 @@ Headroom and margin trade studies
   and cost 0.5 dB of gain through the load drop; 24 um follower sinks, for more
   VDS, cost 0.7 dB. None was kept.
 
+Device probes on the extracted core
+  The first conv run with the extracted core stopped at its operating point,
+  because it printed M1's and M2's currents through their schematic instance
+  names, and the extracted core names its fingers X0 to X123. conv now prints
+  node voltages only, and the ranges bench prints M1's and M2's currents from its
+  observer copies of the core blocks, whose names do not change with extraction.

@@ -52,7 +52,6 @@ def main(argv):
 
     # the deck's device probes name the folded instances, so they are dropped here
     deck = [line for line in (folder / "run.sp").read_text().splitlines() if "@n." not in line]
-    deck = [re.sub(r"\b(m1_ua|m2_ua)\b", "", line) if line.startswith("print") else line for line in deck]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit",
                 folder / ".spiceinit")
