@@ -10,7 +10,7 @@ comma := ,
 space := $(empty) $(empty)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid layout margins views typical table crossings bias_step unit test clean
+.PHONY: all deps gmid layout margins views typical table crossings bias_step datasheet two_tone model_check unit test clean
 
 all: typical table
 
@@ -51,6 +51,33 @@ crossings: layout
 # the range-pin step response of the bias, outside CI
 bias_step: layout
 	signoff sim tools/crossings.toml bias_step --corner slow_cold,fast_hot --samples 0
+
+# the datasheet's sweeps at typical on the extracted core (gain against RF and LO power, S11
+# across 2.30-2.60 GHz), the model at typical for its curve, and their plots in doc/, outside
+# CI. The summary comes last, and a failed run fails the target.
+datasheet: deps layout
+	@status=0; \
+	$(PYTHON) tools/datasheet.py run gain_rf gain_lo s11 || status=1; \
+	$(PYTHON) tools/datasheet.py model || status=1; \
+	if [ $$status = 0 ]; then $(PYTHON) tools/datasheet_plots.py || status=1; fi; \
+	$(PYTHON) tools/datasheet.py summary gain_rf gain_lo s11 || status=1; \
+	exit $$status
+
+# the two-tone intermodulation of both ranges at typical, outside CI
+two_tone: deps layout
+	@status=0; \
+	$(PYTHON) tools/datasheet.py run two_tone || status=1; \
+	$(PYTHON) tools/datasheet.py summary two_tone || status=1; \
+	exit $$status
+
+# the model against the transistors (doc/model.rst), outside CI: the model bench at three
+# corners, the 30-sample mismatch run and the hand noise estimate, then the comparison with
+# the sweeps of make two_tone and make datasheet, which must have run
+model_check: deps layout
+	@status=0; \
+	$(PYTHON) tools/model_check.py run || status=1; \
+	$(PYTHON) tools/model_check.py summary || status=1; \
+	exit $$status
 
 unit: deps gmid
 	$(PYTHON) -m pytest -q tests/cases

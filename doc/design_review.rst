@@ -23,8 +23,12 @@ that now covers it. A finding marked for a later part is built with that part.
        that must move a model figure is a follower sink at an eighth of its
        current. Each fault's figure is worked by hand before its row is chosen.
      - The quarter-ratio sink fault (tests/faults/quarter_sink_mirror.patch, its hand
-       figure in its header) fails s11 in ``signoff run``. The follower-sink
-       fault comes with the model and stays listed in signoff/pending.
+       figure in its header) fails s11 in ``signoff run``. The follower sinks at an
+       eighth (tests/faults/eighth_follower_sink.patch) fail gain_lp. They cannot
+       fail iip3_hl or compression_hl, because a weak-inversion follower's
+       intercept stays above about -18 dBm however small its sink (worked in the
+       patch's header, confirmed by the model at -10.3 dBm). Those two fault
+       entries are listed misses in signoff/pending.
    * - R2
      - The time budget assumed the schematic. On the extracted core every finger
        is a transistor, so the run grows 4 to 7 times and passes 2 hours on 2 cores.
@@ -65,7 +69,10 @@ that now covers it. A finding marked for a later part is built with that part.
      - M1's third-order term comes from a two-tone transient of sylmix_cg with
        C_rf and M2 in place, and the model's IIP3 is compared once with a
        two-tone transient of the whole mixer.
-     - Not built yet: belongs to the model. Listed in signoff/pending.
+     - The model bench's two-tone block (C_rf, M2 and the switches in place, the
+       LO running, the loads held) feeds iip3_hl at every corner in ``signoff
+       run``. The comparison with the whole mixer's two-tone transient at typical
+       is in the model notes (``make model_check``).
    * - R7
      - A plain Iref mirror holds its diode near 0.5 V while M2 sits near 0.2 V,
        so DIBL leaves M2 at about 0.76 of its ratio.

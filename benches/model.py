@@ -1,0 +1,561 @@
+#!/usr/bin/env python3
+"""Model bench: block runs on the signoff netlists, the model's figures, and one conv run to compare."""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import measure  # noqa: E402
+from model import sylmix_model as sm  # noqa: E402
+
+F_RF = 2.44e9
+F_RF2 = 2.46e9
+F_LO = 2.38e9
+F_IF = 60e6
+F_IF2 = 80e6
+LO_EMF = 0.1585                 # per side, -9 dBm differential
+TWO_TONE_DBM = -25.0            # per tone
+STATES = 41                     # frozen LO states, both signs
+NOISE_STATES = 11               # frozen LO states for IF noise, one sign
+HARMONICS = (1, 3, 5)           # LO harmonics that fold RF-side noise
+GATE_BIAS_OHM = 8e3             # least LO bias resistance expected; sets the gate current range
+MISMATCH_COPIES = 64            # copies of each finger in the mismatch block
+
+
+class BenchError(Exception):
+    """A block run that failed or printed no figure."""
+
+
+# ---------------------------------------------------------------- netlists
+
+def top_instances():
+    """The sylmix cell's instances at the top level, vss on ground (circuits/sylmix.spice)."""
+    text = (ROOT / "circuits" / "sylmix.spice").read_text()
+    body = re.search(r"^\.subckt sylmix .*?$(.*?)^\.ends", text, re.M | re.S)
+    if not body:
+        raise BenchError("circuits/sylmix.spice holds no sylmix subcircuit")
+    lines = [line.split() for line in body.group(1).splitlines() if line.strip().lower().startswith("x")]
+    instances = {fields[0]: ["0" if net == "vss" else net for net in fields] for fields in lines}
+    for needed in ("xcore", "xbias", "xcpl"):
+        if needed not in instances:
+            raise BenchError(f"circuits/sylmix.spice: no instance {needed}")
+    return "\n".join(" ".join(fields) for fields in instances.values())
+
+
+def core_devices(path):
+    """Devices of the drawn core in the signoff netlist: name -> (nets, model, w, l)."""
+    text = Path(path).read_text()
+    body = re.search(r"^\.subckt sylmix_core .*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError(f"{path}: no sylmix_core subcircuit")
+    devices = {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = next((f for f in fields[1:] if "=" not in f and f.startswith(("sg13_", "rsil"))), None)
+        if model is None:
+            continue
+        nets = fields[1:fields.index(model)]
+        size = dict(f.split("=", 1) for f in fields if "=" in f)
+        devices[fields[0].lower()] = (nets, model, size.get("w"), size.get("l"))
+    if not devices:
+        raise BenchError(f"{path}: sylmix_core holds no devices")
+    return devices
+
+
+def role(nets, model):
+    """Which part of the core a device belongs to, from the nets it touches."""
+    if model == "rsil":
+        return "load" if set(nets[:2]) != {"vss"} else "dummy"
+    drain, gate, source = nets[:3]
+    if gate in ("lo_gp", "lo_gn") or (gate == "vss" and "com" in (drain, source)):
+        return "switch"
+    if gate == "range_b":
+        return "load"
+    if gate in ("out_p", "out_n"):
+        return "follower"
+    if gate == "vb_buf":
+        return "sink"
+    if gate in ("vb_cg", "vb_sink"):
+        return "rf"
+    return "other"
+
+
+SUPPLY = """
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+vrange range_src 0 {range_hl*vdd}
+rrange range_src range_hl 1k
+rif if_p if_n 2k
+cif if_p if_n 0.5p
+"""
+
+# LO ports terminated, gates set to a frozen LO state by DC currents through the bias resistors
+LO_QUIET = """
+rlop lo_p 0 50
+rlon lo_n 0 50
+igp 0 lo_gp dc 0
+ign 0 lo_gn dc 0
+"""
+
+LO_RUNNING = f"""
+vlop lo_p_src 0 sin(0 {LO_EMF} {F_LO:g} 0 0 0)
+vlon lo_n_src 0 sin(0 {LO_EMF} {F_LO:g} 0 0 180)
+rlop lo_p_src lo_p 50
+rlon lo_n_src lo_n 50
+"""
+
+# load nodes held at the operating point, so the sources read the switch currents
+HELD = """
+vhp out_p 0 dc @out_p@
+vhn out_n 0 dc @out_n@
+"""
+
+# the same through chokes: free load nodes at IF, the operating point of the running mixer
+CHOKED = """
+lhp out_p hold_p 1k
+lhn out_n hold_n 1k
+vhp hold_p 0 dc @out_p@
+vhn hold_n 0 dc @out_n@
+"""
+
+
+def deck(title, env, body, control):
+    return (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+            f"{top_instances()}\n{body}\n"
+            f".option method=gear reltol=1e-4\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+
+def fill(text, values):
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", f"{value:.9g}" if isinstance(value, float) else str(value))
+    if re.search(r"@\w+@", text):
+        raise BenchError(f"unfilled field in a deck: {re.search(r'@w+@', text)}")
+    return text
+
+
+def run(name, text, folder):
+    """One ngspice run; any error, or a log without its figures, stops the bench."""
+    (folder / f"{name}.sp").write_text(text)
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(errors, "w") as err:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err)
+    output = log.read_text(errors="replace")
+    complaints = errors.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*error\b|timestep too small|aborted|no convergence",
+                                         output + "\n" + complaints, re.M | re.I):
+        tail = "\n".join((output + complaints).splitlines()[-12:])
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}); see {log}\n{tail}")
+    return output
+
+
+def printed(output, name):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+    if len(found) != 1:
+        raise BenchError(f"'{name}' printed {len(found)} times, once expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"'{name}' is not a number: {found[0]}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"'{name}' is not finite")
+    return value
+
+
+def rows(output, tag, width, count=None):
+    """Lines `tag v1 v2 ...` echoed by a deck, as an array."""
+    table = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            if len(fields) != width + 1:
+                raise BenchError(f"'{tag}' line with {len(fields) - 1} values, {width} expected: {line}")
+            try:
+                table.append([float(x) for x in fields[1:]])
+            except ValueError:
+                raise BenchError(f"'{tag}' line holds a word that is not a number: {line}") from None
+    if not table or (count is not None and len(table) != count):
+        raise BenchError(f"{len(table)} '{tag}' lines, {count if count else 'some'} expected")
+    data = np.array(table)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"'{tag}' lines hold nan or inf")
+    return data
+
+
+def echo(tag, names):
+    """Control lines that echo scalar vectors on one tagged line."""
+    return f"echo {tag} " + " ".join(f"$&{name}" for name in names)
+
+
+def gate_currents(amplitude, count, both_signs=True):
+    """Gate currents that span the LO swing with room to spare at the least bias resistance."""
+    top = 1.3 * amplitude / 2.0 / GATE_BIAS_OHM
+    return np.linspace(-top if both_signs else 0.0, top, count)
+
+
+def state_lines(current):
+    return f"alter igp dc = {current:.6g}\nalter ign dc = {-current:.6g}\n"
+
+
+def tones(table, name, freqs, start, stop):
+    t = table["time"]
+    sel = measure.window(t, start, stop)
+    return {f: measure.phasor(t, table[name], f, sel) for f in freqs}
+
+
+def wrdata(name, vectors):
+    return f"set wr_singlescale\nset wr_vecnames\nlinearize\nwrdata {name} {' '.join(vectors)}"
+
+
+# ---------------------------------------------------------------- blocks
+
+NODES = ("out_p", "out_n", "if_p", "if_n", "rfn", "xcore.com", "vb_lo", "vb_cg", "vb_sink", "iref")
+
+
+def operating_point(env, folder):
+    names = [f"node_{n.replace('.', '_')}" for n in NODES]
+    lets = "\n".join(f"let {name} = v({node})" for name, node in zip(names, NODES))
+    body = SUPPLY + LO_QUIET + "rrf rf 0 50\n"
+    output = run("op", deck("Model block: operating point", env, body, f"op\n{lets}\nprint {' '.join(names)}"), folder)
+    return {node.replace("xcore.", ""): printed(output, name) for name, node in zip(names, NODES)}
+
+
+def lo_swing(env, folder):
+    """Differential LO phasor at the gates, through 50 ohm and 2 pF, the switches balanced."""
+    body = SUPPLY + "rrf rf 0 50\n" + f"""
+vlop lo_p_src 0 dc 0 ac {LO_EMF}
+vlon lo_n_src 0 dc 0 ac {LO_EMF} 180
+rlop lo_p_src lo_p 50
+rlon lo_n_src lo_n 50
+"""
+    control = (f"ac lin 1 {F_LO:g} {F_LO:g}\nlet gate = v(lo_gp) - v(lo_gn)\n"
+               "let gate_re = real(gate)\nlet gate_im = imag(gate)\nprint gate_re gate_im")
+    output = run("lo_swing", deck("Model block: LO path", env, body, control), folder)
+    return complex(printed(output, "gate_re"), printed(output, "gate_im"))
+
+
+def steering(env, folder, point, amplitude):
+    """Switch currents at frozen LO states: DC steering and RF transadmittance from the EMF."""
+    body = SUPPLY + LO_QUIET + fill(HELD, point) + "vrf rf_src 0 dc 0 ac 1\nrrf rf_src rf 50\n"
+    loop = []
+    for current in gate_currents(amplitude, STATES):
+        loop.append(state_lines(current) + f"""op
+let vd = v(lo_gp) - v(lo_gn)
+let dc_p = -i(vhp)
+let dc_n = -i(vhn)
+{echo("bias", ["vd", "dc_p", "dc_n"])}
+ac lin 1 {F_RF:g} {F_RF:g}
+let yp = -i(vhp)
+let yn = -i(vhn)
+let yp_re = real(yp)
+let yp_im = imag(yp)
+let yn_re = real(yn)
+let yn_im = imag(yn)
+{echo("state", ["yp_re", "yp_im", "yn_re", "yn_im"])}
+destroy all""")
+    output = run("steering", deck("Model block: switches at frozen LO states", env, body, "\n".join(loop)), folder)
+    bias = rows(output, "bias", 3, STATES)
+    table = rows(output, "state", 4, STATES)
+    order = np.argsort(bias[:, 0])
+    vd = bias[order, 0]
+    if np.any(np.diff(vd) <= 0) or vd[-1] < amplitude or vd[0] > -amplitude:
+        raise BenchError(f"steering: gate states {vd[0]:.3f} to {vd[-1]:.3f} V do not span the LO swing {amplitude:.3f} V")
+    return {
+        "vd": vd,
+        "dc_p": bias[order, 1], "dc_n": bias[order, 2],
+        "y_p": (table[:, 0] + 1j * table[:, 1])[order],
+        "y_n": (table[:, 2] + 1j * table[:, 3])[order],
+    }
+
+
+def transconductor_two_tone(env, folder, point):
+    """M1 with C_rf and M2 in place, the switches driven by the LO into held loads: two tones.
+
+    The switches' difference current at IF carries the third-order terms of M1 and of the
+    commutation; their sum at RF carries M1's alone.
+    """
+    emf = measure.rf_emf(TWO_TONE_DBM)
+    body = SUPPLY + LO_RUNNING + fill(HELD, point) + f"""
+vrf1 rf_src rf_mid sin(0 {emf:.6g} {F_RF:g})
+vrf2 rf_mid 0 sin(0 {emf:.6g} {F_RF2:g})
+rrf rf_src rf 50
+"""
+    control = ("save i(vhp) i(vhn)\ntran 5p 100n 0 5p\nlet isum = -i(vhp) - i(vhn)\nlet idiff = -i(vhp) + i(vhn)\n"
+               + wrdata("two_tone.dat", ["isum", "idiff"]))
+    run("two_tone", deck("Model block: transconductor and switches, two tones", env, body, control), folder)
+    table = measure.load_table(str(folder / "two_tone.dat"))
+    return {"emf": emf,
+            "rf": tones(table, "isum", (2.42e9, F_RF, F_RF2, 2.48e9), 50e-9, 100e-9),
+            "if": tones(table, "idiff", (40e6, F_IF, F_IF2, 100e6), 50e-9, 100e-9)}
+
+
+def switch_currents(params, emf, f_rf):
+    """Current sources standing in for the switches' signal currents: each LO harmonic band of the
+    frozen-state table for one RF tone, phased against the running LO (sine sources throughout)."""
+    gate_phase = params["lo_phase"]
+    lines = []
+    for side, key in (("p", "y_p"), ("n", "y_n")):
+        for k in range(-2, 3):
+            band = emf * sm.harmonic(params, params[key], -k) * np.exp(1j * k * gate_phase)
+            freq = f_rf + k * F_LO
+            if freq < 0:
+                freq, band = -freq, -np.conj(band)
+            name = f"isw_{side}_{k + 2}_{f_rf / 1e6:.0f}"
+            lines.append(f"{name} out_{side} 0 sin(0 {abs(band):.6g} {freq:.6g} 0 0 {math.degrees(np.angle(band)):.4f})")
+    return "\n".join(lines)
+
+
+def load_two_tone(env, folder, params):
+    """Loads and buffer with the LO running, fed the switches' signal currents for two RF tones."""
+    emf = measure.rf_emf(TWO_TONE_DBM)
+    body = (SUPPLY + LO_RUNNING + "rrf rf 0 50\n" + switch_currents(params, emf, F_RF) + "\n"
+            + switch_currents(params, emf, F_RF2) + "\n")
+    control = ("save v(out_p) v(out_n) v(if_p) v(if_n)\ntran 5p 100n 0 10p\n"
+               "let vload = v(out_p) - v(out_n)\nlet vif = v(if_p) - v(if_n)\n"
+               + wrdata("load_two_tone.dat", ["vload", "vif"]))
+    run("load_two_tone", deck("Model block: load and buffer, LO running", env, body, control), folder)
+    table = measure.load_table(str(folder / "load_two_tone.dat"))
+    freqs = (40e6, F_IF, F_IF2, 100e6)
+    return {"emf": emf,
+            "load": tones(table, "vload", freqs, 50e-9, 100e-9),
+            "out": tones(table, "vif", freqs, 50e-9, 100e-9)}
+
+
+def rf_noise(env, folder, point):
+    """Noise current into the switches near each LO harmonic, the switches balanced."""
+    body = SUPPLY + LO_QUIET + fill(HELD, point) + """
+vrf rf_src 0 dc 0 ac 1
+rrf rf_src rf 50
+hsp sense_p 0 vhp 1
+hsn sense sense_p vhn 1
+"""
+    loop = []
+    for k in HARMONICS:
+        low, high = k * F_LO - F_IF, k * F_LO + F_IF
+        loop.append(f"""noise v(sense) vrf lin 2 {low:g} {high:g}
+setplot noise1
+let f = real(frequency)
+let so = onoise_spectrum
+let si = inoise_spectrum
+let f0 = f[0]
+let f1 = f[1]
+let so0 = so[0]
+let so1 = so[1]
+let si0 = si[0]
+let si1 = si[1]
+{echo("rfnoise", ["f0", "so0", "si0"])}
+{echo("rfnoise", ["f1", "so1", "si1"])}
+destroy all""")
+    output = run("rf_noise", deck("Model block: RF-side noise into the switches", env, body, "\n".join(loop)), folder)
+    table = rows(output, "rfnoise", 3, 2 * len(HARMONICS))
+    return {"freq": table[:, 0], "onoise": table[:, 1], "inoise": table[:, 2]}
+
+
+def if_noise(env, folder, point, amplitude, devices):
+    """IF noise at frozen LO states, split by the part of the mixer that makes it."""
+    body = SUPPLY + LO_QUIET + fill(CHOKED, point) + "rrf rf 0 50\n"
+    loop = []
+    for current in gate_currents(amplitude, NOISE_STATES, both_signs=False):
+        loop.append(state_lines(current) + f"""op
+let vd = v(lo_gp) - v(lo_gn)
+{echo("noisestate", ["vd"])}
+noise v(if_p, if_n) vrf_dummy lin 1 {F_IF:g} {F_IF:g} 1
+setplot noise1
+print all
+destroy all""")
+    body += "vrf_dummy dummy 0 dc 0 ac 1\nrdummy dummy 0 1\n"
+    output = run("if_noise", deck("Model block: IF noise at frozen LO states", env, body, "\n".join(loop)), folder)
+    states = rows(output, "noisestate", 1, NOISE_STATES)[:, 0]
+    groups = [dict() for _ in states]
+    index = -1
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "noisestate":
+            index += 1
+            continue
+        match = re.match(r"^onoise_(\S+?) = (\S+)$", line.strip())
+        if not match or index < 0:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        part = noise_part(name, devices)
+        if part:
+            groups[index][part] = groups[index].get(part, 0.0) + value ** 2
+    for index, group in enumerate(groups):
+        if "switch" not in group or "load" not in group:
+            raise BenchError(f"if_noise: state {index} holds no switch or load noise")
+    return {"vd": states, "parts": groups}
+
+
+def noise_part(name, devices):
+    """A device total in ngspice's noise summary, by the part of the mixer it belongs to."""
+    match = re.fullmatch(r"[nr]\.xcore\.(x\w+)\.(?:nsg13_lv_[np]mos|nr1)", name)
+    if match:
+        device = devices.get(match.group(1))
+        if device is None:
+            raise BenchError(f"if_noise: {name} is no device of the core netlist")
+        part = role(device[0], device[1])
+        return {"switch": "switch", "load": "load", "follower": "buffer", "sink": "buffer",
+                "rf": None, "dummy": None, "other": "other"}[part]
+    if re.fullmatch(r"n\.xcpl\.xr_lo[pn]\.\w+|r\.xcpl\.xr_lo[pn]\w*", name) or re.fullmatch(r"rlo[pn]", name):
+        return "gate"
+    # the RF side's IF noise is counted at RF, the IF load belongs to the next stage
+    return None
+
+
+def mismatch(env, folder, point, devices):
+    """Spread of switch, follower and sink fingers and of rsil segments, from the kit's mismatch."""
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    text, swapped = re.subn(r"(cornerMOSlv\.lib\s+mos_\w+)", r"\1_mismatch", text)
+    text, swapped_res = re.subn(r"(cornerRES\.lib\s+res_\w+)", r"\1_mismatch", text)
+    if swapped != 1 or swapped_res != 1:
+        raise BenchError("mismatch: the header names no single MOS and resistor corner to switch to mismatch")
+    header = folder / "header_mismatch.spice"
+    header.write_text(text)
+
+    def finger(part):
+        sizes = {(d[2], d[3]) for d in devices.values() if role(d[0], d[1]) == part and d[1].startswith("sg13")}
+        if len(sizes) != 1:
+            raise BenchError(f"mismatch: {part} fingers come in {len(sizes)} sizes, one expected")
+        return sizes.pop()
+
+    lines = [f"vcom com 0 {point['com']:.6g}", f"vout out 0 {point['out_p']:.6g}", f"vgate gate 0 {point['vb_lo']:.6g}",
+             f"vif ifn 0 {point['if_p']:.6g}", f"vbuf buf 0 {point['iref']:.6g}", "vdd vdd 0 {vdd}",
+             "vr rtop 0 1"]
+    parts = {"switch": ("out", "gate", "com"), "follower": ("vdd", "out", "ifn"), "sink": ("ifn", "buf", "0")}
+    for part, (drain, gate, source) in parts.items():
+        w, l = finger(part)
+        for k in range(MISMATCH_COPIES):
+            lines.append(f"v{part}{k} {drain} d{part}{k} 0")
+            lines.append(f"x{part}{k} d{part}{k} {gate} {source} 0 sg13_lv_nmos w={w} l={l} ng=1")
+    segments = [d for d in devices.values() if role(d[0], d[1]) == "load" and d[1] == "rsil"]
+    rsizes = {(d[2], d[3]) for d in segments}
+    if len(rsizes) != 1:
+        raise BenchError(f"mismatch: rsil segments come in {len(rsizes)} sizes, one expected")
+    w, l = rsizes.pop()
+    for k in range(MISMATCH_COPIES):
+        lines.append(f"vres{k} rtop r{k} 0")
+        lines.append(f"xres{k} r{k} 0 0 rsil w={w} l={l}")
+    names = []
+    for part in ("switch", "follower", "sink", "res"):
+        for k in range(MISMATCH_COPIES):
+            lines.append(f"let {part}_{k} = i(v{part}{k})")
+            names.append(f"{part}_{k}")
+    control = "op\n" + "\n".join(l for l in lines if l.startswith("let ")) + "\n"
+    gm_lines = []
+    for part in ("switch", "follower", "sink"):
+        gm_lines.append(f"let gm_{part} = @n.x{part}0.nsg13_lv_nmos[gm]")
+    control += "\n".join(gm_lines) + "\nprint gm_switch gm_follower gm_sink\n"
+    for part in ("switch", "follower", "sink", "res"):
+        control += echo(f"mm_{part}", [f"{part}_{k}" for k in range(MISMATCH_COPIES)]) + "\n"
+    netlist_lines = "\n".join(l for l in lines if not l.startswith("let "))
+    text = (f"Model block: finger mismatch\n.include {header}\n.include {env['SIGNOFF_NETLIST']}\n"
+            f"{netlist_lines}\n.option method=gear reltol=1e-4\n.control\nset num_threads=1\n{control}.endc\n.end\n")
+    output = run("mismatch", text, folder)
+    spread = {}
+    for part in ("switch", "follower", "sink", "res"):
+        values = np.abs(rows(output, f"mm_{part}", MISMATCH_COPIES, 1)[0])
+        spread[part] = (float(np.mean(values)), float(np.std(values, ddof=1)))
+    counts = {part: sum(1 for d in devices.values() if role(d[0], d[1]) == part and d[1].startswith("sg13"))
+              for part in ("switch", "follower", "sink")}
+    counts["load"] = len(segments)
+    gm = {part: printed(output, f"gm_{part}") for part in ("switch", "follower", "sink")}
+    return {"spread": spread, "counts": counts, "gm": gm}
+
+
+def conv_run(env, folder):
+    """benches/conv.sp on the same netlists, for the comparison."""
+    lines = (ROOT / "benches" / "conv.sp").read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if not line.lower().startswith(".include"))
+    cell = (ROOT / "circuits" / "sylmix.spice").read_text()
+    cell = "\n".join(line for line in cell.splitlines() if not line.lower().startswith(".include"))
+    # the header comes last, so that its parameters win over the deck's defaults
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.M | re.I)
+    text = (f"Model comparison: conv\n{cell}\n{body}\n"
+            f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n.end\n")
+    run("conv", text, folder)
+    return measure.conv_gain_db(measure.load_table(str(folder / "conv.dat")), -40.0, 150e-9, 200e-9)
+
+
+# ---------------------------------------------------------------- parameters
+
+def parameters(env, folder):
+    devices = core_devices(env["SIGNOFF_NETLIST"])
+    point = operating_point(env, folder)
+    swing = lo_swing(env, folder)
+    steer = steering(env, folder, point, abs(swing))
+    params = {
+        "temperature": float(env.get("SIGNOFF_TEMP", "nan")) + 273.15,
+        "range_hl": float(env.get("SIGNOFF_RANGE_HL", "nan")),
+        "load_drop": float(env.get("SIGNOFF_VDD", "nan")) - point["out_p"],
+        "lo_frequency": F_LO,
+        "lo_swing": abs(swing),
+        "lo_phase": float(np.angle(swing)),
+        "vd": steer["vd"],
+        "y_p": steer["y_p"], "y_n": steer["y_n"],
+        "dc_p": steer["dc_p"], "dc_n": steer["dc_n"],
+    }
+    if not math.isfinite(params["temperature"]) or not math.isfinite(params["load_drop"]):
+        raise BenchError("SIGNOFF_TEMP or SIGNOFF_VDD is not set")
+    if params["range_hl"] not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_RANGE_HL is {env.get('SIGNOFF_RANGE_HL')!r}, not 0 or 1")
+    params["range_hl"] = int(params["range_hl"])
+
+    tt = transconductor_two_tone(env, folder, point)
+    params.update(two_tone_emf=tt["emf"], tone_1=tt["if"][F_IF], tone_2=tt["if"][F_IF2],
+                  im3_low=tt["if"][40e6], im3_high=tt["if"][100e6],
+                  m1_tone_1=tt["rf"][F_RF], m1_tone_2=tt["rf"][F_RF2],
+                  m1_im3_low=tt["rf"][2.42e9], m1_im3_high=tt["rf"][2.48e9])
+
+    load = load_two_tone(env, folder, params)
+    params.update(if_emf=load["emf"],
+                  if_load=[load["load"][F_IF], load["load"][F_IF2]],
+                  if_out=[load["out"][F_IF], load["out"][F_IF2]],
+                  if_im3_low=load["out"][40e6], if_im3_high=load["out"][100e6])
+
+    noise = rf_noise(env, folder, point)
+    params.update(rf_noise_freq=noise["freq"], rf_noise_out=noise["onoise"], rf_noise_in=noise["inoise"])
+    quiet = if_noise(env, folder, point, abs(swing), devices)
+    params.update(if_noise_vd=quiet["vd"], if_noise_parts=quiet["parts"])
+
+    spread = mismatch(env, folder, point, devices)
+    params.update(mismatch=spread)
+    return params
+
+
+def main():
+    env = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not env.get(key):
+            print(f"model.py: {key} is not set", file=sys.stderr)
+            return 2
+    folder = Path(env["SIGNOFF_DIR"])
+    try:
+        params = parameters(env, folder)
+        (folder / "model.json").write_text(json.dumps(sm.to_json(params), indent=1))
+        figures = sm.figures(params)
+        gain_tran = conv_run(env, folder)
+    except (BenchError, measure.MeasureError, sm.ModelError, OSError) as err:
+        print(f"model.py: {err}", file=sys.stderr)
+        return 1
+    figures["gain_tran_db"] = gain_tran
+    figures["gain_error_db"] = figures["gain_model_db"] - gain_tran
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model.py: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

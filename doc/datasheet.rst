@@ -1,0 +1,169 @@
+Sylmix datasheet
+================
+
+Sylmix is a 2.4 GHz single-balanced down-conversion mixer for IHP SG13G2 at 1.2 V.
+A common-gate NMOS (M1) in moderate inversion takes the RF at its source, and its
+1/gm is the 50 ohm match. An NMOS switching pair in weak inversion, driven by a
+-9 dBm LO through on-chip coupling capacitors, commutates M1's current into rsil
+loads, and NMOS source followers drive the IF. There is no inductor and no tail
+source. A range pin selects the low-power range (LP) or the high-linearity range
+(HL). HL doubles M1's current and switches a second rsil across each load, so the
+output common mode holds while the gain drops by about 4 dB.
+
+The core (M1, its sink M2, the switching pair, the loads and the followers) is drawn
+and occupies 4887 um2. The bias generator and the LO coupling network are
+schematic cells that sit beside it.
+
+.. image:: layout.png
+   :width: 500
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - one supply
+   * - rf
+     - input
+     - 0 V DC, AC coupled inside
+     - 50 ohm source, 2.40 to 2.48 GHz
+   * - lo_p, lo_n
+     - input
+     - 0 V DC, AC coupled inside
+     - differential LO, 2.38 GHz, -9 dBm from two 50 ohm sources
+   * - iref
+     - input
+     - about 0.4 V
+     - 20 uA from vdd into a diode-connected NMOS
+   * - range_hl
+     - input
+     - CMOS, vdd or vss
+     - 0 selects LP, 1 selects HL; static
+   * - if_p, if_n
+     - output
+     - about 0.6 V common mode
+     - 60 MHz into 2 kohm and 0.5 pF differential
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - RF
+     - 2.44 GHz (2.40 to 2.48 GHz for S11), from 50 ohm
+   * - LO
+     - 2.38 GHz, -9 dBm differential, from two 50 ohm sources
+   * - IF
+     - 60 MHz into 2 kohm and 0.5 pF differential
+   * - Reference current
+     - 20 uA
+
+Every figure below is simulated in ngspice 45 with the kit's models. The corners are
+typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C, passives
+at their worst-case sheet resistance) and fast_cold and fast_hot (ff, 1.32 V, -40 and
+85 C, passives at their best case). Transistor figures use the extracted core with
+the bias and coupling schematics. Model figures come from the model (see the model
+notes), whose parameters are block simulations of the same netlists at the same
+corner.
+
+Rows at every corner
+--------------------
+
+@@RUN@@
+
+.. include:: datasheet_rows.rst
+
+Conversion gain is taken at -40 dBm RF over 150 to 200 ns of the conv transient.
+Where a row has 30 mismatch samples, the cell gives the sample nearest the limit.
+The noise figure is an estimate from .noise, since ngspice has no periodic noise
+analysis: the switches are taken at frozen LO states and averaged over the LO
+period, and noise folded from the third and fifth LO harmonics is counted.
+
+Typical curves
+--------------
+
+The curves are for the typical corner on the extracted core. Each plot's caption
+names its run.
+
+.. image:: gain_vs_rf_power.png
+
+The model's line is the small-signal gain with the third-order terms of the front
+end and the buffer cascaded, drawn to 3 dB of compression.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, typical
+     - LP
+     - HL
+     - Source
+   * - Conversion gain at -50 dBm
+     - 11.34 dB
+     - 7.26 dB
+     - extracted core, gain sweep
+   * - P1dB, input
+     - -17.6 dBm
+     - -13.8 dBm
+     - extracted core, gain sweep
+   * - P1dB, input
+     - @@P1_LP@@
+     - @@P1_HL@@
+     - model
+   * - IIP3, two tones of -25 dBm at 2.44 and 2.46 GHz
+     - -8.4 dBm
+     - -4.1 dBm
+     - extracted core, two-tone transient
+   * - IIP3
+     - @@IIP3_LP@@
+     - @@IIP3_HL@@
+     - model
+   * - IF offset, one sigma
+     - @@OFF_LP@@
+     - @@OFF_HL@@
+     - model
+   * - DSB noise figure (estimate)
+     - @@NF_LP@@
+     - @@NF_HL@@
+     - model
+   * - S11, worst from 2.40 to 2.48 GHz, LO running
+     - -10.72 dB
+     - -13.89 dB
+     - extracted core, S11 sweep
+
+The gain sweep, the S11 sweep and the LO sweep were made by ``make datasheet`` on
+2026-12-25 (``signoff sim tools/datasheet.toml`` with the conv_power and s11_sweep
+benches, typical corner, the run folders under build/datasheet), and the two-tone
+figures by ``make two_tone`` on 2026-12-25. The model's figures at typical come from
+@@MODELRUN@@.
+
+.. image:: gain_vs_lo_power.png
+
+The gain is within 0.5 dB of its peak from -9 to -3 dBm of LO. Below -9 dBm the
+switches no longer steer fully, and at -15 dBm LP has lost 3.3 dB and HL 4.6 dB.
+
+.. image:: s11_vs_frequency.png
+
+The match is set by M1's gm and is flat across the band. With the LO running, the
+switches' common node moves at twice the LO, which costs about 0.5 dB of return
+loss in LP against the .ac figure at rest.
+
+Supply power
+------------
+
+At 1.2 V and typical, LP draws 1.363 mW and HL 2.203 mW, bias and buffer included
+(@@POWER_RUN@@).

@@ -1,0 +1,211 @@
+Sylmix model
+============
+
+The model (model/sylmix_model.py) predicts the conversion gain, IIP3, P1dB, IF offset
+spread and DSB noise figure of the mixer from a handful of block simulations. It is
+run by the command bench ``model`` (benches/model.py), which simulates every block on
+the same netlists that the rows judge: the extracted sylmix_core, probed at its inner
+nets, and the bias and coupling schematics, under the corner's header. The bench
+prints gain_model_db, iip3_dbm, p1db_dbm, offset_sigma_mv, nf_dsb_db, gain_tran_db and
+gain_error_db, and it exits non-zero when any simulation fails or prints no figure.
+Nothing is cached: each corner and range is measured from scratch in about two CPU
+minutes.
+
+Blocks
+------
+
+Each block is driven through its real source impedance and loaded by its next stage.
+The RF port always sees 50 ohm, the LO ports 50 ohm each, and the IF the benches'
+2 kohm and 0.5 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Block
+     - Set-up
+     - Parameters
+   * - operating point
+     - whole mixer at rest
+     - node voltages, the load drop
+   * - LO path
+     - .ac at 2.38 GHz from both LO sources, switches balanced
+     - the differential swing at the gates and its phase
+   * - steering
+     - 41 frozen LO states, set by DC currents into the gates through the real
+       bias resistors; load nodes held at their operating point; .op and .ac at
+       2.44 GHz from the RF source
+     - each switch's DC current and RF transadmittance against the gate voltage
+   * - front-end two-tone
+     - M1 with C_rf and M2 in place, the LO running, load nodes held; two tones of
+       -25 dBm at 2.44 and 2.46 GHz, 100 ns transient read over 50 to 100 ns
+     - third-order term of the switches' IF current (M1 and the commutation),
+       and of their summed RF current (M1 alone, for reference)
+   * - load two-tone
+     - loads, followers and IF load with the LO running; the switches' signal
+       currents of both tones, taken from the steering table, injected as
+       sources at every LO harmonic from -2 to +2
+     - IF volts per volt of EMF, and the third-order term of loads and buffer
+   * - RF noise
+     - switches balanced, load nodes held; .noise of the switches' current near
+       the first, third and fifth LO harmonics, both sidebands
+     - the RF side's noise current and the source's share of it
+   * - IF noise
+     - 11 frozen LO states, load nodes free at IF behind chokes; .noise at 60 MHz
+     - IF noise of the switches, the LO bias network, the loads and the buffer,
+       device by device
+   * - mismatch
+     - 64 copies of one switch, follower and sink finger at their operating
+       point, and of one rsil segment, with the kit's mismatch models
+     - current spread of each finger and segment, and their gm
+
+The load two-tone block needs the switches' currents at every LO harmonic, not just
+the IF. The load nodes carry an RF common mode of the same size as the IF signal,
+and the LO ripple on the switches and followers mixes it down as well. An earlier
+block fed the loads an IF current alone and read 0.4 to 1.4 dB high, the most at
+slow_hot in HL.
+
+Equations
+---------
+
+With the gates frozen at a differential voltage vd, the switches split the RF current
+as y_p(vd) and y_n(vd) per volt of EMF. The LO moves vd as A sin(theta), so the IF
+current per volt of EMF is the first Fourier coefficient of y_p - y_n over the LO
+period. The load two-tone block turns it into IF volts, and the conversion gain is
+twice the IF per volt of EMF (the available voltage is half the EMF).
+
+Each two-tone block gives its own third-order coefficient, a3/a1 per volt squared of
+EMF, from the IM3 product and the two fundamentals taken as phasors, so that the
+phases of M1, the switches and the buffer add as they do in the circuit. IIP3 comes
+from the sum of the two coefficients. P1dB cascades them: the front end compresses
+first, and the buffer then sees the front end's reduced output. A stage whose
+coefficient expands the gain (the load block does at fast_cold in HL) holds the
+other's compression back, so P1dB is searched for on a 0.1 dB grid and then
+bisected. The model stays third order, so its gain curve is drawn only to 3 dB of
+compression.
+
+The offset spread adds four pairs in power: the switches (the gate offset times the
+LO-averaged slope of the DC steering, into the IF transimpedance), the loads (the
+rsil ratio error of the segments in use times their drop), the followers (their
+gate offset), and the sinks (their current error into the follower's output
+resistance and the IF load). Each pair's spread is one finger's divided by the root
+of its finger count.
+
+The noise figure is an estimate. Near each odd LO harmonic the RF side's noise
+current reaches the IF through that harmonic's coefficient of the steering. The
+source is counted at 290 K at the first harmonic's two sidebands, which makes this
+the DSB figure; its folding from the third and fifth harmonics counts as noise. The
+switches and the LO bias network add IF noise while both switches conduct, and the
+loads and the buffer add theirs at every state, so those are averaged over the LO
+period from the 11 states.
+
+Agreement with the transistors
+------------------------------
+
+@@AGREEMENT@@
+
+Against whole-mixer runs
+------------------------
+
+``make model_check`` compares the model at typical with whole-mixer runs that no
+row uses: the two-tone transient of ``make two_tone`` (the same -25 dBm a tone), the
+gain sweep of ``make datasheet`` for P1dB, the 30-sample mismatch run of the conv
+bench for the offset, and the hand estimate of tools/noise_hand.py for the noise.
+
+The table comes from ``make model_check`` on 2026-12-25: the model runs
+(``signoff sim signoff/sylmix.toml model`` at typical, slow_cold and slow_hot, both
+ranges) at 02:13 UTC, the mismatch run (``signoff sim signoff/sylmix.toml conv`` at
+slow_cold and slow_hot, LP, 30 samples) at 02:15 UTC, the two-tone sweep of ``make
+two_tone`` at 01:47 UTC and the gain sweep of ``make datasheet`` at 01:56 UTC, all on
+the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range, corner
+     - Model
+     - Whole mixer or hand
+     - Difference
+   * - IIP3, two tones of -25 dBm
+     - LP, typical
+     - -8.14 dBm
+     - -8.42 dBm
+     - +0.28 dB
+   * - IIP3, two tones of -25 dBm
+     - HL, typical
+     - -3.44 dBm
+     - -4.12 dBm
+     - +0.68 dB
+   * - P1dB, input
+     - LP, typical
+     - -17.39 dBm
+     - -17.59 dBm
+     - +0.20 dB
+   * - P1dB, input
+     - HL, typical
+     - -12.63 dBm
+     - -13.81 dBm
+     - +1.19 dB
+   * - IF offset, one sigma
+     - LP, slow_cold
+     - 1.03 mV
+     - 1.24 mV
+     - -0.21 mV
+   * - IF offset, one sigma
+     - LP, slow_hot
+     - 1.08 mV
+     - 1.10 mV
+     - -0.01 mV
+   * - DSB noise figure
+     - LP, typical
+     - 10.67 dB
+     - 7.45 to 10.16 dB (hand)
+     - within the hand's range
+
+The model is slightly optimistic on linearity, most in HL. Two things are left
+out. The load two-tone block is fed the switches' currents from a linear table, so
+the switches' output conductance is modulated by the load swing only there, not
+by the RF current. And a third-order model can't follow the fifth-order terms
+that bend the HL gain curve above -16 dBm, which is why P1dB differs more than
+IIP3. A first version of the front-end block held the switches balanced instead
+of running the LO, and read IIP3 1.7 dB high in HL. Running the LO and reading the
+switches' IF current put the commutation's own third-order term in.
+
+The whole-mixer offsets come from 30 samples, so their sigma is known to about
+13 %. Both corners agree within that.
+
+The hand noise estimate gives 7.45 dB with its own conversion gain, which is
+4.1 dB above the simulated one, and 10.16 dB if that gap is taken as a loss
+ahead of the switches. The model's 10.67 dB sits just above that range. Its shares
+of the output noise differ from the hand's mainly on the RF side, which the
+model finds larger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source of noise, LP typical
+     - Model
+     - Hand
+   * - 50 ohm source, RF and image
+     - 8.6 %
+     - 18.0 %
+   * - RF side (M1, M2 and their network), all harmonics
+     - 42.4 %
+     - 25.6 %
+   * - switching pair, both conducting
+     - 11.9 %
+     - 19.2 %
+   * - LO bias network at the gates
+     - 12.7 %
+     - 11.2 %
+   * - rsil loads
+     - 16.3 %
+     - 19.1 %
+   * - followers and sinks
+     - 8.0 %
+     - 6.2 %
+
+The source's folding from the third and fifth harmonics is 0.1 % in the model and
+0.8 % by hand. The model's figures come from model.json of the typical LP run
+above, split by noise_terms().

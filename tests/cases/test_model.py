@@ -1,0 +1,309 @@
+"""Known-answer tests of the model's equations (model/sylmix_model.py) and of the model bench's
+reading of ngspice output (benches/model.py)."""
+import copy
+import importlib.util
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from model import sylmix_model as sm  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+Y0 = 0.02                       # RF transadmittance into the switches (S)
+EDGE = 0.002                    # width of the steering edge (V), far below the LO swing
+SWING = 0.25                    # LO swing at the gates (V)
+IF_GAIN = 1.5                   # IF volts per volt of EMF
+A1 = 0.02                       # linear term of the transconductor (S)
+CUBIC = -5.0                    # its a3/a1 (1/V^2)
+TONE = 1e-3                     # two-tone EMF (V), small enough that 9/4 a3 A^2 is 1e-5 of a1
+F_LO = 2.38e9
+F_IF = 60e6
+
+
+def two_tone(a1, a3, amplitude, phase_1=0.0, phase_2=0.0):
+    """Fundamentals and IM3 products of y = a1 x + a3 x^3 driven by two equal tones."""
+    fundamental = a1 * amplitude + 9.0 / 4.0 * a3 * amplitude ** 3
+    im3 = 3.0 / 4.0 * a3 * amplitude ** 3
+    return (fundamental * np.exp(1j * phase_1), fundamental * np.exp(1j * phase_2),
+            im3 * np.exp(1j * (2 * phase_1 - phase_2)), im3 * np.exp(1j * (2 * phase_2 - phase_1)))
+
+
+def noise_source_only(gain=3.0, temperature=290.0, harmonics=(1,)):
+    """RF noise where the 50 ohm source is the only noise, at the run's temperature."""
+    density = math.sqrt(4 * sm.BOLTZMANN * temperature * sm.R_SOURCE)
+    freq = [f for k in harmonics for f in (k * F_LO - F_IF, k * F_LO + F_IF)]
+    return {"rf_noise_freq": np.array(freq), "rf_noise_out": np.full(len(freq), density * gain),
+            "rf_noise_in": np.full(len(freq), density), "temperature": temperature}
+
+
+def hard_switched():
+    """Switches with a sharp steering edge, a linear IF with gain IF_GAIN, one cubic term."""
+    vd = np.linspace(-0.3, 0.3, 601)
+    steer = np.tanh(vd / EDGE)
+    t1, t2, low, high = two_tone(A1, A1 * CUBIC, TONE)
+    params = {
+        "lo_swing": SWING, "lo_frequency": F_LO, "vd": vd,
+        "y_p": Y0 * (1 + steer) / 2 + 0j, "y_n": Y0 * (1 - steer) / 2 + 0j,
+        "dc_p": 1e-3 * (1 + steer) / 2, "dc_n": 1e-3 * (1 - steer) / 2,
+        "two_tone_emf": TONE, "tone_1": t1, "tone_2": t2, "im3_low": low, "im3_high": high,
+        "if_emf": 0.03, "if_out": [IF_GAIN * 0.03 + 0j, IF_GAIN * 0.03 + 0j],
+        "if_load": [2 * IF_GAIN * 0.03 + 0j, 2 * IF_GAIN * 0.03 + 0j],
+        "if_im3_low": 0j, "if_im3_high": 0j,
+        "if_noise_vd": np.linspace(0.0, 0.3, 11), "if_noise_parts": [{} for _ in range(11)],
+        "range_hl": 1, "load_drop": 0.3,
+        "mismatch": {"spread": {"switch": (1e-4, 0.0), "follower": (1e-4, 0.0), "sink": (1e-4, 0.0),
+                                "res": (1e-3, 0.0)},
+                     "counts": {"switch": 32, "follower": 24, "sink": 8, "load": 20},
+                     "gm": {"switch": 1e-3, "follower": 1e-3, "sink": 1e-3}},
+    }
+    params.update(noise_source_only())
+    return params
+
+
+# conversion and gain
+
+def test_hard_switching_converts_two_over_pi():
+    assert abs(sm.conversion(hard_switched())) == pytest.approx(2 / math.pi * Y0, rel=5e-3)
+
+
+def test_hard_switching_has_no_even_harmonic():
+    assert abs(sm.conversion(hard_switched(), k=2)) < 1e-3 * Y0
+
+
+def test_third_harmonic_is_a_third_of_the_first():
+    params = hard_switched()
+    assert abs(sm.conversion(params, k=3)) / abs(sm.conversion(params)) == pytest.approx(1 / 3, rel=1e-2)
+
+
+def test_gain_is_twice_the_if_volts_per_emf():
+    assert sm.gain_db(hard_switched()) == pytest.approx(20 * math.log10(2 * IF_GAIN), abs=1e-9)
+
+
+def test_gain_takes_out_the_load_blocks_own_compression():
+    params = hard_switched()
+    fundamental = IF_GAIN * 0.03 * (1 + 9 / 4 * -2.0 * 0.03 ** 2)
+    im3 = IF_GAIN * 0.03 * 3 / 4 * -2.0 * 0.03 ** 2
+    params.update(if_out=[fundamental + 0j, fundamental + 0j], if_im3_low=im3 + 0j, if_im3_high=im3 + 0j)
+    assert sm.gain_db(params) == pytest.approx(20 * math.log10(2 * IF_GAIN), abs=1e-3)
+
+
+# third-order terms
+
+def test_cubic_of_the_transconductor():
+    assert sm.transconductor_cubic(hard_switched()).real == pytest.approx(CUBIC, rel=1e-3)
+
+
+def test_cubic_does_not_hang_on_the_tones_phases():
+    params = hard_switched()
+    t1, t2, low, high = two_tone(A1, A1 * CUBIC, TONE, phase_1=0.7, phase_2=-1.2)
+    params.update(tone_1=t1, tone_2=t2, im3_low=low, im3_high=high)
+    assert sm.transconductor_cubic(params) == pytest.approx(CUBIC, rel=1e-3)
+
+
+def test_iip3_of_a_known_cubic():
+    # |a3/a1| = 5 /V^2: A = sqrt(4/3/5) = 0.516 V EMF, (A/2)^2/(2 x 50 ohm) = 0.667 mW
+    assert sm.iip3_dbm(hard_switched()) == pytest.approx(10 * math.log10(2 / 3), abs=2e-3)
+
+
+def test_p1db_lies_9_6_db_under_iip3_for_one_compressive_stage():
+    params = hard_switched()
+    assert sm.iip3_dbm(params) - sm.p1db_dbm(params) == pytest.approx(9.636, abs=0.01)
+
+
+def load_block_with_cubic(params, cubic):
+    """IF tones of a load block whose own a3/a1, per volt^2 of EMF, is `cubic`."""
+    emf = params["if_emf"]
+    ratio = 3.0 / 4.0 * cubic * emf ** 2
+    params.update(if_out=[1.0 + 0j, 1.0 + 0j], if_im3_low=ratio + 0j, if_im3_high=ratio + 0j)
+
+
+def test_cascade_adds_the_stages_cubics():
+    params = hard_switched()
+    load_block_with_cubic(params, CUBIC)
+    assert sm.cubic(params).real == pytest.approx(2 * CUBIC, rel=1e-3)
+    assert sm.iip3_dbm(params) == pytest.approx(10 * math.log10(2 / 3) - 10 * math.log10(2), abs=0.01)
+
+
+def test_expanding_stages_give_no_p1db():
+    params = hard_switched()
+    t1, t2, low, high = two_tone(A1, -A1 * CUBIC, TONE)
+    params.update(tone_1=t1, tone_2=t2, im3_low=low, im3_high=high)
+    with pytest.raises(sm.ModelError, match="no 1 dB"):
+        sm.p1db_dbm(params)
+
+
+def test_an_expanding_load_block_holds_the_p1db_back():
+    params = hard_switched()
+    alone = sm.p1db_dbm(params)
+    load_block_with_cubic(params, -CUBIC / 2)
+    assert sm.p1db_dbm(params) > alone + 1.0
+
+
+def test_cancelling_stages_give_no_iip3():
+    params = hard_switched()
+    load_block_with_cubic(params, -sm.transconductor_cubic(params))
+    with pytest.raises(sm.ModelError, match="no third-order term"):
+        sm.iip3_dbm(params)
+
+
+def test_compression_is_small_far_below_p1db():
+    params = hard_switched()
+    p1db = sm.p1db_dbm(params)
+    assert sm.compression_db(params, p1db) == pytest.approx(-1.0, abs=1e-6)
+    assert -0.11 < sm.compression_db(params, p1db - 10) < -0.09
+
+
+# offset
+
+def test_follower_offset():
+    params = hard_switched()
+    params["mismatch"]["spread"]["follower"] = (1e-4, 1e-6)
+    params["if_load"] = list(params["if_out"])
+    # one sigma of each finger's current over gm, sqrt(2) for the pair, 12 fingers a side
+    assert sm.offset_sigma_mv(params) == pytest.approx(1e3 * math.sqrt(2) * 1e-3 / math.sqrt(12), rel=1e-9)
+
+
+def test_load_offset_follows_the_range():
+    params = hard_switched()
+    params["mismatch"]["spread"]["res"] = (1e-3, 1e-5)
+    params["if_load"] = list(params["if_out"])
+    high = sm.offset_sigma_mv(params)
+    assert high == pytest.approx(1e3 * math.sqrt(2) * 0.01 / math.sqrt(10) * 0.3, rel=1e-9)
+    params["range_hl"] = 0
+    assert sm.offset_sigma_mv(params) == pytest.approx(high * math.sqrt(2), rel=1e-9)
+
+
+# noise
+
+def test_a_noiseless_mixer_has_a_0_db_noise_figure():
+    assert sm.nf_dsb_db(hard_switched()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_source_counts_at_290_k_whatever_the_run_temperature():
+    params = hard_switched()
+    params.update(noise_source_only(temperature=358.15))
+    terms = sm.noise_terms(params)
+    # the source's own noise at 358 K is no noise of the circuit's
+    assert terms["rf_circuit"] == pytest.approx(0.0, abs=1e-12 * terms["source"])
+    assert sm.nf_dsb_db(params) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_third_harmonic_folds_a_ninth_of_the_source():
+    params = hard_switched()
+    params.update(noise_source_only(harmonics=(1, 3)))
+    assert sm.nf_dsb_db(params) == pytest.approx(10 * math.log10(1 + 1 / 9), abs=0.02)
+
+
+def test_an_if_source_equal_to_the_rf_source_costs_3_db():
+    params = hard_switched()
+    source = sm.noise_terms(params)["source"]
+    params["if_noise_parts"] = [{"load": source} for _ in range(11)]
+    assert sm.nf_dsb_db(params) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+# missing and garbled parameters
+
+@pytest.mark.parametrize("name", ["y_p", "lo_swing", "tone_1", "if_out", "rf_noise_out", "mismatch", "lo_frequency"])
+def test_a_missing_parameter_is_an_error(name):
+    params = hard_switched()
+    del params[name]
+    with pytest.raises(sm.ModelError, match=name):
+        sm.figures(params)
+
+
+@pytest.mark.parametrize("name,value", [("lo_swing", float("nan")), ("if_emf", float("inf")), ("vd", np.array([]))])
+def test_a_number_that_is_no_number_is_an_error(name, value):
+    params = hard_switched()
+    params[name] = value
+    with pytest.raises(sm.ModelError, match=name):
+        sm.figures(params)
+
+
+def test_a_missing_finger_count_is_an_error():
+    params = hard_switched()
+    del params["mismatch"]["counts"]["load"]
+    with pytest.raises(sm.ModelError, match="load"):
+        sm.offset_sigma_mv(params)
+
+
+def test_an_lo_swing_past_the_frozen_states_is_an_error():
+    params = hard_switched()
+    params["lo_swing"] = 0.4
+    with pytest.raises(sm.ModelError, match="past the frozen gate states"):
+        sm.conversion(params)
+
+
+def test_parameters_survive_json():
+    params = hard_switched()
+    back = sm.from_json(json.loads(json.dumps(sm.to_json(params))))
+    assert sm.figures(back) == pytest.approx(sm.figures(params), rel=1e-12)
+
+
+# the bench's reading of ngspice output
+
+def test_a_figure_printed_twice_is_an_error():
+    with pytest.raises(bench.BenchError, match="printed 2 times"):
+        bench.printed("gate_re = 1.0\ngate_re = 2.0\n", "gate_re")
+
+
+def test_a_figure_not_printed_is_an_error():
+    with pytest.raises(bench.BenchError, match="printed 0 times"):
+        bench.printed("gate_im = 1.0\n", "gate_re")
+
+
+def test_a_figure_that_is_no_number_is_an_error():
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.printed("gate_re = 1.0e\n", "gate_re")
+
+
+def test_an_echoed_row_of_the_wrong_width_is_an_error():
+    with pytest.raises(bench.BenchError, match="3 expected"):
+        bench.rows("bias 0.1 0.2\n", "bias", 3)
+
+
+def test_an_echoed_word_is_an_error():
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.rows("bias 0.1 0.2 abc\n", "bias", 3)
+
+
+def test_too_few_echoed_rows_is_an_error():
+    with pytest.raises(bench.BenchError, match="1 'bias' lines, 2 expected"):
+        bench.rows("bias 0.1 0.2 0.3\n", "bias", 3, 2)
+
+
+def test_an_ngspice_error_stops_the_bench(tmp_path):
+    deck = "Broken deck\nv1 a 0 dc 1\nx1 a 0 nokit_cell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.run("broken", deck, tmp_path)
+
+
+def test_the_bench_without_its_environment_exits_non_zero():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in done.stderr
+
+
+def test_the_bench_on_a_netlist_with_no_core_exits_non_zero(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sylmix_bias a b\nr1 a b 1k\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_RANGE_HL="1")
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "no sylmix_core subcircuit" in done.stderr

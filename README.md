@@ -74,6 +74,15 @@ Outside CI: `make layout` writes build/gds/sylmix_core.gds, `make views` draws
 doc/layout.png from it, `make margins` prints its LU.b and wide-metal figures,
 `make crossings` runs every bench at the four crossings and writes
 doc/crossings.rst, and `make bias_step` runs the range-pin step.
+`make datasheet` runs the datasheet's sweeps of both ranges at the typical corner on
+the extracted core (gain against RF power from -50 to -10 dBm and against LO power
+from -15 to -3 dBm, S11 from 2.30 to 2.60 GHz), draws doc/gain_vs_rf_power.png,
+doc/gain_vs_lo_power.png and doc/s11_vs_frequency.png, and prints the figures with
+each range's P1dB; a failed run fails it. `make two_tone` runs two tones at 2.44 and
+2.46 GHz, -30 and -25 dBm each, through both ranges at typical and prints IIP3 and IM3.
+Both write build/datasheet/results.csv. `make model_check` runs the model at typical,
+slow_cold and slow_hot, the 30-sample mismatch run and the hand noise estimate, and
+compares them with those sweeps (doc/model.rst); run it after the other two.
 
 ## Required tools
 
@@ -89,8 +98,9 @@ doc/crossings.rst, and `make bias_step` runs the range-pin step.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the top cell sylmix |
-| benches/ | ngspice decks conv, compress, s11, ranges and bias_step, and measure.py, which turns their waveforms into figures |
+| model/ | the model of gain, IIP3, P1dB, offset spread and noise (sylmix_model.py) |
+| benches/ | ngspice decks conv, compress, s11, ranges and bias_step, and measure.py, which turns their waveforms into figures; model.py, the model bench's block runs; the datasheet's decks s11_sweep and two_tone, and datasheet_measure.py |
 | signoff/ | sylmix.toml, the locked sylmix.limits.toml, sylmix_core.toml (the drawn core) and pending |
-| tools/ | core layout script, layout margins and picture, gm/ID sweep, operating point table, results and crossings tables, finger-unfolded timing |
+| tools/ | core layout script, layout margins and picture, gm/ID sweep, operating point table, results and crossings tables, finger-unfolded timing, datasheet sweeps (datasheet.toml, datasheet.py), plots and row tables, the model check, hand noise estimate |
 | tests/ | unit tests (cases/) and planted faults (faults/) |
-| doc/ | design notes, review table, crossings table, gm/ID plot, layout picture, operating point tables |
+| doc/ | datasheet, design notes, model notes, review table, crossings table, gm/ID plot, layout picture, datasheet plots, operating point tables |
