@@ -84,7 +84,11 @@ corner.
 Rows at every corner
 --------------------
 
-@@RUN@@
+The table comes from the CI run of commit 9938bee on 2026-12-25 (``signoff run
+signoff/sylmix.toml`` on a clean clone: every corner, both ranges where the row
+asks, 30 mismatch samples at slow_cold and slow_hot). It is written by
+tools/datasheet_tables.py from that run's values.csv. A dash marks a corner where
+the row is not judged.
 
 .. include:: datasheet_rows.rst
 
@@ -121,24 +125,24 @@ end and the buffer cascaded, drawn to 3 dB of compression.
      - -13.8 dBm
      - extracted core, gain sweep
    * - P1dB, input
-     - @@P1_LP@@
-     - @@P1_HL@@
+     - -17.4 dBm
+     - -12.6 dBm
      - model
    * - IIP3, two tones of -25 dBm at 2.44 and 2.46 GHz
      - -8.4 dBm
      - -4.1 dBm
      - extracted core, two-tone transient
    * - IIP3
-     - @@IIP3_LP@@
-     - @@IIP3_HL@@
+     - -8.1 dBm
+     - -3.4 dBm
      - model
    * - IF offset, one sigma
-     - @@OFF_LP@@
-     - @@OFF_HL@@
+     - 1.12 mV
+     - 1.01 mV
      - model
    * - DSB noise figure (estimate)
-     - @@NF_LP@@
-     - @@NF_HL@@
+     - 10.7 dB
+     - 12.3 dB
      - model
    * - S11, worst from 2.40 to 2.48 GHz, LO running
      - -10.72 dB
@@ -149,12 +153,14 @@ The gain sweep, the S11 sweep and the LO sweep were made by ``make datasheet`` o
 2026-12-25 (``signoff sim tools/datasheet.toml`` with the conv_power and s11_sweep
 benches, typical corner, the run folders under build/datasheet), and the two-tone
 figures by ``make two_tone`` on 2026-12-25. The model's figures at typical come from
-@@MODELRUN@@.
+the model runs of ``make model_check`` on 2026-12-25 at 02:13 UTC, and
+HL's IIP3 is the same in the CI run above.
 
 .. image:: gain_vs_lo_power.png
 
-The gain is within 0.5 dB of its peak from -9 to -3 dBm of LO. Below -9 dBm the
-switches no longer steer fully, and at -15 dBm LP has lost 3.3 dB and HL 4.6 dB.
+From -9 to -3 dBm of LO the gain is within 0.5 dB (LP) and 0.7 dB (HL) of its
+peak near -5 dBm. Below -9 dBm the switches no longer steer fully, and at -15 dBm
+LP has lost 3.3 dB and HL 4.6 dB against their gain at -9 dBm.
 
 .. image:: s11_vs_frequency.png
 
@@ -166,4 +172,4 @@ Supply power
 ------------
 
 At 1.2 V and typical, LP draws 1.363 mW and HL 2.203 mW, bias and buffer included
-(@@POWER_RUN@@).
+(the CI run above).

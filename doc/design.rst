@@ -12,7 +12,7 @@ so the load drop and the output common mode stay where they are in the
 low-power range (LP).
 
 Every device was sized from the project's own gm/ID and fT tables
-(tools/gmid_sweep.py, plotted in gmid.png), swept at |VDS| = 0.6 V and 27 C with
+(tools/gmid_sweep.py, plotted in gmid.png), swept at a drain-source voltage of 0.6 V in magnitude and 27 C with
 10 um wide devices.
 
 .. image:: gmid.png
@@ -260,6 +260,15 @@ and 64 CPU-minutes on 8 cores, and ``signoff run signoff/sylmix_core.toml`` took
 10.3 minutes of wall time (619 s; ``make test`` with the unit tests, the layout and
 both configurations).
 
+The model bench added about two CPU-minutes for each corner and range, and the
+follower-sink fault three entries that rerun their rows at every corner. The CI
+run of commit 9938bee on 2026-12-25 (.ci/run on a clean clone with an empty HOME,
+8 cores) took 24.9 minutes of wall time (1492 s). Of that, ``signoff run
+signoff/sylmix.toml`` spent 776 s on the rows and 641 s on the five faults. A
+``signoff run --only faults`` alone is slower, because it must first run the rows
+on a clean copy, one sample after another. One such run, sharing 8 cores with the
+datasheet sweeps, stopped at signoff's 60-minute limit.
+
 Results across corners
 ----------------------
 
@@ -268,7 +277,10 @@ The figures below come from ``signoff run signoff/sylmix.toml -j 8`` on
 slow_cold and slow_hot), with the extracted sylmix_core and the bias and coupling
 schematics. (signoff's values.csv marks these rows "schematic", since the bias and
 coupling cells have no layout; each run's cells.spice holds the extracted core.)
-Every transistor row is met. The model's rows are not measured yet.
+Every transistor row is met. The CI run of commit 9938bee on 2026-12-25 repeated
+each transistor figure below to the digits shown, and measured the model's rows,
+which the model notes give at every corner (worst iip3_hl -9.34 dBm at slow_hot,
+model_gain_agreement within 0.16 dB).
 
 .. list-table::
    :header-rows: 1
@@ -421,3 +433,22 @@ Device probes on the extracted core
   names, and the extracted core names its fingers X0 to X123. conv now prints
   node voltages only, and the ranges bench prints M1's and M2's currents from its
   observer copies of the core blocks, whose names do not change with extraction.
+
+Model's first load block
+  The model's first load block fed the loads an IF current alone, and its gain
+  read 0.4 to 1.4 dB above the conv bench, most at slow_hot in HL, where the
+  model_gain_agreement row allows 1 dB. The load nodes also carry an RF common
+  mode as large as the IF signal, which the LO ripple on the switches and
+  followers mixes down. The block now injects the switches' currents at every LO
+  harmonic from -2 to +2, and the error is within 0.2 dB at every corner (model
+  notes).
+
+Follower-sink fault aimed at IIP3
+  The follower sinks at an eighth were meant to fail iip3_hl and compression_hl,
+  on the premise that the buffer clips. At 23 uA the followers sit in weak
+  inversion, where the transfer is soft (an atanh), and their intercept can't
+  fall below about -18 dBm at the RF port however small the sink. The model gave
+  -10.3 dBm at typical and -11.5 dBm at slow_hot, and the compress bench -0.22 dB
+  and -0.39 dB. The fault instead costs 8.3 dB of LP gain, which gain_lp catches.
+  Both model-side entries stay in as listed misses (signoff/pending), and the
+  working is in the patch's header.

@@ -102,7 +102,59 @@ period from the 11 states.
 Agreement with the transistors
 ------------------------------
 
-@@AGREEMENT@@
+The CI run of commit 9938bee on 2026-12-25 (``signoff run signoff/sylmix.toml`` on
+a clean clone) measured the model's rows at every corner. gain_error_db is the
+model's gain less the bench's own conv run on the same netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_error_db, LP
+     - gain_error_db, HL
+     - iip3_dbm, HL
+     - nf_dsb_db, LP (estimate)
+   * - typical
+     - +0.07
+     - -0.02
+     - -3.44
+     - 10.67
+   * - slow_cold
+     - +0.13
+     - +0.02
+     - -3.60
+     - 9.32
+   * - slow_hot
+     - -0.14
+     - -0.16
+     - -9.34
+     - 12.17
+   * - fast_cold
+     - +0.11
+     - -0.03
+     - +7.18
+     - 9.86
+   * - fast_hot
+     - +0.01
+     - -0.05
+     - -3.11
+     - 12.01
+
+The gain agrees within 0.16 dB everywhere, against the 1 dB that model_gain_agreement
+allows. IIP3 is lowest at slow_hot, where the loads and buffer give about three
+quarters of the third-order term, and it keeps 7.7 dB on the -17 dBm row.
+
+At fast_cold in HL the load block's third-order term expands the gain and cancels
+most of the front end's, so the model's IIP3 reads +7.18 dBm. A whole-mixer
+two-tone transient there (``signoff sim tools/datasheet.toml two_tone --corner
+fast_cold,slow_hot --at range_hl=1 --at ptone_dbm=-25``, 2026-12-25) gave +2.77 dBm,
+so the model is 4.4 dB optimistic where two terms cancel. At slow_hot, where the
+row is decided, the same run gave -10.00 dBm against the model's -9.34 dBm. The
+load block's IM3 at fast_cold does not grow as the cube of the level, which marks
+terms above the third order that the model leaves out. Rerun outside CI from the
+fast_cold HL run folder with its injected currents scaled by 0.5, 1, 2 and 3.16
+(2026-12-25), its IM3 grew 5.9 times from half to full level and 1.7 times from
+twice to 3.16 times.
 
 Against whole-mixer runs
 ------------------------

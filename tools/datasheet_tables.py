@@ -119,7 +119,11 @@ def markdown(rows, values, run):
            "| Row | LP typical | LP worst | HL typical | HL worst | Limit | Source |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         cells = []
+        both = any(name == row["name"] and h is None for (name, h, _, _) in values)
         for hl in (0, 1):
+            if both and hl == 1:
+                cells += ["(both ranges)", "(both ranges)"]
+                continue
             found = {(corner, extra): v for (name, h, corner, extra), v in values.items()
                      if name == row["name"] and h in (hl, None)}
             if not found:
@@ -132,7 +136,8 @@ def markdown(rows, values, run):
             typical_text = f"{worst(row, typical):.4g}" if typical else "-"
             where = corner + (f" {extra}" if extra else "")
             cells += [typical_text, f"{value:.4g} ({where})"]
-        out.append(f"| {row['name']} ({row.get('unit', '')}) | " + " | ".join(cells)
+        unit = f" ({row['unit']})" if row.get("unit") else ""
+        out.append(f"| {row['name']}{unit} | " + " | ".join(cells)
                    + f" | {limit_text(row)}{' (stretch)' if row.get('stretch') else ''} | {source(row)} |")
     return "\n".join(out) + "\n"
 
@@ -153,7 +158,7 @@ def main(argv):
         return 1
     if args.rst:
         Path(args.rst).write_text(rst(lines, args.run))
-        print(f"wrote {args.rst}")
+        print(f"wrote {args.rst}", file=sys.stderr)
     print(markdown(rows, values, args.run))
     return 0
 
