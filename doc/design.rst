@@ -12,8 +12,8 @@ so the load drop and the output common mode stay where they are in the
 low-power range (LP).
 
 Every device was sized from the project's own gm/ID and fT tables
-(tools/gmid_sweep.py, plotted in gmid.png), swept at a drain-source voltage of 0.6 V in magnitude and 27 C with
-10 um wide devices.
+(tools/gmid_sweep.py, plotted in gmid.png), swept at a drain-source voltage of
+0.6 V in magnitude and 27 C with 10 um wide devices.
 
 .. image:: gmid.png
    :width: 100%
