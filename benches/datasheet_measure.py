@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 import measure
-from measure import MeasureError, column, db20, load_table, phasor, window
+from measure import MeasureError, column, db20, emit, load_table, phasor, window
 
 R_PORT = measure.R_PORT
 F_LO = 2.38e9
@@ -115,14 +115,6 @@ def two_tone_figures(table, ptone_dbm):
     out["iip3_dbm"] = ptone_dbm - out["im3_dbc"] / 2.0
     out["iip3_early_dbm"] = ptone_dbm - max(im3_early.values()) / 2.0
     return out
-
-
-def emit(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 def number(text):

@@ -139,6 +139,7 @@ def emit(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

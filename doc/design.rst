@@ -452,3 +452,12 @@ Follower-sink fault aimed at IIP3
   and -0.39 dB. The fault instead costs 8.3 dB of LP gain, which gain_lp catches.
   Both model-side entries stay in as listed misses (signoff/pending), and the
   working is in the patch's header.
+
+Model's P1dB from one summed cubic
+  The model first took P1dB from the sum of the front end's and the buffer's
+  third-order terms. At fast_cold in HL the load block's term expands the gain and
+  outweighs the front end's, so the sum never took 1 dB off and the bench stopped
+  with no figure there. P1dB now cascades the two stages, each with its own term
+  and the buffer driven by the front end's compressed output, and searches for
+  the first 1 dB crossing (-8.6 dBm at fast_cold in HL in the CI run of commit
+  9bbba2d).

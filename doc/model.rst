@@ -40,7 +40,7 @@ The RF port always sees 50 ohm, the LO ports 50 ohm each, and the IF the benches
      - M1 with C_rf and M2 in place, the LO running, load nodes held; two tones of
        -25 dBm at 2.44 and 2.46 GHz, 100 ns transient read over 50 to 100 ns
      - third-order term of the switches' IF current (M1 and the commutation),
-       and of their summed RF current (M1 alone, for reference)
+       and of their summed RF current (M1 alone, kept in model.json for reference)
    * - load two-tone
      - loads, followers and IF load with the LO running; the switches' signal
        currents of both tones, taken from the steering table, injected as

@@ -82,13 +82,6 @@ def transconductor_cubic(params):
     return 4.0 / 3.0 * ratio / amplitude ** 2
 
 
-def m1_cubic(params):
-    """a3/a1 of M1's RF current alone (the switches' summed current), per volt^2 of EMF."""
-    amplitude, t1, t2, low, high = need(params, "two_tone_emf", "m1_tone_1", "m1_tone_2", "m1_im3_low", "m1_im3_high")
-    ratio = (im3_ratio(t1, t2, low) + im3_ratio(t2, t1, high)) / 2.0
-    return 4.0 / 3.0 * ratio / amplitude ** 2
-
-
 def if_ratio(params):
     out, low, high = need(params, "if_out", "if_im3_low", "if_im3_high")
     return (im3_ratio(out[0], out[1], low) + im3_ratio(out[1], out[0], high)) / 2.0
