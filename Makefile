@@ -1,25 +1,41 @@
 # Sylmix: 2.4 GHz single-balanced down-conversion mixer on IHP SG13G2
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/sylmix.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := conv compress s11 ranges
 CROSSINGS := slow_cold_bcs fast_hot_lv fast_cold_lv slow_hot_hv
+CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+TAIL_SAMPLES := 200
+TAIL_SEED := 7
 GDS := build/gds/sylmix_core.gds
 comma := ,
 space := $(empty) $(empty)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gmid layout margins views typical table crossings bias_step datasheet two_tone model_check unit test clean
+# The venv's bin goes first on PATH, so that signoff's post and command lines, which call
+# python3, get the venv's python3 and its packages too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all deps gmid layout margins views typical table crossings bias_step cmfb mismatch_tail datasheet two_tone model_check unit test clean
 
 all: typical table
 
-deps:
+deps: $(VENV)/requirements.txt
+
+# A python3 that refuses system-wide installs (PEP 668) stops pip, so the packages go into
+# a venv. A failed venv is removed, so that the next make tries it again.
+$(VENV)/bin/python3:
+	python3 -m venv --clear $(VENV) || { rm -rf $(VENV); exit 1; }
+
+$(VENV)/requirements.txt: requirements.txt | $(VENV)/bin/python3
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 gmid: build/gmid/sg13_lv_nmos.csv
 
-build/gmid/sg13_lv_nmos.csv: tools/gmid_sweep.py
+build/gmid/sg13_lv_nmos.csv: tools/gmid_sweep.py | deps
 	$(PYTHON) tools/gmid_sweep.py
 
 layout: deps
@@ -38,7 +54,7 @@ typical: layout
 	    signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; \
 	done
 
-table:
+table: deps
 	$(PYTHON) tools/results_table.py build/signoff
 
 # each bench once at the crossings of the operating ranges, outside CI
@@ -51,6 +67,20 @@ crossings: layout
 # the range-pin step response of the bias, outside CI
 bias_step: layout
 	signoff sim tools/crossings.toml bias_step --corner slow_cold,fast_hot --samples 0
+
+# the output common-mode loop's gain, phase margin and start-up wherever the bleeds are on
+# (at fast_cold the loads alone drop less than its target), outside CI
+cmfb: layout
+	signoff sim $(CONFIG) cmfb_loop cmfb_start --corner typical,slow_cold,slow_hot,fast_hot --at range_hl=0,1 --samples 0
+
+# LP gain over 200 mismatch samples with a seed of its own, one corner a run, outside CI
+mismatch_tail: deps layout
+	@for corner in slow_cold slow_hot; do \
+	    signoff sim $(CONFIG) conv --corner $$corner --at range_hl=0 --samples $(TAIL_SAMPLES) --seed $(TAIL_SEED) \
+	        --out build/mismatch_tail/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/mismatch_tail.py slow_cold build/mismatch_tail/slow_cold/spec/values.csv \
+	    slow_hot build/mismatch_tail/slow_hot/spec/values.csv
 
 # the datasheet's sweeps at typical on the extracted core (gain against RF and LO power, S11
 # across 2.30-2.60 GHz), the model at typical for its curve, and their plots in doc/, outside
@@ -70,9 +100,9 @@ two_tone: deps layout
 	$(PYTHON) tools/datasheet.py summary two_tone || status=1; \
 	exit $$status
 
-# the model against the transistors (doc/model.rst), outside CI: the model bench at three
-# corners, the 30-sample mismatch run and the hand noise estimate, then the comparison with
-# the sweeps of make two_tone and make datasheet, which must have run
+# the model against the transistors (doc/model.rst), outside CI: the model bench and a
+# whole-mixer two-tone run at every corner in both ranges, the 30-sample mismatch run and the
+# hand noise estimate, then the comparison, whose P1dB needs the gain sweep of make datasheet
 model_check: deps layout
 	@status=0; \
 	$(PYTHON) tools/model_check.py run || status=1; \

@@ -4,13 +4,16 @@ Sylmix compression: the conv run at -40 dBm and at -26 dBm RF
 .param vdd=1.2 range_hl=0
 .param prf_dbm=-40
 .param rf_emf={2*sqrt(2*50*1e-3*pwr(10, prf_dbm/10))}
-.param lo_emf=0.1585
+.param iref=20u
+* available LO power, differential, from two 50 ohm sources
+.param lo_dbm=-9
+.param lo_emf={sqrt(0.8*pwr(10,lo_dbm/10))/2}
 
 xdut vdd 0 rf lo_p lo_n iref range_hl if_p if_n sylmix
 
 * supply and reference
 vdd vdd 0 {vdd}
-iref vdd iref 20u
+iref vdd iref {iref}
 vrange range_src 0 {range_hl*vdd}
 rrange range_src range_hl 1k
 
@@ -32,14 +35,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
-tran 5p 200n 0 10p
+tran 5p 150n 0 10p
 linearize
 wrdata compress_m40.dat v(if_p) v(if_n)
 destroy all
 alterparam prf_dbm=-26
 reset
 save v(if_p) v(if_n) v(rf_src)
-tran 5p 200n 0 10p
+tran 5p 150n 0 10p
 linearize
 let rf_emf_m26_mv = 1e3*vecmax(v(rf_src))
 print rf_emf_m26_mv

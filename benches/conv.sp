@@ -4,13 +4,16 @@ Sylmix conversion gain, offset and supply power
 .param vdd=1.2 range_hl=0
 .param prf_dbm=-40
 .param rf_emf={2*sqrt(2*50*1e-3*pwr(10, prf_dbm/10))}
-.param lo_emf=0.1585
+.param iref=20u
+* available LO power, differential, from two 50 ohm sources
+.param lo_dbm=-9
+.param lo_emf={sqrt(0.8*pwr(10,lo_dbm/10))/2}
 
 xdut vdd 0 rf lo_p lo_n iref range_hl if_p if_n sylmix
 
 * supply and reference
 vdd vdd 0 {vdd}
-iref vdd iref 20u
+iref vdd iref {iref}
 vrange range_src 0 {range_hl*vdd}
 rrange range_src range_hl 1k
 
@@ -45,7 +48,7 @@ let op_supply_ma = -i(vdd)*1e3
 print rfn_v com_v out_p_v out_n_v if_p_v if_n_v vb_cg_v vb_lo_v vb_sink_v op_supply_ma
 
 save v(if_p) v(if_n) i(vdd)
-tran 5p 200n 0 10p
+tran 5p 150n 0 10p
 set wr_singlescale
 set wr_vecnames
 linearize

@@ -22,18 +22,11 @@ F_FUND = (60e6, 80e6)       # 2.44 and 2.46 GHz less the 2.38 GHz LO
 F_IM3 = (40e6, 100e6)       # 2 x 2.44 - 2.46 and 2 x 2.46 - 2.44 GHz, less the LO
 
 
-def lo_dbm(lo_emf):
-    """Total available power of the differential LO: two 50 ohm sources of peak EMF lo_emf."""
-    if not lo_emf > 0:
-        raise MeasureError(f"LO EMF {lo_emf:g} V is not positive")
-    return 10.0 * math.log10(2 * lo_emf ** 2 / (8 * R_PORT) / 1e-3)
-
-
-def conv_figures(table, vdd, prf_dbm, lo_emf, range_hl):
+def conv_figures(table, vdd, prf_dbm, lo_dbm, range_hl):
     figures = measure.conv_figures(table, vdd)
-    figures["gain_db"] = measure.conv_gain_db(table, prf_dbm, 150e-9, 200e-9)
-    figures["gain_early_db"] = measure.conv_gain_db(table, prf_dbm, 100e-9, 150e-9)
-    return {"prf_dbm": prf_dbm, "lo_dbm": lo_dbm(lo_emf), "range_hl": range_hl, **figures}
+    figures["gain_db"] = measure.conv_gain_db(table, prf_dbm, *measure.CONV_WINDOW)
+    figures["gain_early_db"] = measure.conv_gain_db(table, prf_dbm, *measure.EARLY_WINDOW)
+    return {"prf_dbm": prf_dbm, "lo_dbm": lo_dbm, "range_hl": range_hl, **figures}
 
 
 def s11_tones(upper):
@@ -134,7 +127,7 @@ def parse(argv):
     conv = sub.add_parser("conv")
     conv.add_argument("--vdd", type=number, required=True)
     conv.add_argument("--prf-dbm", type=number, required=True)
-    conv.add_argument("--lo-emf", type=number, required=True)
+    conv.add_argument("--lo-dbm", type=number, required=True)
     conv.add_argument("--range-hl", type=number, required=True)
     s11 = sub.add_parser("s11_sweep")
     s11.add_argument("--upper", type=number, required=True)
@@ -149,7 +142,7 @@ def main(argv):
     try:
         if args.bench == "conv":
             table = load_table(os.path.join(folder, "conv.dat"))
-            emit(conv_figures(table, args.vdd, args.prf_dbm, args.lo_emf, args.range_hl))
+            emit(conv_figures(table, args.vdd, args.prf_dbm, args.lo_dbm, args.range_hl))
         elif args.bench == "s11_sweep":
             emit(s11_sweep_figures(load_table(os.path.join(folder, "s11_sweep.dat")),
                                    load_table(os.path.join(folder, "s11_ac.dat")), args.upper))

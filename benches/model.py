@@ -78,8 +78,12 @@ def role(nets, model):
     if model == "rsil":
         return "load" if set(nets[:2]) != {"vss"} else "dummy"
     drain, gate, source = nets[:3]
-    if gate in ("lo_gp", "lo_gn") or (gate == "vss" and "com" in (drain, source)):
+    if gate in ("lo_gp", "lo_gn"):
         return "switch"
+    # The switch array's end dummies (gate and outer side on vss) are no switch fingers. They
+    # stay in every block run, where their junction loads the common node.
+    if gate == "vss" and "com" in (drain, source):
+        return "dummy"
     if gate == "range_b":
         return "load"
     if gate in ("out_p", "out_n"):
@@ -465,11 +469,20 @@ def mismatch(env, folder, point, devices):
     for part in ("switch", "follower", "sink", "res"):
         values = np.abs(rows(output, f"mm_{part}", MISMATCH_COPIES, 1)[0])
         spread[part] = (float(np.mean(values)), float(np.std(values, ddof=1)))
+    gm = {part: printed(output, f"gm_{part}") for part in ("switch", "follower", "sink")}
+    return {"spread": spread, "counts": finger_counts(devices), "gm": gm}
+
+
+def finger_counts(devices):
+    """Fingers of each pair, both sides together, and the rsil segments of the loads."""
     counts = {part: sum(1 for d in devices.values() if role(d[0], d[1]) == part and d[1].startswith("sg13"))
               for part in ("switch", "follower", "sink")}
-    counts["load"] = len(segments)
-    gm = {part: printed(output, f"gm_{part}") for part in ("switch", "follower", "sink")}
-    return {"spread": spread, "counts": counts, "gm": gm}
+    counts["load"] = sum(1 for d in devices.values() if role(d[0], d[1]) == "load" and d[1] == "rsil")
+    sides = [sum(1 for d in devices.values() if role(d[0], d[1]) == "switch" and d[0][1] == gate)
+             for gate in ("lo_gp", "lo_gn")]
+    if sides[0] != sides[1] or not sides[0]:
+        raise BenchError(f"switch fingers: {sides[0]} on lo_gp and {sides[1]} on lo_gn, a balanced pair expected")
+    return counts
 
 
 def conv_run(env, folder):
@@ -483,7 +496,7 @@ def conv_run(env, folder):
     text = (f"Model comparison: conv\n{cell}\n{body}\n"
             f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n.end\n")
     run("conv", text, folder)
-    return measure.conv_gain_db(measure.load_table(str(folder / "conv.dat")), -40.0, 150e-9, 200e-9)
+    return measure.conv_gain_db(measure.load_table(str(folder / "conv.dat")), -40.0, *measure.CONV_WINDOW)
 
 
 # ---------------------------------------------------------------- parameters

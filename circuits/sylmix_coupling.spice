@@ -5,10 +5,11 @@
 xc_rf rfn rf cap_cmim w=81.6u l=81.6u
 xw_rf rf vss cparasitic c=50f
 
-* LO coupling: 2 pF, so the switch gates keep most of the LO swing
-xc_lop lo_gp lo_p cap_cmim w=36.5u l=36.5u
-xc_lon lo_gn lo_n cap_cmim w=36.5u l=36.5u
-* LO bias: 10 kohm rppd, corner 8 MHz with 2 pF
+* LO coupling: 4 pF, bottom plates on the pads. At 2 pF the HL gain with fast transistors
+* and a -12 dBm LO sat 0.7 dB lower, because 33 ohm in series with the gates cost swing.
+xc_lop lo_gp lo_p cap_cmim w=51.6u l=51.6u
+xc_lon lo_gn lo_n cap_cmim w=51.6u l=51.6u
+* LO bias: 10 kohm rppd, corner 4 MHz with 4 pF
 xr_lop vb_lo lo_gp vss rppd w=0.5u l=19u
 xr_lon vb_lo lo_gn vss rppd w=0.5u l=19u
 

@@ -159,10 +159,27 @@ twice to 3.16 times.
 Against whole-mixer runs
 ------------------------
 
-``make model_check`` compares the model at typical with whole-mixer runs that no
-row uses: the two-tone transient of ``make two_tone`` (the same -25 dBm a tone), the
-gain sweep of ``make datasheet`` for P1dB, the 30-sample mismatch run of the conv
-bench for the offset, and the hand estimate of tools/noise_hand.py for the noise.
+``make model_check`` compares the model with whole-mixer runs that no row uses. At
+every corner and in both ranges it runs the model bench and the two-tone transient of
+``make two_tone`` at -25 dBm a tone, the level of the model's own two-tone blocks, and
+compares IIP3 and the gain at the fundamentals. For the gain we take the model's
+small-signal gain less the compression that its third-order terms give two tones of
+that level, so both sides see the same drive. The check also compares P1dB at typical
+with the gain sweep of ``make datasheet``, which must have run first, the offset
+spread with a 30-sample mismatch run of the conv bench at slow_cold and slow_hot, and
+the noise figure with the hand estimate of tools/noise_hand.py. The corner table is
+written to build/model_check/iip3_corners.rst in the form used on this page.
+
+Each run records a digest of the schematics and the drawn core, and a comparison
+between runs of different circuits fails, because the design can move between them.
+A model run takes about 100 CPU-seconds and a two-tone run about 35, so the ten of
+each cost about 17 and 6 CPU-minutes. One corner can be checked on its own, and the
+summary then fails the comparisons whose runs were left out:
+
+.. code-block:: sh
+
+   build/venv/bin/python3 tools/model_check.py run --corners slow_hot --jobs 2 model two_tone
+   build/venv/bin/python3 tools/model_check.py summary --corners slow_hot
 
 The table comes from ``make model_check`` on 2026-12-25: the model runs
 (``signoff sim signoff/sylmix.toml model`` at typical, slow_cold and slow_hot, both

@@ -141,15 +141,17 @@ def iip3_dbm(params):
     return dbm_of_emf(math.sqrt(4.0 / 3.0 / total))
 
 
-def stage_gains(params, emf):
-    """Gain factors of the two stages at a single tone of this EMF, each from its own cubic.
+def stage_gains(params, emf, tones=1):
+    """Gain factors of the two stages at one tone, or two equal tones, of this EMF each.
 
     The transconductor and switches see the EMF; loads and buffer see the current that the first
     stage delivers, so their drive, referred to the EMF, is the EMF times the first stage's gain
-    factor. Both factors are 1 at small signal.
+    factor. Both factors are 1 at small signal. With two tones, each fundamental is compressed by
+    the other tone too, 9/4 a3/a1 A^2 in place of 3/4.
     """
-    first = 1.0 + 0.75 * transconductor_cubic(params) * emf ** 2
-    second = 1.0 + 0.75 * buffer_cubic(params) * (emf * abs(first)) ** 2
+    weight = {1: 0.75, 2: 2.25}[tones]
+    first = 1.0 + weight * transconductor_cubic(params) * emf ** 2
+    second = 1.0 + weight * buffer_cubic(params) * (emf * abs(first)) ** 2
     return first, second
 
 
@@ -157,6 +159,12 @@ def compression_db(params, prf_dbm):
     """Single-tone gain change of the cascade at prf_dbm, from the third-order terms."""
     first, second = stage_gains(params, emf_of_dbm(prf_dbm))
     return 20.0 * math.log10(abs(first * second))
+
+
+def two_tone_gain_db(params, ptone_dbm):
+    """Gain at either fundamental of two equal tones of ptone_dbm each."""
+    first, second = stage_gains(params, emf_of_dbm(ptone_dbm), tones=2)
+    return gain_db(params) + 20.0 * math.log10(abs(first * second))
 
 
 P1DB_SEARCH_DBM = (-60.0, 10.0)
@@ -195,6 +203,10 @@ def offset_terms(params):
     for table, names in ((spread, ("switch", "follower", "sink", "res")), (counts, ("switch", "follower", "sink", "load")),
                          (gm, ("switch", "follower", "sink"))):
         need(table, *names)
+    # counts hold both sides of a pair, the switch array's off dummies left out
+    for part in ("switch", "follower", "sink"):
+        if counts[part] <= 0 or counts[part] % 2:
+            raise ModelError(f"{counts[part]} {part} fingers, an even number above zero expected for a pair")
     vd, dc_p, dc_n, range_hl, load_drop = need(params, "vd", "dc_p", "dc_n", "range_hl", "load_drop")
     z_if = abs(transimpedance(params))
     buffer = abs(transimpedance(params) / transimpedance(params, "if_load"))

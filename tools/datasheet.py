@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Datasheet sweeps on the extracted core at typical: run with signoff sim, collect, summarise."""
+"""Datasheet sweeps on the extracted core: run with signoff sim, collect, summarise."""
 import csv
 import dataclasses
 import datetime
+import hashlib
 import itertools
 import json
 import math
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -18,14 +20,8 @@ OUT = ROOT / "build" / "datasheet"
 GDS = ROOT / "build" / "gds" / "sylmix_core.gds"
 JOBS = 3                            # ngspice runs at a time
 RANGES = ((0, "LP"), (1, "HL"))
-LO_EMF_DEFAULT = 0.1585             # the conv deck's LO, -9 dBm
 P1DB_REFERENCE_DBM = -50.0
 BAND_HZ = (2.40e9, 2.48e9)
-
-
-def lo_emf(lo_dbm):
-    """Peak EMF of each 50 ohm LO source for a total differential LO power of lo_dbm."""
-    return 2.0 * math.sqrt(50.0 * 1e-3 * 10.0 ** (lo_dbm / 10.0))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,17 +31,18 @@ class Sweep:
     at: dict                        # parameter -> values, every combination is one run
     figures: tuple                  # figures that every run must print
     about: str
+    corners: tuple = ("typical",)   # every point at each of these
 
 
 SWEEPS = {
     sweep.name: sweep for sweep in (
         Sweep("gain_rf", "conv_power",
               {"prf_dbm": (-50, -46, -42, -40, -38, -34, -30, -26, -22, -20, -18, -16, -14, -12, -10),
-               "lo_emf": (LO_EMF_DEFAULT,), "range_hl": (0, 1)},
+               "lo_dbm": (-9,), "range_hl": (0, 1)},
               ("prf_dbm", "lo_dbm", "gain_db", "gain_early_db", "power_mw"),
               "conversion gain against RF power, -9 dBm LO"),
         Sweep("gain_lo", "conv_power",
-              {"prf_dbm": (-40,), "lo_emf": tuple(round(lo_emf(p), 5) for p in range(-15, -2, 2)), "range_hl": (0, 1)},
+              {"prf_dbm": (-40,), "lo_dbm": tuple(range(-15, -2, 2)), "range_hl": (0, 1)},
               ("prf_dbm", "lo_dbm", "gain_db", "gain_early_db", "power_mw"),
               "conversion gain against LO power, -40 dBm RF"),
         Sweep("s11", "s11_sweep", {"upper": (0, 1), "range_hl": (0, 1)},
@@ -68,9 +65,9 @@ def show(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def command(sweep):
-    words = ["signoff", "sim", CONFIG, sweep.bench, "--corner", "typical", "--samples", "0",
-             "-j", str(JOBS), "--out", f"build/datasheet/{sweep.name}"]
+def command(sweep, out=OUT, jobs=JOBS):
+    words = ["signoff", "sim", CONFIG, sweep.bench, "--corner", ",".join(sweep.corners), "--samples", "0",
+             "-j", str(jobs), "--out", show(out / sweep.name)]
     for name, values in sweep.at.items():
         words += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
     return words
@@ -136,63 +133,89 @@ def point_text(point):
     return " ".join(f"{name}={value:g}" for name, value in point.items())
 
 
+def run_corner(name, corners):
+    """The corner of a run folder, which signoff names CORNER or CORNER_PARAMETERS, or None."""
+    found = [corner for corner in corners if name == corner or name.startswith(corner + "_")]
+    return found[0] if len(found) == 1 else None
+
+
 def collect(sweep, folder):
-    """[(point, figures)] and [failure] for every point of the sweep from its run folder."""
+    """[(corner, point, figures)] and [failure] for every corner and point of the sweep from its run folder."""
     runs = []
     bench_folder = folder / "spec" / sweep.bench
     for run in sorted(bench_folder.iterdir()) if bench_folder.is_dir() else []:
         if run.is_dir():
+            corner = run_corner(run.name, sweep.corners)
             try:
-                runs.append((run, read_conditions(run / "run.sp")))
+                runs.append((run, corner, read_conditions(run / "run.sp")))
             except DatasheetError as err:
-                runs.append((run, {"error": str(err)}))
+                runs.append((run, corner, {"error": str(err)}))
     found, failures = [], []
-    for point in expected_points(sweep):
-        matches = [run for run, conditions in runs if same_point(conditions, point)]
-        if len(matches) != 1:
-            failures.append(f"{sweep.name} {point_text(point)}: {len(matches)} runs in {show(folder)}, not 1")
-            continue
-        try:
-            figures = read_figures(matches[0] / "post.log")
-            if missing := [name for name in sweep.figures if name not in figures]:
-                raise DatasheetError(f"{show(matches[0])}/post.log lacks {', '.join(missing)}")
-            found.append((point, figures))
-        except DatasheetError as err:
-            failures.append(f"{sweep.name} {point_text(point)}: {err}")
+    for corner in sweep.corners:
+        for point in expected_points(sweep):
+            where = f"{sweep.name} {corner} {point_text(point)}"
+            matches = [run for run, at, conditions in runs if at == corner and same_point(conditions, point)]
+            if len(matches) != 1:
+                failures.append(f"{where}: {len(matches)} runs in {show(folder)}, not 1")
+                continue
+            try:
+                figures = read_figures(matches[0] / "post.log")
+                if missing := [name for name in sweep.figures if name not in figures]:
+                    raise DatasheetError(f"{show(matches[0])}/post.log lacks {', '.join(missing)}")
+                found.append((corner, point, figures))
+            except DatasheetError as err:
+                failures.append(f"{where}: {err}")
     return found, failures
 
 
-def run_sweep(sweep):
-    """Run one sweep, write SWEEP.csv and SWEEP.json, and return its failures."""
-    words = command(sweep)
-    folder = OUT / sweep.name
-    OUT.mkdir(parents=True, exist_ok=True)
+def circuit_digest():
+    """A short digest of the schematics and the drawn core, which tells runs of different circuits apart."""
+    digest = hashlib.sha256()
+    for path in sorted((ROOT / "circuits").glob("*.spice")) + [ROOT / "build" / "gds" / "sylmix_core.gds"]:
+        digest.update(path.name.encode() + b"\0" + (path.read_bytes() if path.is_file() else b"missing") + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def children_cpu_s():
+    """CPU seconds of every finished child process so far, ngspice runs under signoff included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_sweep(sweep, out=OUT, jobs=JOBS):
+    """Run one sweep, write SWEEP.csv and SWEEP.json in out, and return its failures."""
+    words = command(sweep, out, jobs)
+    folder = out / sweep.name
+    out.mkdir(parents=True, exist_ok=True)
     date = datetime.datetime.now(datetime.timezone.utc)
     print(f"== {sweep.name}: {' '.join(words)}", flush=True)
-    start = time.monotonic()
-    with open(OUT / f"{sweep.name}.log", "w") as log:
+    start, cpu, circuit = time.monotonic(), children_cpu_s(), circuit_digest()
+    with open(out / f"{sweep.name}.log", "w") as log:
         done = subprocess.run(words, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    wall = time.monotonic() - start
+    wall, cpu = time.monotonic() - start, children_cpu_s() - cpu
+    if circuit_digest() != circuit:
+        circuit = "changed during the run"
     failures = []
     if done.returncode != 0:
-        lines = (OUT / f"{sweep.name}.log").read_text().splitlines()
+        lines = (out / f"{sweep.name}.log").read_text().splitlines()
         said = [line for line in lines if "fail" in line.lower() or "error" in line.lower()] or lines[-1:]
         failures.append(f"{sweep.name}: signoff sim exited {done.returncode}: " + " | ".join(said)[:600])
     found, lost = collect(sweep, folder)
     failures += lost
-    with open(OUT / f"{sweep.name}.csv", "w", newline="") as handle:
+    with open(out / f"{sweep.name}.csv", "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["sweep", "range_hl", "point", "figure", "value"])
-        for point, figures in found:
+        table.writerow(["sweep", "corner", "range_hl", "point", "figure", "value"])
+        for corner, point, figures in found:
             rest = {name: value for name, value in point.items() if name != "range_hl"}
             for name, value in figures.items():
-                table.writerow([sweep.name, f"{point['range_hl']:g}", point_text(rest), name, repr(value)])
+                table.writerow([sweep.name, corner, f"{point['range_hl']:g}", point_text(rest), name, repr(value)])
+    runs = len(sweep.corners) * len(expected_points(sweep))
     meta = {"sweep": sweep.name, "about": sweep.about, "command": " ".join(words),
             "short_command": short_command(words), "date": date.strftime("%Y-%m-%d %H:%M UTC"),
-            "wall_s": round(wall, 1), "exit": done.returncode, "runs": len(expected_points(sweep)), "measured": len(found),
-            "failures": failures}
-    (OUT / f"{sweep.name}.json").write_text(json.dumps(meta, indent=1) + "\n")
-    print(f"   {len(found)} of {len(expected_points(sweep))} runs measured in {wall:.0f} s"
+            "wall_s": round(wall, 1), "cpu_s": round(cpu, 1), "circuit": circuit, "exit": done.returncode, "runs": runs,
+            "measured": len(found), "failures": failures}
+    (out / f"{sweep.name}.json").write_text(json.dumps(meta, indent=1) + "\n")
+    print(f"   {len(found)} of {runs} runs measured in {wall:.0f} s, {cpu:.0f} CPU-s"
           + (f", {len(failures)} failures" if failures else ""), flush=True)
     return failures
 
@@ -235,14 +258,17 @@ def model_parameters(hl):
 
 # ---- reading the sweeps back ---------------------------------------------------------
 
-def load_sweep(name):
+def load_sweep(name, out=OUT):
     """(meta, rows) of a sweep that has been run; a sweep never run is an error."""
-    meta_path, csv_path = OUT / f"{name}.json", OUT / f"{name}.csv"
+    meta_path, csv_path = out / f"{name}.json", out / f"{name}.csv"
     if not meta_path.is_file() or not csv_path.is_file():
         raise DatasheetError(f"sweep {name} has not been run (no {show(meta_path)})")
     meta = json.loads(meta_path.read_text())
     with open(csv_path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+        reader = csv.DictReader(handle)
+        if "corner" not in (reader.fieldnames or []):
+            raise DatasheetError(f"{show(csv_path)} has no corner column: run the sweep again")
+        rows = list(reader)
     for row in rows:
         row["value"] = float(row["value"])
         row["range_hl"] = int(float(row["range_hl"]))
@@ -250,17 +276,24 @@ def load_sweep(name):
 
 
 def by_point(rows):
-    """{(range_hl, point): {figure: value}}"""
+    """{(corner, range_hl, point): {figure: value}}"""
     points = {}
     for row in rows:
-        points.setdefault((row["range_hl"], row["point"]), {})[row["figure"]] = row["value"]
+        points.setdefault((row["corner"], row["range_hl"], row["point"]), {})[row["figure"]] = row["value"]
     return points
 
 
+def one_corner(rows):
+    corners = {row["corner"] for row in rows}
+    if len(corners) > 1:
+        raise DatasheetError(f"rows of {len(corners)} corners ({', '.join(sorted(corners))}) where one is expected")
+
+
 def series(rows, x_name, y_name):
-    """{range_hl: [(x, y)]} sorted by x."""
+    """{range_hl: [(x, y)]} sorted by x, from the rows of one corner."""
+    one_corner(rows)
     out = {}
-    for (hl, _), figures in by_point(rows).items():
+    for (_, hl, _), figures in by_point(rows).items():
         if x_name in figures and y_name in figures:
             out.setdefault(hl, []).append((figures[x_name], figures[y_name]))
     return {hl: sorted(points) for hl, points in out.items()}
@@ -296,7 +329,8 @@ def s11_points(rows, prefix):
 
 
 def derived(name, rows):
-    """[(range_hl, figure, value or None, words)] that the summary and results.csv add."""
+    """[(range_hl, figure, value or None, words)] that the summary and results.csv add, from the rows of one corner."""
+    one_corner(rows)
     out = []
     if name == "gain_rf":
         for hl, points in sorted(series(rows, "prf_dbm", "gain_db").items()):
@@ -313,7 +347,7 @@ def derived(name, rows):
             out.append((hl, "s11_ac_band_worst_db", max(band), ".ac 2.40 to 2.48 GHz"))
     elif name == "two_tone":
         for hl, _ in RANGES:
-            levels = sorted((figures["ptone_dbm"], figures) for (h, _), figures in by_point(rows).items() if h == hl)
+            levels = sorted((figures["ptone_dbm"], figures) for (_, h, _), figures in by_point(rows).items() if h == hl)
             if len(levels) < 2:
                 continue
             (p0, low), (p1, high) = levels[0], levels[-1]
@@ -373,7 +407,7 @@ def summary(names):
             for hl, points in sorted(s11_points(rows, "s11").items()):
                 print(f"  {label[hl]} S11 dB (tones): " + ", ".join(f"{f / 1e9:.2f}: {s:.2f}" for f, s in points))
         elif name == "two_tone":
-            for (hl, _), figures in sorted(by_point(rows).items(), key=lambda item: (item[0][0], item[1]["ptone_dbm"])):
+            for (_, hl, _), figures in sorted(by_point(rows).items(), key=lambda item: (item[0][1], item[1]["ptone_dbm"])):
                 print(f"  {label[hl]} {figures['ptone_dbm']:g} dBm per tone: iip3_dbm = {figures['iip3_dbm']:.2f}, "
                       f"im3_dbc = {figures['im3_dbc']:.2f}, gain_60_db = {figures['gain_60_db']:.2f}, "
                       f"gain_80_db = {figures['gain_80_db']:.2f} (early window iip3 {figures['iip3_early_dbm']:.2f})")

@@ -1,9 +1,12 @@
 """Known-answer tests of the datasheet figures: benches/datasheet_measure.py and tools/datasheet.py."""
 import dataclasses
+import json
 import math
 import os
+import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -14,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import datasheet  # noqa: E402
 import datasheet_measure as dm  # noqa: E402
+import model_check  # noqa: E402
 import measure  # noqa: E402
 
 STEP = 5e-12
@@ -48,19 +52,32 @@ def conv_columns(if_amp):
 def test_conv_gain_against_the_runs_own_power(tmp_path):
     amp = 3.0 * measure.rf_emf(-20.0) / 2          # 9.54 dB at -20 dBm
     table = measure.load_table(write_table(tmp_path / "conv.dat", conv_columns(amp)))
-    figures = dm.conv_figures(table, 1.2, -20.0, 0.1585, 1.0)
+    figures = dm.conv_figures(table, 1.2, -20.0, -13.0, 1.0)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
     assert figures["gain_early_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
     assert figures["prf_dbm"] == -20.0 and figures["range_hl"] == 1.0
+    assert figures["lo_dbm"] == -13.0
 
 
-def test_lo_power_of_the_deck_default():
-    # two 50 ohm sources of 0.1585 V peak EMF make 2 x 0.1585^2 / 400 W available: -9.01 dBm
-    assert dm.lo_dbm(0.1585) == pytest.approx(-9.01, abs=0.01)
-    for dbm in (-15, -9, -3):
-        assert dm.lo_dbm(datasheet.lo_emf(dbm)) == pytest.approx(dbm, abs=1e-9)
-    with pytest.raises(measure.MeasureError):
-        dm.lo_dbm(0.0)
+def test_the_lo_sweeps_pass_lo_power():
+    # the deck derives its LO EMF from lo_dbm, so the sweeps must not set lo_emf
+    words = datasheet.command(datasheet.SWEEPS["gain_lo"])
+    assert "lo_dbm=-15,-13,-11,-9,-7,-5,-3" in words
+    assert "lo_dbm=-9" in datasheet.command(datasheet.SWEEPS["gain_rf"])
+    assert not any("lo_emf" in word for name in datasheet.SWEEPS for word in datasheet.command(datasheet.SWEEPS[name]))
+
+
+@pytest.mark.parametrize("name", sorted(datasheet.SWEEPS))
+def test_every_swept_parameter_is_a_param_of_its_deck(name):
+    # a parameter that the deck never reads changes nothing, and the run would quietly
+    # repeat the deck's default
+    with open(os.path.join(ROOT, "tools", "datasheet.toml"), "rb") as handle:
+        decks = {bench["name"]: bench["deck"] for bench in tomllib.load(handle)["bench"]}
+    sweep = datasheet.SWEEPS[name]
+    with open(os.path.join(ROOT, decks[sweep.bench])) as handle:
+        text = handle.read().lower()
+    for parameter in sweep.at:
+        assert re.search(rf"^\.param\b.*\b{parameter}=", text, re.M), f"{decks[sweep.bench]} has no .param {parameter}"
 
 
 # ---- S11 across the band --------------------------------------------------------------
@@ -167,7 +184,7 @@ def run_measure(tmp_path, *args):
 
 
 @pytest.mark.parametrize("args", [
-    ["conv", "--vdd", "1.2", "--prf-dbm", "-20", "--lo-emf", "0.1585", "--range-hl", "0"],
+    ["conv", "--vdd", "1.2", "--prf-dbm", "-20", "--lo-dbm", "-9", "--range-hl", "0"],
     ["s11_sweep", "--upper", "1"],
     ["two_tone", "--ptone-dbm", "-30"],
 ])
@@ -177,9 +194,11 @@ def test_command_fails_without_its_table(tmp_path, args):
     assert "=" not in run.stdout
 
 
-def test_command_fails_on_an_empty_condition(tmp_path):
+@pytest.mark.parametrize("empty", ["--prf-dbm", "--lo-dbm"])
+def test_command_fails_on_an_empty_condition(tmp_path, empty):
     write_table(tmp_path / "conv.dat", conv_columns(0.01))
-    run = run_measure(tmp_path, "conv", "--vdd", "1.2", "--prf-dbm", "", "--lo-emf", "0.1585", "--range-hl", "0")
+    conditions = {"--vdd": "1.2", "--prf-dbm": "-40", "--lo-dbm": "-9", "--range-hl": "0", empty: ""}
+    run = run_measure(tmp_path, "conv", *[word for pair in conditions.items() for word in pair])
     assert run.returncode != 0
     assert "=" not in run.stdout
 
@@ -195,10 +214,11 @@ def test_command_fails_on_a_garbled_table(tmp_path):
 
 def test_command_prints_figures(tmp_path):
     write_table(tmp_path / "conv.dat", conv_columns(2.0 * measure.rf_emf(-10.0) / 2))
-    run = run_measure(tmp_path, "conv", "--vdd", "1.2", "--prf-dbm", "-10", "--lo-emf", "0.1585", "--range-hl", "1")
+    run = run_measure(tmp_path, "conv", "--vdd", "1.2", "--prf-dbm", "-10", "--lo-dbm", "-5", "--range-hl", "1")
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(figures["gain_db"]) == pytest.approx(6.02, abs=0.01)
+    assert float(figures["lo_dbm"]) == -5.0
 
 
 # ---- P1dB and the collection of runs ---------------------------------------------------
@@ -248,8 +268,8 @@ def test_missing_post_fails(tmp_path):
         datasheet.read_figures(tmp_path / "post.log")
 
 
-def fake_run(folder, name, params, figures):
-    run = folder / "spec" / "conv_power" / name
+def fake_run(folder, name, params, figures, bench="conv_power"):
+    run = folder / "spec" / bench / name
     run.mkdir(parents=True)
     tail = "".join(f".param {key}={value}\n" for key, value in params.items())
     (run / "run.sp").write_text(f"title\n.param prf_dbm=-40\n.control\n.endc\n.param vdd=1.2\n{tail}.end\n")
@@ -261,11 +281,11 @@ def test_collect_finds_each_point_and_names_the_missing(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     sweep = dataclasses.replace(datasheet.SWEEPS["gain_rf"], at={"prf_dbm": (-50, -10), "range_hl": (0, 1)})
     good = {"prf_dbm": -50, "lo_dbm": -9, "gain_db": 11.3, "gain_early_db": 11.3, "power_mw": 1.36}
-    fake_run(tmp_path, "a", {"prf_dbm": -50.0, "range_hl": 0.0}, good)
-    fake_run(tmp_path, "b", {"prf_dbm": -10.0, "range_hl": 0.0}, {**good, "prf_dbm": -10})
-    fake_run(tmp_path, "c", {"prf_dbm": -50.0, "range_hl": 1.0}, None)                 # its post failed
+    fake_run(tmp_path, "typical_a", {"prf_dbm": -50.0, "range_hl": 0.0}, good)
+    fake_run(tmp_path, "typical_b", {"prf_dbm": -10.0, "range_hl": 0.0}, {**good, "prf_dbm": -10})
+    fake_run(tmp_path, "typical_c", {"prf_dbm": -50.0, "range_hl": 1.0}, None)                 # its post failed
     found, failures = datasheet.collect(sweep, tmp_path)
-    assert [point for point, _ in found] == [{"prf_dbm": -50, "range_hl": 0}, {"prf_dbm": -10, "range_hl": 0}]
+    assert [point for _, point, _ in found] == [{"prf_dbm": -50, "range_hl": 0}, {"prf_dbm": -10, "range_hl": 0}]
     assert len(failures) == 2
     assert any("prf_dbm=-50 range_hl=1" in failure and "post.log" in failure for failure in failures)
     assert any("prf_dbm=-10 range_hl=1" in failure and "0 runs" in failure for failure in failures)
@@ -274,6 +294,103 @@ def test_collect_finds_each_point_and_names_the_missing(tmp_path, monkeypatch):
 def test_collect_wants_every_figure(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     sweep = dataclasses.replace(datasheet.SWEEPS["gain_rf"], at={"prf_dbm": (-50,), "range_hl": (0,)})
-    fake_run(tmp_path, "a", {"prf_dbm": -50.0, "range_hl": 0.0}, {"prf_dbm": -50, "gain_db": 11.3})
+    fake_run(tmp_path, "typical", {"prf_dbm": -50.0, "range_hl": 0.0}, {"prf_dbm": -50, "gain_db": 11.3})
     found, failures = datasheet.collect(sweep, tmp_path)
     assert not found and "lacks" in failures[0]
+
+
+@pytest.mark.parametrize("name,corner", [("slow_hot_ptone_dbm_-25_range_hl_1.0", "slow_hot"), ("typical", "typical"),
+                                         ("slow_hotter_range_hl_1.0", None), ("fast_hot", None)])
+def test_the_corner_of_a_run_folder(name, corner):
+    assert datasheet.run_corner(name, ("typical", "slow_cold", "slow_hot")) == corner
+
+
+def test_collect_keeps_the_corners_apart(tmp_path, monkeypatch):
+    # the same point at two corners; a run of a corner that the sweep does not ask for counts nowhere
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    sweep = dataclasses.replace(datasheet.SWEEPS["gain_rf"], at={"prf_dbm": (-50,), "range_hl": (1,)},
+                                corners=("typical", "slow_hot", "fast_cold"))
+    good = {"prf_dbm": -50, "lo_dbm": -9, "gain_db": 7.3, "gain_early_db": 7.3, "power_mw": 2.2}
+    fake_run(tmp_path, "typical_range_hl_1.0", {"prf_dbm": -50.0, "range_hl": 1.0}, good)
+    fake_run(tmp_path, "slow_hot_range_hl_1.0", {"prf_dbm": -50.0, "range_hl": 1.0}, {**good, "gain_db": 5.2})
+    fake_run(tmp_path, "fast_hot_range_hl_1.0", {"prf_dbm": -50.0, "range_hl": 1.0}, good)
+    found, failures = datasheet.collect(sweep, tmp_path)
+    assert {corner: figures["gain_db"] for corner, _, figures in found} == {"typical": 7.3, "slow_hot": 5.2}
+    assert len(failures) == 1 and "fast_cold" in failures[0] and "0 runs" in failures[0]
+
+
+def test_a_gain_curve_of_two_corners_fails():
+    rows = [{"corner": corner, "range_hl": 0, "point": "prf_dbm=-50", "figure": figure, "value": value}
+            for corner in ("typical", "slow_hot") for figure, value in (("prf_dbm", -50.0), ("gain_db", 11.0))]
+    assert datasheet.series(rows[:2], "prf_dbm", "gain_db") == {0: [(-50.0, 11.0)]}
+    with pytest.raises(datasheet.DatasheetError, match="2 corners"):
+        datasheet.series(rows, "prf_dbm", "gain_db")
+
+
+# ---- the model check's two-tone runs at every corner --------------------------------------
+
+CORNER_IIP3 = {("slow_hot", 0): -12.5, ("slow_hot", 1): -10.0, ("fast_cold", 0): -6.0, ("fast_cold", 1): 2.77}
+
+
+def test_the_model_check_reads_two_tones_at_each_corner(tmp_path, monkeypatch):
+    def signoff_sim(words, cwd, stdout, stderr):
+        for (corner, hl), iip3 in CORNER_IIP3.items():
+            figures = {"ptone_dbm": -25, "gain_60_db": 11.0 - 4 * hl, "gain_80_db": 10.9 - 4 * hl, "if_40_dbv": -60,
+                       "if_100_dbv": -60, "im3_dbc": 2 * (-25 - iip3), "iip3_dbm": iip3, "iip3_early_dbm": iip3}
+            fake_run(tmp_path / "model_check" / "two_tone", f"{corner}_ptone_dbm_-25_range_hl_{hl:.1f}",
+                     {"ptone_dbm": -25.0, "range_hl": float(hl)}, figures, bench="two_tone")
+        return subprocess.CompletedProcess(words, 0)
+
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    monkeypatch.setattr(model_check, "ROOT", tmp_path)
+    monkeypatch.setattr(model_check, "OUT", tmp_path / "model_check")
+    monkeypatch.setattr(datasheet.subprocess, "run", signoff_sim)
+    sweep = model_check.two_tone_sweep(("slow_hot", "fast_cold"))
+    assert datasheet.run_sweep(sweep, tmp_path / "model_check", 2) == []
+    words = json.loads((tmp_path / "model_check" / "two_tone.json").read_text())["command"].split()
+    assert words[words.index("--corner") + 1] == "slow_hot,fast_cold"
+    assert "ptone_dbm=-25" in words and words[words.index("-j") + 1] == "2"
+    found, _ = model_check.two_tone(("slow_hot", "fast_cold"))
+    assert {key: figures["iip3_dbm"] for key, figures in found.items()} == CORNER_IIP3
+    with pytest.raises(model_check.CheckError, match="typical LP, typical HL"):
+        model_check.two_tone(("typical", "slow_hot", "fast_cold"))
+
+
+def test_the_corner_table_for_the_model_notes():
+    meta = {"short_command": "signoff sim tools/datasheet.toml two_tone", "date": "today"}
+    text = model_check.corner_rst([("slow_hot", "HL", -9.34, -10.00, 6.10, 6.45)], meta, {"model": "today"})
+    rows = text.split("* - ")[1:]
+    assert rows[0].split() == ["Corner", "-", "Range", "-", "IIP3,", "model", "(dBm)", "-", "IIP3,", "two", "tones", "(dBm)",
+                               "-", "Difference", "(dB)", "-", "Gain,", "model", "(dB)", "-", "Gain,", "two", "tones", "(dB)",
+                               "-", "Difference", "(dB)"]
+    assert rows[1].split() == ["slow_hot", "-", "HL", "-", "-9.34", "-", "-10.00", "-", "+0.66", "-", "6.10", "-", "6.45",
+                               "-", "-0.35"]
+
+
+def test_a_model_log_without_its_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_check, "ROOT", tmp_path)
+    monkeypatch.setattr(model_check, "OUT", tmp_path / "model_check")
+    folder = model_check.model_folder("slow_hot", 1)
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("gain_model_db = 6.1\niip3_dbm = -9.34\n")
+    with pytest.raises(model_check.CheckError, match="p1db_dbm printed 0 times"):
+        model_check.model_figures("slow_hot", 1)
+    with pytest.raises(model_check.CheckError, match="no such file"):
+        model_check.model_figures("fast_cold", 1)
+
+
+@pytest.mark.parametrize("digests", [("3f2a", "3f2a", "77c1"), ("3f2a", None, "3f2a"), ("changed during the run",) * 2])
+def test_runs_of_different_circuits_are_not_compared(digests):
+    with pytest.raises(model_check.CheckError, match="not of one circuit"):
+        model_check.same_circuit(*[(f"run{k}", digest) for k, digest in enumerate(digests)])
+    model_check.same_circuit(("model", "3f2a"), ("two_tone", "3f2a"))
+
+
+def test_the_circuit_digest_follows_the_schematics(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "sylmix_bias.spice").write_text("r1 a b 1k\n")
+    first = datasheet.circuit_digest()
+    assert datasheet.circuit_digest() == first
+    (tmp_path / "circuits" / "sylmix_bias.spice").write_text("r1 a b 2k\n")
+    assert datasheet.circuit_digest() != first

@@ -157,6 +157,16 @@ def test_cancelling_stages_give_no_iip3():
         sm.iip3_dbm(params)
 
 
+def test_two_tones_compress_three_times_as_much_as_one():
+    # each fundamental loses 9/4 a3/a1 A^2 with two tones against 3/4 with one
+    params = hard_switched()
+    emf = sm.emf_of_dbm(-25.0)
+    expected = 20 * math.log10(2 * IF_GAIN) + 20 * math.log10(1 + 9 / 4 * CUBIC * emf ** 2)
+    assert sm.two_tone_gain_db(params, -25.0) == pytest.approx(expected, abs=1e-4)
+    single = sm.compression_db(params, -40.0)
+    assert sm.two_tone_gain_db(params, -40.0) - sm.gain_db(params) == pytest.approx(3 * single, rel=1e-2)
+
+
 def test_compression_is_small_far_below_p1db():
     params = hard_switched()
     p1db = sm.p1db_dbm(params)
@@ -182,6 +192,28 @@ def test_load_offset_follows_the_range():
     assert high == pytest.approx(1e3 * math.sqrt(2) * 0.01 / math.sqrt(10) * 0.3, rel=1e-9)
     params["range_hl"] = 0
     assert sm.offset_sigma_mv(params) == pytest.approx(high * math.sqrt(2), rel=1e-9)
+
+
+def test_switch_offset_takes_sixteen_fingers_a_side():
+    # a linear DC steering edge of 0.1 V: the LO spends 2/pi asin(0.1/0.25) of its period on it
+    params = hard_switched()
+    params["mismatch"]["spread"]["switch"] = (1e-4, 1e-6)
+    params["if_load"] = list(params["if_out"])
+    edge = np.clip(params["vd"] / 0.1, -1.0, 1.0)
+    params["dc_p"], params["dc_n"] = 1e-3 * (1 + edge) / 2, 1e-3 * (1 - edge) / 2
+    steer = 1e-3 / 0.1 * 2 / math.pi * math.asin(0.1 / SWING)
+    z_if = IF_GAIN * math.pi / (2 * Y0)
+    # with the array's two dummies counted, 17 a side would read 3 % low
+    expected = 1e3 * math.sqrt(2) * 1e-3 / math.sqrt(16) * steer * z_if
+    assert sm.offset_sigma_mv(params) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("part,count", [("switch", 33), ("follower", 0), ("sink", -8)])
+def test_a_pair_of_odd_or_no_fingers_is_an_error(part, count):
+    params = hard_switched()
+    params["mismatch"]["counts"][part] = count
+    with pytest.raises(sm.ModelError, match=part):
+        sm.offset_sigma_mv(params)
 
 
 # noise
@@ -280,6 +312,39 @@ def test_an_echoed_word_is_an_error():
 def test_too_few_echoed_rows_is_an_error():
     with pytest.raises(bench.BenchError, match="1 'bias' lines, 2 expected"):
         bench.rows("bias 0.1 0.2 0.3\n", "bias", 3, 2)
+
+
+def core_netlist(path, dummies=True, lo_gn_fingers=16):
+    """The drawn core's devices as the extraction writes them, one line a finger."""
+    lines = [".subckt sylmix_core vdd vss rfn lo_gp lo_gn vb_cg vb_sink vb_buf range_b out_p out_n if_p if_n"]
+    fingers = [("out_n", "lo_gp", "com")] * 16 + [("com", "lo_gn", "out_p")] * lo_gn_fingers
+    fingers += [("com", "vb_cg", "rfn")] * 16 + [("vdd", "out_p", "if_p"), ("if_n", "out_n", "vdd")] * 12
+    fingers += [("if_p", "vb_buf", "vss"), ("vss", "vb_buf", "if_n")] * 4
+    if dummies:
+        fingers += [("com", "vss", "vss"), ("vss", "vss", "com")]
+    for k, (drain, gate, source) in enumerate(fingers):
+        lines.append(f"X{k} {drain} {gate} {source} vss sg13_lv_nmos ad=1.9p pd=10.38u w=10u l=0.25u pre_layout=0")
+    for k in range(20):
+        lines.append(f"XR{k} out_{'pn'[k % 2]} net_{k} vss rsil w=1u l=26.2u")
+    lines += ["XR20 vss vss vss rsil w=1u l=26.2u", "C0 com vss 4.9e-15", ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_switch_array_dummies_are_no_switch_fingers(tmp_path):
+    devices = bench.core_devices(core_netlist(tmp_path / "cells.spice"))
+    assert bench.role(["com", "vss", "vss", "vss"], "sg13_lv_nmos") == "dummy"
+    assert bench.role(["vss", "vss", "com", "vss"], "sg13_lv_nmos") == "dummy"
+    assert bench.finger_counts(devices) == {"switch": 32, "follower": 24, "sink": 8, "load": 20}
+    without = bench.core_devices(core_netlist(tmp_path / "bare.spice", dummies=False))
+    assert bench.finger_counts(without) == bench.finger_counts(devices)
+
+
+@pytest.mark.parametrize("lo_gn_fingers", [15, 0])
+def test_an_unbalanced_switch_pair_is_an_error(tmp_path, lo_gn_fingers):
+    devices = bench.core_devices(core_netlist(tmp_path / "cells.spice", lo_gn_fingers=lo_gn_fingers))
+    with pytest.raises(bench.BenchError, match="balanced pair"):
+        bench.finger_counts(devices)
 
 
 def test_an_ngspice_error_stops_the_bench(tmp_path):

@@ -1,0 +1,37 @@
+* sylmix_cmfb: output common-mode amplifier for the load bleeds
+
+.subckt sylmix_cmfb vdd vss out_p out_n iref vb_bleed
+* sense and reference dividers
+* rhigh units of 18u (about 55 kohm) throughout, so the ratio holds over process and temperature.
+* The sense node is 3/4 of the output common mode and the reference 3/5 of vdd, so the
+* loop holds the loads at vdd/5 below vdd (0.22 V at 1.08 V). The sense string loads each
+* output with 110 kohm, 0.1 dB of gain.
+xrs_p1 out_p sp vss rhigh w=0.5u l=18u
+xrs_p2 sp cm vss rhigh w=0.5u l=18u
+xrs_n1 out_n sn vss rhigh w=0.5u l=18u
+xrs_n2 sn cm vss rhigh w=0.5u l=18u
+xrs_g1 cm sg1 vss rhigh w=0.5u l=18u
+xrs_g2 sg1 sg2 vss rhigh w=0.5u l=18u
+xrs_g3 sg2 vss vss rhigh w=0.5u l=18u
+xrr_t1 vdd rt1 vss rhigh w=0.5u l=18u
+xrr_t2 rt1 ref vss rhigh w=0.5u l=18u
+xrr_b1 ref rb1 vss rhigh w=0.5u l=18u
+xrr_b2 rb1 rb2 vss rhigh w=0.5u l=18u
+xrr_b3 rb2 vss vss rhigh w=0.5u l=18u
+
+* amplifier
+* NMOS pair because its inputs sit at 0.67 to 0.83 V. The sense input drives the diode side,
+* so a rising common mode raises vb_bleed and turns the bleeds down.
+* tail: half the iref diode's width, 10 uA
+xmt tail iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+* pair: weak inversion at 5 uA; L=1u for offset and a lower VGS, which keeps the tail out of triode when cold
+xma da cm tail vss sg13_lv_nmos w=4u l=1u ng=1
+xmb vb_bleed ref tail vss sg13_lv_nmos w=4u l=1u ng=1
+xmc da da vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmd vb_bleed da vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+
+* compensation
+* dominant pole at vb_bleed, referred to vdd like the bleeds' sources
+xc_comp vb_bleed vdd cap_cmim w=18u l=18u
+xw_bleed vb_bleed vss cparasitic c=10f
+.ends sylmix_cmfb
