@@ -42,6 +42,16 @@ def source(row):
     return "model" if row["figure"].split(".")[0] == MODEL_BENCH else "extracted core"
 
 
+def setting(text):
+    """A condition's value as written: numbers in their shortest form, 18u as it stands."""
+    try:
+        return f"{float(text):g}"
+    except ValueError:
+        if not re.fullmatch(r"-?\d+(\.\d+)?[a-zA-Z]+", text):
+            raise TableError(f"unread setting '{text}'") from None
+        return text
+
+
 def read_values(folder):
     """{(row, range or None, corner, extra): [values]} from values.csv."""
     path = Path(folder) / "spec" / "values.csv"
@@ -50,13 +60,13 @@ def read_values(folder):
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            match = re.fullmatch(r"(\w+)((?: \w+=[-\d.]+)*)(?: sample (\d+))?", record["where"])
+            match = re.fullmatch(r"(\w+)((?: \w+=[-\w.]+)*)(?: sample (\d+))?", record["where"])
             if not match:
                 raise TableError(f"{path}: unread place '{record['where']}'")
             settings = dict(item.split("=") for item in match.group(2).split())
             hl = settings.pop("range_hl", None)
             hl = None if hl is None else int(float(hl))
-            extra = " ".join(f"{k}={float(v):g}" for k, v in sorted(settings.items()))
+            extra = " ".join(f"{k}={setting(v)}" for k, v in sorted(settings.items()))
             try:
                 value = float(record["value"])
             except ValueError:

@@ -100,3 +100,22 @@ def test_an_empty_run_fails(tmp_path):
 def test_every_locked_row_is_read():
     names = {row["name"] for row in dt.rows_of("signoff/sylmix.toml")}
     assert {"gain_lp", "iip3_hl", "model_gain_agreement", "nf_dsb_lp", "range_current_ratio"} <= names
+
+
+def test_conditions_with_units_keep_apart(tmp_path):
+    folder = write_values(tmp_path, [
+        "gain_lp_iref,typical iref=18u range_hl=0,11.4,dB,schematic",
+        "gain_lp_iref,typical iref=22u range_hl=0,12.1,dB,schematic",
+        "gain_lp_iref,fast_cold iref=18u range_hl=0,10.6,dB,schematic",
+    ])
+    row = {"name": "gain_lp_iref", "figure": "conv.gain_db", "min": 8, "unit": "dB"}
+    lines = {label: cells for _, label, cells, _, _ in dt.table_lines([row], dt.read_values(folder))}
+    assert lines["LP, iref=18u"]["fast_cold"] == "10.6"
+    assert lines["LP, iref=22u"]["typical"] == "12.1"
+    assert "10.6 (fast_cold iref=18u)" in dt.markdown([row], dt.read_values(folder), "a run")
+
+
+def test_a_garbled_condition_fails(tmp_path):
+    folder = write_values(tmp_path, ["gain_lp_iref,typical iref=1.8.u range_hl=0,11.4,dB,schematic"])
+    with pytest.raises(dt.TableError):
+        dt.read_values(folder)
