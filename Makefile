@@ -112,10 +112,16 @@ model_check: deps layout
 unit: deps gmid
 	$(PYTHON) -m pytest -q tests/cases
 
-# CI: unit tests, the layout, then every configuration; the unmet list is printed either way
+# CI: unit tests, the layout, then every configuration side by side, each printed whole when
+# it ends; the unmet list is printed either way
 test: unit layout
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/ci; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config =="; cat build/ci/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending =="; cat signoff/pending; \
 	exit $$status

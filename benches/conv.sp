@@ -42,10 +42,11 @@ let if_n_v = v(if_n)
 let vb_cg_v = v(xdut.vb_cg)
 let vb_lo_v = v(xdut.vb_lo)
 let vb_sink_v = v(xdut.vb_sink)
+let if_cm_v = (v(if_p)+v(if_n))/2
 * device currents are printed by the ranges bench, whose observer copies keep their
 * names when the core is extracted and its devices renumbered
 let op_supply_ma = -i(vdd)*1e3
-print rfn_v com_v out_p_v out_n_v if_p_v if_n_v vb_cg_v vb_lo_v vb_sink_v op_supply_ma
+print rfn_v com_v out_p_v out_n_v if_p_v if_n_v if_cm_v vb_cg_v vb_lo_v vb_sink_v op_supply_ma
 
 save v(if_p) v(if_n) i(vdd)
 tran 5p 150n 0 10p

@@ -166,6 +166,15 @@ let lo_swing_hl_v = mag(v(xhl.lo_gp) - v(xhl.lo_gn))/2
 let lo_swing_lp_mv = 1e3*lo_swing_lp_v
 let lo_swing_hl_mv = 1e3*lo_swing_hl_v
 print lo_swing_lp_mv lo_swing_hl_mv
+
+* LO port, differential: shunt resistance and capacitance at 2.38 GHz
+let lo_port_lp = (v(lop_src_lp) - v(lo_p_lp))/50/(v(lo_p_lp) - v(lo_n_lp))
+let lo_port_hl = (v(lop_src_hl) - v(lo_p_hl))/50/(v(lo_p_hl) - v(lo_n_hl))
+let lo_pin_r_lp_ohm = 1/real(lo_port_lp)
+let lo_pin_c_lp_ff = 1e15*imag(lo_port_lp)/(2*pi*2.38e9)
+let lo_pin_r_hl_ohm = 1/real(lo_port_hl)
+let lo_pin_c_hl_ff = 1e15*imag(lo_port_hl)/(2*pi*2.38e9)
+print lo_pin_r_lp_ohm lo_pin_c_lp_ff lo_pin_r_hl_ohm lo_pin_c_hl_ff
 alter vs_up_lp dc = $&lo_swing_lp_v
 alter vs_dn_lp dc = $&lo_swing_lp_v
 alter vs_up_hl dc = $&lo_swing_hl_v

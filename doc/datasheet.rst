@@ -8,11 +8,13 @@ A common-gate NMOS (M1) in moderate inversion takes the RF at its source, and it
 loads, and NMOS source followers drive the IF. There is no inductor and no tail
 source. A range pin selects the low-power range (LP) or the high-linearity range
 (HL). HL doubles M1's current and switches a second rsil across each load, so the
-output common mode holds while the gain drops by about 4 dB.
+gain drops by about 3.5 dB. A common-mode loop holds the loads at 0.8 vdd with
+PMOS bleeds, so the gain holds over the reference current's and the LO's ranges
+and over mismatch.
 
 The core (M1, its sink M2, the switching pair, the loads and the followers) is drawn
-and occupies 4887 um2. The bias generator and the LO coupling network are
-schematic cells that sit beside it.
+and occupies 4887 um2. The bias generator, the LO coupling network and the
+common-mode loop (amplifier and bleeds) are schematic cells that sit beside it.
 
 .. image:: layout.png
    :width: 500
@@ -38,18 +40,18 @@ Ports
    * - lo_p, lo_n
      - input
      - 0 V DC, AC coupled inside
-     - differential LO, 2.38 GHz, -9 dBm from two 50 ohm sources
+     - differential LO, 2.38 GHz, -9 dBm (-12 to -6 dBm) from two 50 ohm sources
    * - iref
      - input
      - about 0.4 V
-     - 20 uA from vdd into a diode-connected NMOS
+     - 20 uA (18 to 22 uA) from vdd into a diode-connected NMOS
    * - range_hl
      - input
      - CMOS, vdd or vss
      - 0 selects LP, 1 selects HL; static
    * - if_p, if_n
      - output
-     - about 0.6 V common mode
+     - 0.45 to 0.80 V common mode, by corner (row if_common_mode)
      - 60 MHz into 2 kohm and 0.5 pF differential
 
 Operating conditions
@@ -67,11 +69,37 @@ Operating conditions
    * - RF
      - 2.44 GHz (2.40 to 2.48 GHz for S11), from 50 ohm
    * - LO
-     - 2.38 GHz, -9 dBm differential, from two 50 ohm sources
+     - 2.38 GHz, -9 dBm differential, from two 50 ohm sources; every row holds
+       from -12 to -6 dBm
    * - IF
      - 60 MHz into 2 kohm and 0.5 pF differential
    * - Reference current
-     - 20 uA
+     - 20 uA; every row holds from 18 to 22 uA
+
+Every row of the table below holds over the reference current and LO ranges
+given here. The rows gain_lp_iref, gain_hl_iref, gain_lp_lo, gain_hl_lo and
+compression_hl_iref judge the ends of those ranges at every corner, and the
+headroom rows read the switches steered by a -6 dBm LO.
+
+Conversion gain is the differential IF voltage across the 2 kohm load over the
+available RF voltage (half the source's EMF), both as peak amplitudes. The
+transducer power gain, the power into the 2 kohm over the power available from
+the 50 ohm source, is 10 log10(2000/50) = 16.0 dB lower, because the voltage
+ratio is taken across 2 kohm against a 50 ohm source. LP's 11.8 dB of
+conversion gain at typical is a transducer gain of -4.2 dB.
+
+LO port
+-------
+
+At -9 dBm each switch gate swings 141 mV peak about vb_lo at typical in LP
+(136 mV in HL), from an .ac of the LO path in the ranges bench (199 and 193 mV
+at -6 dBm, scaled by 3 dB). Seen differentially at 2.38 GHz the LO port is
+2.56 kohm in parallel with 124 fF in LP and 1.70 kohm with 143 fF in HL,
+mostly the switches' gates behind the 4 pF coupling capacitors. The
+capacitors' bottom plates sit on the pins, so their plate parasitic (not in the
+schematic model) adds to the pin capacitance. The figures come from ``signoff
+sim signoff/sylmix.toml ranges --corner typical`` on 2026-12-25, with the
+extracted core.
 
 Every figure below is simulated in ngspice 45 with the kit's models. The corners are
 typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C, passives
@@ -92,7 +120,7 @@ the row is not judged.
 
 .. include:: datasheet_rows.rst
 
-Conversion gain is taken at -40 dBm RF over 150 to 200 ns of the conv transient.
+Conversion gain is taken at -40 dBm RF over 100 to 150 ns of the conv transient.
 Where a row has 30 mismatch samples, the cell gives the sample nearest the limit.
 The noise figure is an estimate from .noise, since ngspice has no periodic noise
 analysis: the switches are taken at frozen LO states and averaged over the LO

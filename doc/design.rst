@@ -5,11 +5,13 @@ Sylmix is a single-balanced, resistor-loaded mixer with no tail source and no
 inductor. The RF enters the source of a common-gate NMOS (M1), whose
 1/(gm+gmb) is the 50 ohm match. An NMOS sink (M2) gives that source its DC path.
 M1's drain current is commutated by an NMOS pair (M3, M4) in weak inversion,
-driven by a -9 dBm LO through 2 pF coupling capacitors, into rsil loads. NMOS
+driven by a -9 dBm LO through 4 pF coupling capacitors, into rsil loads. NMOS
 source followers drive the 2 kohm, 0.5 pF IF load. A range pin doubles M1's
-current (high-linearity range, HL) and switches a second rsil across each load,
-so the load drop and the output common mode stay where they are in the
-low-power range (LP).
+current (high-linearity range, HL) and switches a second rsil across each load.
+A common-mode loop holds the loads at vdd/5 below the supply: PMOS bleeds carry
+the part of the switch current that the loads can't take within that drop, so
+the switches keep their VDS when the reference current, the LO level or the
+corner moves the stack.
 
 Every device was sized from the project's own gm/ID and fT tables
 (tools/gmid_sweep.py, plotted in gmid.png), swept at a drain-source voltage of
@@ -34,10 +36,11 @@ The sizing works down the stack from the match, then up from the headroom at 1.0
      - gm/ID near 18 S/A at 0.68 mA, so 1/(gm+gmb) is about 70 ohm in LP and
        the RF node stays small. L is minimum for fT (44 GHz at gm/ID 20).
    * - M2 (sink)
-     - 96/0.25 um, 16
-     - W/L near 380 keeps its VDSsat near 0.2 V at 1.3 mA when hot, so it stays
-       out of triode in HL (review C2). Short L rather than more width, because
-       its drain junction sits on the RF node.
+     - 96/0.2 um, 16
+     - W/L of 480 keeps its VDSsat near 0.2 V at 1.3 mA when hot, so it stays
+       out of triode in HL (review C2), fast transistors at 1.08 V included.
+       Short L rather than more width, because its drain junction sits on the
+       RF node.
    * - M3, M4 (switches)
      - 160/0.25 um, 16 each
      - gm/ID near 20 S/A at balance in LP (2.0 A/m). Larger pairs load the
@@ -48,7 +51,26 @@ The sizing works down the stack from the match, then up from the headroom at 1.0
      - 0.30 V drop at 0.33 mA per side. 1 um wide for matching.
    * - RL2 and its PMOS switch
      - rsil 1/131 um behind 20/0.13 um PMOS
-     - Halves the load in HL, so the drop stays near 0.30 V at twice the current.
+     - Halves the load in HL. The switch is about 105 ohm, 11 % of RL2 at
+       typical, so HL's load is 0.53 RL.
+   * - Bleeds
+     - 160/0.5 um PMOS, 16, one per load node
+     - Weak to moderate inversion, so they stay saturated with vdd/5 across
+       them (VDSsat 0.17 V at slow_hot in LP), and their output resistance
+       (14.6 kohm in LP and 5.5 kohm in HL at slow_hot, against a load of 1.2
+       and 0.6 kohm there) costs little gain.
+   * - Common-mode amplifier
+     - NMOS pair 4/1 um, PMOS mirror 2/1 um, tail 2/1 um
+     - A five-transistor amplifier on 10 uA from the iref diode. The NMOS pair
+       takes inputs at 0.65 to 0.8 V (the sense and reference taps), and L = 1 um
+       lowers its VGS so that the tail keeps VDS when cold.
+   * - Sense and reference strings
+     - rhigh 0.5/18 um units, about 55 kohm each
+     - The sense tap is 3/4 of the loads' common mode (two units from each load,
+       three to ground) and the reference 3/5 of vdd (two units over three), so
+       the loop holds the loads at 0.8 vdd. One unit size throughout, so the
+       ratio holds over process and temperature. The sense string loads each
+       node with 110 kohm.
    * - Followers
      - 120/0.5 um, 12
      - L at most 0.5 um keeps their gate-to-bulk load on the load node small.
@@ -66,7 +88,7 @@ The sizing works down the stack from the match, then up from the headroom at 1.0
 
 The bias generator has two legs below the PMOS mirror. The first (11 uA) runs
 from vb_lo through a 9.6 kohm rppd to vb_cg, then through one switch finger and one
-M1 finger into a 30.7 kohm rppd. The RF node then sits at that fixed I*R less a small
+M1 finger into a 31.5 kohm rppd. The RF node then sits at that fixed I*R less a small
 VGS step, near 0.27 V in LP and 0.24 V in HL at every corner, and M1 keeps about
 0.2 V across it. The
 second leg (42 uA in LP, doubled in HL by a copy switched in at its drain) is the
@@ -141,6 +163,123 @@ corner. In the ``signoff run`` of "Results across corners" the least figure is
 slow_cold only; M1 and M2 in HL at the hot corners are 14 to 17 mV short of it.
 The crossing of fast transistors with 1.08 V is the tightest case (14 mV,
 M2 in HL) and is kept as the project row headroom_fast_hot_low_supply.
+
+Holding the switches' VDS (review D1, R9, R10)
+----------------------------------------------
+
+With the loads alone, the switches at slow_hot sat on a cliff. A rising current
+moves the load drop (from vdd) and the RF node (I*R under the replica) toward
+the switches at once, and at 1.08 V they run out of VDS from both sides. On the
+schematic at slow_hot, before the change below, LP gain fell from 10.76 dB at
+20 uA of iref to 8.74 dB at 22 uA, and HL from 6.31 dB to 2.52 dB
+(``signoff sim ... conv --schematic --corner slow_hot --at iref=18u,22u``).
+
+HL at slow_hot sets the design. Its stack leaves 168 mV spare: 1.08 V less the
+0.401 V load drop and the VDSsat of M2, M1 and the switches (0.192, 0.162 and
+0.157 V). The steered state at -9 dBm, 10 % more current and a -6 dBm LO take
+about 107, 55 and 55 mV of it, 217 mV in all. We weighed three ways out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - What it buys at slow_hot in HL
+     - Why it was or wasn't taken
+   * - Common-mode loop with PMOS bleeds
+     - The load drop is held at vdd/5 (0.216 V) whatever the current, 185 mV
+       more for the stack. The current's 55 mV shrinks to the common node's
+       share (about 24 mV for +10 %).
+     - Taken. It costs an amplifier with its own stability and start-up, 14 uA
+       of bias, the bleeds' noise and about 0.1 pF on each load node, and the IF
+       common mode now follows vdd.
+   * - Common node led by a load replica through vb_lo
+     - Nothing. The switches keep their VDS, but M1 and M2 must give it up,
+       and they hold only 36 and 60 mV over VDSsat there.
+     - Moving headroom between the devices doesn't make room: 168 mV stays
+       short of 217 mV.
+   * - Load drop and RF node from quantities that don't move together
+     - At most the RF node's share of the current's 55 mV (about 34 mV).
+     - Nothing for the steered state or the LO, so it stays about 15 mV short.
+
+The loop senses the loads' common mode with an rhigh string (3/4 of it reaches
+the amplifier) and compares it with 3/5 of vdd from a string of the same units,
+so it holds the loads at 0.8 vdd. A five-transistor amplifier drives the bleeds'
+gates (vb_bleed), with a 0.49 pF MIM cap there for the dominant pole. The target
+is a compromise between the bleeds and the switches. At 1.08 V the bleeds get
+0.216 V, which keeps them saturated at the currents they carry in HL, and the
+switches keep 1.08 V less 0.216 V less the common node (0.37 V or more at
+slow_hot with 22 uA). A deeper target starves the first, a shallower one the
+second (see "Design failures"). With fast transistors and cold the loads alone
+drop less than vdd/5 (0.225 V in LP against 0.264 V at 1.32 V), so there the
+amplifier turns the bleeds off and the loads work as before. The loop is then
+idle, which is why its rows take slow_cold and fast_hot.
+
+``benches/cmfb_loop.sp`` breaks the loop in a copy of the top cell's wiring, at
+the bleeds' gates, with a second bleed pair keeping the amplifier's load, and
+``benches/cmfb_start.sp`` ramps the supply and the reference from 0 V over 1 us.
+On the extracted core (``make cmfb``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Loop gain at 10 kHz
+     - Unity gain
+     - Phase margin
+     - Within 5 mV after the ramp starts
+   * - typical
+     - LP / HL
+     - 27.0 / 25.3 dB
+     - 7.4 / 5.8 MHz
+     - 84.4 / 87.1 deg
+     - 1.44 / 1.56 us
+   * - slow_cold
+     - LP / HL
+     - 25.7 / 24.7 dB
+     - 6.2 / 5.3 MHz
+     - 84.7 / 86.7 deg
+     - 1.84 / 1.94 us
+   * - slow_hot
+     - LP / HL
+     - 29.1 / 26.6 dB
+     - 8.5 / 6.3 MHz
+     - 81.7 / 85.6 deg
+     - 1.53 / 1.67 us
+   * - fast_hot
+     - LP / HL
+     - 26.0 / 24.3 dB
+     - 7.1 / 5.4 MHz
+     - 86.3 / 88.9 deg
+     - 1.19 / 1.33 us
+
+The loop gain of 24 dB or more leaves at most 6 % of a disturbance. The phase
+margin is set by the dominant pole at vb_bleed, since the next poles (the load
+nodes and the sense tap) sit far above the unity-gain frequency. From a cold
+start the loads' common mode settles within 5 mV of its operating point 0.2 to
+0.9 us after the ramp ends, the cold corners being the slower.
+
+The bleeds leave the switches' VDS nearly flat over the IP's reference current
+and LO ranges. The headroom row reads the steered states as well (next section),
+and the project rows gain_lp_iref, gain_lp_lo, gain_hl_iref, gain_hl_lo and
+compression_hl_iref hold the gain at 18 and 22 uA and at -12 and -6 dBm. The
+gain no longer falls when the current rises. On the extracted core at slow_hot
+(``signoff sim signoff/sylmix.toml conv --corner slow_hot --at iref=18u,22u``,
+2026-12-25) LP gain is 11.35, 11.69 and 11.92 dB at 18, 20 and 22 uA, and HL
+8.65, 8.66 and 8.55 dB.
+
+The steered state (review R9) is read by the ranges bench. At the peak of a
+-6 dBm LO the on switch carries all of M1's current with its gate at vb_lo plus
+the swing, while its drain stays at the balanced load voltage, because at
+2.38 GHz the load nodes are held by their capacitance. The bench takes the gate
+swing from an .ac of the LO path (199 mV per side at typical in LP). With the
+earlier 2 pF coupling that .ac read 4 to 6 % below the fundamental of the conv
+transient's gate (191 against 200 mV), so the steered figure is about 10 mV
+optimistic. Copies of M1, M2 and the switch pair, with the drains held and the
+RF and common nodes free, give the steered VDS less VDSsat. At slow_hot on the
+extracted core (``signoff sim ... ranges --corner slow_hot``, 2026-12-25) the on
+switch keeps 84 mV (LP) and 108 mV (HL), and M2 in HL 70 mV. With the loads
+alone and 2 pF coupling the on switch read -74 and -62 mV on the schematic.
 
 The drawn core (review C3)
 --------------------------

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed by hand calculation before any design work, and a second
-reading of the plan added one case. Each finding below is kept with the check
-that now covers it. A finding marked for a later part is built with that part.
+reading of the plan added one case. The landed circuit was reviewed again (D1 to
+D6), and so was the plan for the work after it (R9 to R13). Each finding below is
+kept with the check that now covers it. A finding marked for a later part is
+built with that part.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +35,9 @@ that now covers it. A finding marked for a later part is built with that part.
      - The time budget assumed the schematic. On the extracted core every finger
        is a transistor, so the run grows 4 to 7 times and passes 2 hours on 2 cores.
      - high
-     - The core is kept to 10 transistors of wide fingers (84 fingers in all), conv
-       is 200 ns with a 50 ns window, and one conv and one s11 run are timed.
+     - The core is kept to 11 transistors of wide fingers (102 fingers in all,
+       operating point tables), conv is 150 ns with a 50 ns window, and one run of
+       each bench is timed.
      - CPU time of one extracted conv run and the wall time of the whole CI in the
        design notes (section "Simulation time").
    * - R3
@@ -50,8 +53,8 @@ that now covers it. A finding marked for a later part is built with that part.
        was left out.
      - medium
      - LP current 0.65 mA, RL 0.92 kohm, the RF node budgeted at 0.45 pF, C_rf of
-       10 pF in series in every estimate. The RF node measures 0.36 pF (LP) and
-       0.46 pF (HL) at typical.
+       10 pF in series in every estimate. The RF node measures 299 fF (LP) and
+       329 fF (HL) at typical in the operating point table.
      - s11 at every corner, both ranges; RF node capacitance in the operating
        point tables.
    * - R5
@@ -123,6 +126,100 @@ that now covers it. A finding marked for a later part is built with that part.
      - low
      - A range-pin step at slow_cold and fast_hot, on the extracted core, shows
        vb_sink jump and settle with one overshoot and no ringing, and vb_cg move
-       by at most 3.4 mV.
+       by at most 3.6 mV.
      - bias_step bench (``make bias_step``), recorded in the design notes
        ("Bias loops").
+   * - D1
+     - At slow_hot the LP gain sat on a cliff: 30 mismatch samples averaged
+       9.72 dB against 10.20 dB nominal, and 22 uA of iref gave 8.74 dB (LP) and
+       2.52 dB (HL) on the schematic. A rising current moved the load drop and the
+       RF node toward the switches at once, and the headroom row read the
+       switches balanced only.
+     - high
+     - A common-mode loop with PMOS bleeds holds the loads at vdd/5 below vdd,
+       so the load drop no longer grows with the current (design notes,
+       "Holding the switches' VDS"). The LO coupling went to 4 pF for HL with a
+       weak LO.
+     - rows gain_lp_iref, gain_lp_lo, gain_hl_iref, gain_hl_lo,
+       compression_hl_iref, headroom (balanced and steered), headroom_mismatch;
+       loop rows cmfb_phase_margin, cmfb_loop_gain, cmfb_startup;
+       ``make mismatch_tail`` (200 samples a corner), recorded in the design notes.
+   * - D2
+     - Only the core is drawn: the coupling's MIM capacitors, the wiring between
+       the cells and the bias replicas far from the rows they copy are not in
+       any extracted run.
+     - high
+     - For a later part: the power-down pin, then the bias, the coupling and the
+       common-mode loop drawn and the macro assembled.
+     - Not covered yet. signoff's values.csv marks every row "schematic" for
+       that reason.
+   * - D3
+     - No planted circuit fault moves a figure of the model out of its row.
+     - medium
+     - FAULT_FIX
+     - FAULT_COVER
+   * - D4
+     - Documents quoted figures that no run made (the RF node's capacitance, the
+       core's device count, M2's size, the replica rppd, vb_cg's step, the range
+       switch against RL2) and called the load array common-centroid.
+     - medium
+     - Corrected from the operating point tables and the runs they name. The
+       load array is mirror-symmetric: with five segments a load, RL_p's and
+       RL_n's centroids sit 2.8 um apart (layout script and design notes).
+     - the documents; operating point tables written by tools/op_table.py.
+   * - D5
+     - The datasheet did not define its gain, gave the IF common mode as about
+       0.6 V (0.37 V at slow_hot then) and gave iref with no tolerance.
+     - medium
+     - The datasheet defines the conversion gain and its transducer gain, gives
+       the IF common mode by corner and the iref and LO ranges over which every
+       row holds, and the LO port's swing and impedance.
+     - row if_common_mode (0.4 to 0.85 V, every corner, both ranges); the rows
+       of D1 for the ranges.
+   * - D6
+     - On a python3 that refuses system-wide installs (PEP 668), ``make test``
+       stopped at its deps step.
+     - low
+     - The Makefile makes a venv under build/ and runs every Python step, and
+       signoff's post and command lines, from it. .ci/run installs python3-venv
+       where it is missing.
+     - ``make test`` from a clean clone (CI).
+   * - R9
+     - A steered headroom read from a static operating point sends all of M1's
+       current through one load and fails where the circuit doesn't.
+     - high
+     - The ranges bench holds the switch drains at their balanced voltages, puts
+       the gates at vb_lo plus and minus the swing of a -6 dBm LO (from an .ac of
+       the LO path) and lets the common node find its level with copies of M1
+       and M2.
+     - rows headroom and headroom_mismatch (ranges.headroom_min_mv, the least of
+       the balanced and steered figures).
+   * - R10
+     - HL had no row at the ends of the iref and LO ranges, and its stack at
+       slow_hot left 168 mV where 217 mV was needed.
+     - high
+     - The bias option was chosen from that arithmetic (design notes). Rows in
+       HL at 18 and 22 uA and at -12 and -6 dBm, and compression at 22 uA with a
+       -6 dBm LO.
+     - rows gain_hl_iref, gain_hl_lo, compression_hl_iref.
+   * - R11
+     - A wake-up row at 1 us fails with today's bias, whose 10 uA leg needs about
+       0.93 us for its coupling and bypass charge alone.
+     - high
+     - For a later part (power-down): the wake row at 2 us, with 1 us as an aim.
+     - Not covered yet.
+   * - R12
+     - The CI budget breaks once the robust bias, the macro and the quadrature
+       variant land.
+     - medium
+     - Each part times its benches before its rows land. conv and compress run
+       150 ns instead of 200 ns (the gain settles within 0.01 dB by 50 ns), and
+       the configurations run side by side in ``make test``.
+     - CPU-seconds of each bench and the CI wall time in the design notes
+       ("Simulation time").
+   * - R13
+     - An off-current row with the bench's iref source included can't pass, and
+       a pull-down on the IF outputs turns a follower on when the core is off.
+     - medium
+     - For a later part (power-down).
+     - Not covered yet.

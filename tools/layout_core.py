@@ -268,7 +268,10 @@ def floorplan():
     draw = Drawing("sylmix_core")
     inner = RING_PSD + RING + RING_GAP
 
-    # load array: segments interleaved so that each p and n pair shares a centroid
+    # load array, mirror-symmetric: RL_p and RL_n (and RL2_p, RL2_n) are mirror images about the
+    # array's centre. With five segments each their centroids sit 1.4 pitches apart, so a gradient
+    # across the array is not cancelled in their difference; an even count would make them
+    # common-centroid.
     segments = LOAD["segments"]
     assert segments % 2, "an odd segment count puts the supply and the output at opposite ends"
     half = ["a", "b", "c", "d"] * (segments // 2) + ["a", "c"] * (segments % 2)

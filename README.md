@@ -6,12 +6,13 @@ source, and its 1/gm is the 50 ohm match. A switching pair in weak inversion,
 driven by a -9 dBm LO, commutates the RF current into rsil loads, and NMOS source
 followers drive the 60 MHz IF. A range pin selects the low-power range (LP) or
 the high-linearity range (HL), which doubles the transconductor current and puts
-a second rsil across each load so that the output common mode holds. There is no
-inductor and no tail source.
+a second rsil across each load. A common-mode loop holds the loads at 0.8 vdd
+with PMOS bleeds, so the switches keep their VDS when the reference current, the
+LO level or mismatch moves the stack. There is no inductor and no tail source.
 
 ```
             vdd ──┬─────────────────────┬────────────────────┐
-            RL ‖ RL2 (HL)         RL ‖ RL2 (HL)              │
+       RL ‖ RL2 (HL) ‖ bleed   RL ‖ RL2 (HL) ‖ bleed         │
                   │ out_n               │ out_p          followers, NMOS sinks
   lo_p ─C─┬─ M3 ──┘          M4 ────────┘                ──> if_p, if_n
   lo_n ─C─│───────────────────┘ (gate)
@@ -21,6 +22,7 @@ inductor and no tail source.
                          M2   gate at vb_sink
                          vss
   iref, range_hl ──> bias: vb_cg, vb_lo, vb_sink (x1 LP, x2 HL), range switch drive
+  out_p, out_n ──> common-mode amplifier ──> bleed gates (loads held at 0.8 vdd)
 ```
 
 ## Results
@@ -71,31 +73,39 @@ doc/design.rst.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 | rf | input | 0 V DC, AC coupled inside | 50 ohm source, 2.40 to 2.48 GHz |
-| lo_p, lo_n | input | 0 V DC, AC coupled inside | differential LO, 2.38 GHz, -9 dBm |
-| iref | input | about 0.4 V | 20 uA from vdd into a diode-connected NMOS |
+| lo_p, lo_n | input | 0 V DC, AC coupled inside | differential LO, 2.38 GHz, -9 dBm (-12 to -6 dBm) |
+| iref | input | about 0.4 V | 20 uA (18 to 22 uA) from vdd into a diode-connected NMOS |
 | range_hl | input | CMOS, vdd or vss | 0 = LP, 1 = HL, static |
-| if_p, if_n | output | about 0.6 V common mode | 60 MHz into 2 kohm and 0.5 pF differential |
+| if_p, if_n | output | 0.45 to 0.80 V common mode, by corner | 60 MHz into 2 kohm and 0.5 pF differential |
 
 ## Commands
 
     make          # the layout, the typical benches, then a results table from them
     make test     # CI: unit tests, the layout, `signoff run` on each configuration in signoff/, and the pending list
 
-`make test` installs the Python packages in requirements.txt and builds the gm/ID
-tables from the kit and the core's GDS before it tests. `.ci/run` calls it.
+`make test` makes a virtual environment under build/venv with the Python packages
+in requirements.txt, and builds the gm/ID tables from the kit and the core's GDS
+before it tests. Every Python step, signoff's benches included, runs from that
+environment. `.ci/run` installs make and python3-venv where they are missing and
+calls it.
 Outside CI: `make layout` writes build/gds/sylmix_core.gds, `make views` draws
 doc/layout.png from it, `make margins` prints its LU.b and wide-metal figures,
 `make crossings` runs every bench at the four crossings and writes
-doc/crossings.rst, and `make bias_step` runs the range-pin step.
+doc/crossings.rst, `make bias_step` runs the range-pin step, `make cmfb` runs the
+common-mode loop's loop-gain and start-up benches wherever the bleeds are on, and
+`make mismatch_tail` runs LP conv over 200 mismatch samples with a seed of its own
+at slow_cold and slow_hot, one `signoff sim` a corner, and prints the least, the
+mean and the spread.
 `make datasheet` runs the datasheet's sweeps of both ranges at the typical corner on
 the extracted core (gain against RF power from -50 to -10 dBm and against LO power
 from -15 to -3 dBm, S11 from 2.30 to 2.60 GHz), draws doc/gain_vs_rf_power.png,
 doc/gain_vs_lo_power.png and doc/s11_vs_frequency.png, and prints the figures with
 each range's P1dB; a failed run fails it. `make two_tone` runs two tones at 2.44 and
 2.46 GHz, -30 and -25 dBm each, through both ranges at typical and prints IIP3 and IM3.
-Both write build/datasheet/results.csv. `make model_check` runs the model at typical,
-slow_cold and slow_hot, the 30-sample mismatch run and the hand noise estimate, and
-compares them with those sweeps (doc/model.rst); run it after the other two.
+Both write build/datasheet/results.csv. `make model_check` runs the model and a
+two-tone transient of the whole mixer at every corner in both ranges, the 30-sample
+mismatch run and the hand noise estimate, and compares them (doc/model.rst); its
+P1dB needs the gain sweep of `make datasheet`, so run that first.
 
 ## Required tools
 
@@ -110,10 +120,10 @@ compares them with those sweeps (doc/model.rst); run it after the other two.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit per block, and the top cell sylmix |
+| circuits/ | one hand-written SPICE subcircuit per block (the core's four, bias, coupling, common-mode amplifier, bleeds), and the top cell sylmix |
 | model/ | the model of gain, IIP3, P1dB, offset spread and noise (sylmix_model.py) |
-| benches/ | ngspice decks conv, compress, s11, ranges and bias_step, and measure.py, which turns their waveforms into figures; model.py, the model bench's block runs; the datasheet's decks s11_sweep and two_tone, and datasheet_measure.py |
+| benches/ | ngspice decks conv, compress, s11, ranges, cmfb_loop, cmfb_start and bias_step, and measure.py, which turns their waveforms into figures; model.py, the model bench's block runs; the datasheet's decks s11_sweep and two_tone, and datasheet_measure.py |
 | signoff/ | sylmix.toml, the locked sylmix.limits.toml, sylmix_core.toml (the drawn core) and pending |
-| tools/ | core layout script, layout margins and picture, gm/ID sweep, operating point table, results and crossings tables, finger-unfolded timing, datasheet sweeps (datasheet.toml, datasheet.py), plots and row tables, the model check, hand noise estimate |
+| tools/ | core layout script, layout margins and picture, gm/ID sweep, operating point table, results and crossings tables, finger-unfolded timing, datasheet sweeps (datasheet.toml, datasheet.py), plots and row tables, the model check, hand noise estimate, mismatch tail summary |
 | tests/ | unit tests (cases/) and planted faults (faults/) |
 | doc/ | datasheet, design notes, model notes, review table, crossings table, gm/ID plot, layout picture, datasheet plots, operating point tables |
