@@ -600,3 +600,26 @@ Model's P1dB from one summed cubic
   and the buffer driven by the front end's compressed output, and searches for
   the first 1 dB crossing (-8.6 dBm at fast_cold in HL in the CI run of commit
   9bbba2d).
+
+First bleeds in triode
+  The first bleeds were 40/0.3 um with the loads held at vdd/6 below vdd. At
+  slow_hot they had 0.18 V across them against a VDSsat of 0.23 V, and their
+  output conductance (0.27 mS in LP) in parallel with RL cost more than the
+  switches gained: LP gain at slow_hot was 10.21 dB against 10.76 dB with the
+  loads alone. In HL the amplifier ran out of output swing and the loads sat
+  19 mV below target. The bleeds are now 160/0.5 um in weak to moderate
+  inversion (VDSsat 0.17 V, 69 uS), and the target went to vdd/5, which gives
+  them 0.216 V at 1.08 V. LP gain at slow_hot rose to 11.59 dB on the schematic.
+
+HL with a weak LO at the fast corners
+  With the loop in, HL gain with a -12 dBm LO was 4.12 dB at fast_cold and
+  4.30 dB at fast_hot on the schematic, against the 4 dB of gain_hl_lo. There
+  the loads alone drop less than vdd/5, so the loop is idle and can't help. The
+  2 pF coupling capacitors (33 ohm at 2.38 GHz) in series with the gates were
+  costing swing. At 4 pF the same cases gave 4.79 and 5.19 dB.
+
+An LO power that never reached the deck
+  conv first wrote its LO as ``sqrt(0.8*pwr(10, lo_dbm/10))/2``. signoff checks
+  that a parameter set by ``--at`` is used in the deck, reads the expression
+  only up to its first space, and refused ``--at lo_dbm`` with "never uses
+  {lo_dbm}". The decks now write the expression without spaces.

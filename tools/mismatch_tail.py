@@ -42,7 +42,7 @@ def tail(rows, corner, path="values.csv"):
         where = row["where"].split()
         if not where or where[0] != corner:
             continue
-        if row["row"] == SAMPLE_ROW and re.fullmatch(rf"{corner} sample \d+", row["where"]):
+        if row["row"] == SAMPLE_ROW and re.fullmatch(rf"{corner}(?: range_hl=0(?:\.0)?)? sample \d+", row["where"]):
             samples.append(number(row["value"], path))
         elif row["row"] == NOMINAL_ROW and all(word in ("range_hl=0", "range_hl=0.0") for word in where[1:]):
             nominal.append(number(row["value"], path))
