@@ -29,6 +29,7 @@ NOISE_STATES = 11               # frozen LO states for IF noise, one sign
 HARMONICS = (1, 3, 5)           # LO harmonics that fold RF-side noise
 GATE_BIAS_OHM = 8e3             # least LO bias resistance expected; sets the gate current range
 MISMATCH_COPIES = 64            # copies of each finger in the mismatch block
+BLEED_CELL = "sylmix_bleed"
 
 
 class BenchError(Exception):
@@ -37,26 +38,42 @@ class BenchError(Exception):
 
 # ---------------------------------------------------------------- netlists
 
-def top_instances():
-    """The sylmix cell's instances at the top level, vss on ground (circuits/sylmix.spice)."""
+def top_cell():
+    """The sylmix cell's instance lines, split into fields (circuits/sylmix.spice)."""
     text = (ROOT / "circuits" / "sylmix.spice").read_text()
     body = re.search(r"^\.subckt sylmix .*?$(.*?)^\.ends", text, re.M | re.S)
     if not body:
         raise BenchError("circuits/sylmix.spice holds no sylmix subcircuit")
     lines = [line.split() for line in body.group(1).splitlines() if line.strip().lower().startswith("x")]
-    instances = {fields[0]: ["0" if net == "vss" else net for net in fields] for fields in lines}
+    return {fields[0]: fields for fields in lines}
+
+
+def top_instances():
+    """The sylmix cell's instances at the top level, vss on ground."""
+    instances = {name: ["0" if net == "vss" else net for net in fields] for name, fields in top_cell().items()}
     for needed in ("xcore", "xbias", "xcpl"):
         if needed not in instances:
             raise BenchError(f"circuits/sylmix.spice: no instance {needed}")
     return "\n".join(" ".join(fields) for fields in instances.values())
 
 
+def instance_of(cell):
+    names = [name for name, fields in top_cell().items() if fields[-1] == cell]
+    if len(names) != 1:
+        raise BenchError(f"circuits/sylmix.spice: {len(names)} instances of {cell}, one expected")
+    return names[0].lower()
+
+
 def core_devices(path):
-    """Devices of the drawn core in the signoff netlist: name -> (nets, model, w, l)."""
+    """Devices of the drawn core in the signoff netlist: name -> (nets, model, w, l, ng)."""
+    return cell_devices(path, "sylmix_core")
+
+
+def cell_devices(path, cell):
     text = Path(path).read_text()
-    body = re.search(r"^\.subckt sylmix_core .*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    body = re.search(rf"^\.subckt {cell} .*?$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
-        raise BenchError(f"{path}: no sylmix_core subcircuit")
+        raise BenchError(f"{path}: no {cell} subcircuit")
     devices = {}
     for line in body.group(1).splitlines():
         fields = line.split()
@@ -67,10 +84,26 @@ def core_devices(path):
             continue
         nets = fields[1:fields.index(model)]
         size = dict(f.split("=", 1) for f in fields if "=" in f)
-        devices[fields[0].lower()] = (nets, model, size.get("w"), size.get("l"))
+        devices[fields[0].lower()] = (nets, model, size.get("w"), size.get("l"), size.get("ng", "1"))
     if not devices:
-        raise BenchError(f"{path}: sylmix_core holds no devices")
+        raise BenchError(f"{path}: {cell} holds no devices")
     return devices
+
+
+def bleed_devices(path):
+    """The PMOS bleeds from vdd into the load nodes, by side."""
+    sides = {"p": {}, "n": {}}
+    for name, device in cell_devices(path, BLEED_CELL).items():
+        nets, model = device[0], device[1]
+        if model != "sg13_lv_pmos" or "vdd" not in nets[:3:2]:
+            continue
+        for side in sides:
+            if f"out_{side}" in nets[:3:2]:
+                sides[side][name] = device
+    counts = [len(sides[side]) for side in sides]
+    if counts[0] != counts[1] or not counts[0]:
+        raise BenchError(f"bleeds: {counts[0]} on out_p and {counts[1]} on out_n, a balanced pair expected")
+    return sides
 
 
 def role(nets, model):
@@ -223,15 +256,32 @@ def wrdata(name, vectors):
 
 # ---------------------------------------------------------------- blocks
 
-NODES = ("out_p", "out_n", "if_p", "if_n", "rfn", "xcore.com", "vb_lo", "vb_cg", "vb_sink", "iref")
+NODES = ("out_p", "out_n", "if_p", "if_n", "rfn", "xcore.com", "vb_lo", "vb_cg", "vb_sink", "iref", "vb_bleed")
 
 
-def operating_point(env, folder):
+def operating_point(env, folder, bleeds):
+    """Node voltages, and each side's bleed current and gm (magnitudes, the side's devices summed)."""
     names = [f"node_{n.replace('.', '_')}" for n in NODES]
-    lets = "\n".join(f"let {name} = v({node})" for name, node in zip(names, NODES))
+    lets = [f"let {name} = v({node})" for name, node in zip(names, NODES)]
+    prefix = instance_of(BLEED_CELL)
+    bleed_names = []
+    for side, devices in bleeds.items():
+        for device, (_nets, model, *_size) in devices.items():
+            for quantity in ("ids", "gm"):
+                bleed_names.append((side, quantity, f"bleed_{device}_{quantity}"))
+                lets.append(f"let {bleed_names[-1][2]} = abs(@n.{prefix}.{device}.n{model}[{quantity}])")
+    prints = "\n".join(f"print {name}" for name in names + [name for *_, name in bleed_names])
     body = SUPPLY + LO_QUIET + "rrf rf 0 50\n"
-    output = run("op", deck("Model block: operating point", env, body, f"op\n{lets}\nprint {' '.join(names)}"), folder)
-    return {node.replace("xcore.", ""): printed(output, name) for name, node in zip(names, NODES)}
+    control = "op\n" + "\n".join(lets) + "\n" + prints
+    output = run("op", deck("Model block: operating point", env, body, control), folder)
+    point = {node.replace("xcore.", ""): printed(output, name) for name, node in zip(names, NODES)}
+
+    # the two sides agree at rest, so their mean stands for either
+    for quantity in ("ids", "gm"):
+        per_side = [sum(printed(output, name) for s, q, name in bleed_names if s == side and q == quantity)
+                    for side in bleeds]
+        point[f"bleed_{quantity}"] = sum(per_side) / len(per_side)
+    return point
 
 
 def lo_swing(env, folder):
@@ -416,8 +466,8 @@ def noise_part(name, devices):
     return None
 
 
-def mismatch(env, folder, point, devices):
-    """Spread of switch, follower and sink fingers and of rsil segments, from the kit's mismatch."""
+def mismatch(env, folder, point, devices, bleeds):
+    """Spread of switch, follower and sink fingers, of rsil segments and of the bleeds, from the kit's mismatch."""
     text = Path(env["SIGNOFF_HEADER"]).read_text()
     text, swapped = re.subn(r"(cornerMOSlv\.lib\s+mos_\w+)", r"\1_mismatch", text)
     text, swapped_res = re.subn(r"(cornerRES\.lib\s+res_\w+)", r"\1_mismatch", text)
@@ -434,13 +484,23 @@ def mismatch(env, folder, point, devices):
 
     lines = [f"vcom com 0 {point['com']:.6g}", f"vout out 0 {point['out_p']:.6g}", f"vgate gate 0 {point['vb_lo']:.6g}",
              f"vif ifn 0 {point['if_p']:.6g}", f"vbuf buf 0 {point['iref']:.6g}", "vdd vdd 0 {vdd}",
-             "vr rtop 0 1"]
+             f"vbgate bleed_gate 0 {point['vb_bleed']:.6g}", "vr rtop 0 1"]
     parts = {"switch": ("out", "gate", "com"), "follower": ("vdd", "out", "ifn"), "sink": ("ifn", "buf", "0")}
     for part, (drain, gate, source) in parts.items():
         w, l = finger(part)
         for k in range(MISMATCH_COPIES):
             lines.append(f"v{part}{k} {drain} d{part}{k} 0")
             lines.append(f"x{part}{k} d{part}{k} {gate} {source} 0 sg13_lv_nmos w={w} l={l} ng=1")
+
+    # The bleeds are copied as the netlist holds them. One instance of several fingers draws
+    # its length error once, so it must not be split into fingers here.
+    sizes = {tuple(d[2:]) for side in bleeds.values() for d in side.values()}
+    if len(sizes) != 1:
+        raise BenchError(f"mismatch: bleeds come in {len(sizes)} sizes, one expected")
+    w, l, ng = sizes.pop()
+    for k in range(MISMATCH_COPIES):
+        lines.append(f"vbleed{k} out dbleed{k} 0")
+        lines.append(f"xbleed{k} dbleed{k} bleed_gate vdd vdd sg13_lv_pmos w={w} l={l} ng={ng}")
     segments = [d for d in devices.values() if role(d[0], d[1]) == "load" and d[1] == "rsil"]
     rsizes = {(d[2], d[3]) for d in segments}
     if len(rsizes) != 1:
@@ -450,7 +510,7 @@ def mismatch(env, folder, point, devices):
         lines.append(f"vres{k} rtop r{k} 0")
         lines.append(f"xres{k} r{k} 0 0 rsil w={w} l={l}")
     names = []
-    for part in ("switch", "follower", "sink", "res"):
+    for part in ("switch", "follower", "sink", "bleed", "res"):
         for k in range(MISMATCH_COPIES):
             lines.append(f"let {part}_{k} = i(v{part}{k})")
             names.append(f"{part}_{k}")
@@ -458,19 +518,22 @@ def mismatch(env, folder, point, devices):
     gm_lines = []
     for part in ("switch", "follower", "sink"):
         gm_lines.append(f"let gm_{part} = @n.x{part}0.nsg13_lv_nmos[gm]")
-    control += "\n".join(gm_lines) + "\nprint gm_switch gm_follower gm_sink\n"
-    for part in ("switch", "follower", "sink", "res"):
+    gm_lines.append("let gm_bleed = abs(@n.xbleed0.nsg13_lv_pmos[gm])")
+    control += "\n".join(gm_lines) + "\nprint gm_switch gm_follower gm_sink gm_bleed\n"
+    for part in ("switch", "follower", "sink", "bleed", "res"):
         control += echo(f"mm_{part}", [f"{part}_{k}" for k in range(MISMATCH_COPIES)]) + "\n"
     netlist_lines = "\n".join(l for l in lines if not l.startswith("let "))
     text = (f"Model block: finger mismatch\n.include {header}\n.include {env['SIGNOFF_NETLIST']}\n"
             f"{netlist_lines}\n.option method=gear reltol=1e-4\n.control\nset num_threads=1\n{control}.endc\n.end\n")
     output = run("mismatch", text, folder)
     spread = {}
-    for part in ("switch", "follower", "sink", "res"):
+    for part in ("switch", "follower", "sink", "bleed", "res"):
         values = np.abs(rows(output, f"mm_{part}", MISMATCH_COPIES, 1)[0])
         spread[part] = (float(np.mean(values)), float(np.std(values, ddof=1)))
-    gm = {part: printed(output, f"gm_{part}") for part in ("switch", "follower", "sink")}
-    return {"spread": spread, "counts": finger_counts(devices), "gm": gm}
+    gm = {part: printed(output, f"gm_{part}") for part in ("switch", "follower", "sink", "bleed")}
+    counts = finger_counts(devices)
+    counts["bleed"] = sum(len(side) for side in bleeds.values())
+    return {"spread": spread, "counts": counts, "gm": gm}
 
 
 def finger_counts(devices):
@@ -503,13 +566,16 @@ def conv_run(env, folder):
 
 def parameters(env, folder):
     devices = core_devices(env["SIGNOFF_NETLIST"])
-    point = operating_point(env, folder)
+    bleeds = bleed_devices(env["SIGNOFF_NETLIST"])
+    point = operating_point(env, folder, bleeds)
     swing = lo_swing(env, folder)
     steer = steering(env, folder, point, abs(swing))
     params = {
         "temperature": float(env.get("SIGNOFF_TEMP", "nan")) + 273.15,
         "range_hl": float(env.get("SIGNOFF_RANGE_HL", "nan")),
         "load_drop": float(env.get("SIGNOFF_VDD", "nan")) - point["out_p"],
+        "bleed_current": point["bleed_ids"],
+        "bleed_gm": point["bleed_gm"],
         "lo_frequency": F_LO,
         "lo_swing": abs(swing),
         "lo_phase": float(np.angle(swing)),
@@ -540,7 +606,7 @@ def parameters(env, folder):
     quiet = if_noise(env, folder, point, abs(swing), devices)
     params.update(if_noise_vd=quiet["vd"], if_noise_parts=quiet["parts"])
 
-    spread = mismatch(env, folder, point, devices)
+    spread = mismatch(env, folder, point, devices, bleeds)
     params.update(mismatch=spread)
     return params
 

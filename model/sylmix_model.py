@@ -12,6 +12,7 @@ T_REFERENCE = 290.0             # noise figure reference temperature (K)
 R_SOURCE = 50.0
 R_IF_LOAD = 2e3                 # differential IF load of the benches
 LO_PHASES = 720
+BLEED_OFF = 1e-6                # bleed current (A) below which the bleeds are off
 
 
 class ModelError(Exception):
@@ -200,16 +201,23 @@ def offset_terms(params):
     """One-sigma IF offset of each pair (V), from finger spreads, finger counts and the circuit's gains."""
     mismatch, = need(params, "mismatch")
     spread, counts, gm = need(mismatch, "spread", "counts", "gm")
-    for table, names in ((spread, ("switch", "follower", "sink", "res")), (counts, ("switch", "follower", "sink", "load")),
-                         (gm, ("switch", "follower", "sink"))):
+    for table, names in ((spread, ("switch", "follower", "sink", "bleed", "res")),
+                         (counts, ("switch", "follower", "sink", "bleed", "load")),
+                         (gm, ("switch", "follower", "sink", "bleed"))):
         need(table, *names)
     # counts hold both sides of a pair, the switch array's off dummies left out
-    for part in ("switch", "follower", "sink"):
+    for part in ("switch", "follower", "sink", "bleed"):
         if counts[part] <= 0 or counts[part] % 2:
             raise ModelError(f"{counts[part]} {part} fingers, an even number above zero expected for a pair")
     vd, dc_p, dc_n, range_hl, load_drop = need(params, "vd", "dc_p", "dc_n", "range_hl", "load_drop")
+    bleed_current, bleed_gm = need(params, "bleed_current", "bleed_gm")
     z_if = abs(transimpedance(params))
-    buffer = abs(transimpedance(params) / transimpedance(params, "if_load"))
+    # The load nodes' impedance at the IF, with the LO running, stands in for their DC resistance,
+    # since it holds the switches' and bleeds' output conductance. At rest it reads about 8 % below
+    # the DC figure (703 against 765 ohm at slow_hot in LP), so this term and the switches' read
+    # that much low.
+    r_load = abs(transimpedance(params, "if_load"))
+    buffer = z_if / r_load
 
     def gate_sigma(part, per_device):
         mean, sigma = spread[part]
@@ -233,7 +241,14 @@ def offset_terms(params):
     current_error = math.sqrt(2.0) * sigma * math.sqrt(per_side)
     r_out = 1.0 / (gm["follower"] * counts["follower"] / 2 + 2.0 / R_IF_LOAD)
     sinks = current_error * r_out
-    return {"switches": switches, "loads": loads, "followers": followers, "sinks": sinks}
+
+    # bleeds: their gate offset at the bleeds' own gm, a current error into the loads
+    if bleed_current < BLEED_OFF:
+        bleeds = 0.0
+    else:
+        bleed_error = gate_sigma("bleed", counts["bleed"] / 2) * bleed_gm
+        bleeds = bleed_error * r_load * buffer
+    return {"switches": switches, "loads": loads, "followers": followers, "sinks": sinks, "bleeds": bleeds}
 
 
 def offset_sigma_mv(params):

@@ -16,7 +16,8 @@ RANGES = (("LP", 0), ("HL", 1))
 GAIN_AIM_DB = 9.5
 S11_AIM_DB = -10.0
 
-HEADROOM_DEVICES = {
+# the ranges bench's headroom figures: balanced, and steered by the LO to one side
+BALANCED = {
     "m1": "M1",
     "m2": "M2",
     "m3": "M3",
@@ -24,6 +25,15 @@ HEADROOM_DEVICES = {
     "sink_p": "sink p",
     "sink_n": "sink n",
 }
+STEERED = {
+    ("m1", "p"): "M1",
+    ("m2", "p"): "M2",
+    ("m3", "p"): "M3",
+    ("m1", "n"): "M1",
+    ("m2", "n"): "M2",
+    ("m4", "n"): "M4",
+}
+HEADROOM_PATTERN = re.compile(r"^headroom_(\w+?)_(lp|hl)(?:_steer_([pn]))?_mv\s*=\s*(\S+)$")
 
 
 class TableError(Exception):
@@ -56,8 +66,16 @@ def crossing_corners(corners):
     return [corner for corner in corners if corner["name"] in own]
 
 
+def plain(value):
+    """A setting as one spelling, so that range_hl=0 and range_hl=0.0 are the same place."""
+    try:
+        return f"{float(value):g}"
+    except ValueError:
+        return value
+
+
 def read_values(folder):
-    """{(row, corner, range): value} from every bench's values.csv."""
+    """{(row, corner, settings): value} from every bench's values.csv, settings as sorted pairs."""
     values = {}
     for bench in BENCHES:
         path = folder / f"crossings.sim.{bench}" / "spec" / "values.csv"
@@ -66,37 +84,52 @@ def read_values(folder):
         with open(path) as handle:
             for record in csv.DictReader(handle):
                 words = record["where"].split()
-                if not words or any(word.startswith("sample") for word in words):
+                if words and "sample" in words:
                     continue
-                setting = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                where = int(setting["range_hl"]) if "range_hl" in setting else None
+                if not words or any("=" not in word for word in words[1:]):
+                    raise TableError(f"{path}: unread place '{record['where']}' of {record['row']}")
+                settings = tuple(sorted((key, plain(value)) for key, value in
+                                        (word.split("=", 1) for word in words[1:])))
                 try:
                     value = float(record["value"])
                 except ValueError:
-                    continue
-                if math.isfinite(value):
-                    values[(record["row"], words[0], where)] = value
+                    raise TableError(f"{path}: {record['row']} at {record['where']} is '{record['value']}'") from None
+                if not math.isfinite(value):
+                    raise TableError(f"{path}: {record['row']} at {record['where']} is {value}")
+                values[(record["row"], words[0], settings)] = value
     return values
 
 
 def read_headroom(folder, corner):
-    """{(device key, range): VDS less VDSsat in mV} from the ranges run's log."""
+    """{(device, state, range): VDS less VDSsat in mV} from the ranges run's log, state "" or "p", "n"."""
     log = folder / "crossings.sim.ranges" / "spec" / "ranges" / corner / "run.log"
     if not log.is_file():
         return {}
-    pattern = re.compile(r"^headroom_(\w+)_(lp|hl)_mv\s*=\s*(\S+)")
     found = {}
     for line in log.read_text().splitlines():
-        match = pattern.match(line.strip())
+        match = HEADROOM_PATTERN.match(line.strip())
         if not match:
             continue
+        device, band, state, text = match.groups()
         try:
-            value = float(match.group(3))
+            value = float(text)
         except ValueError:
-            continue
-        if math.isfinite(value):
-            found[(match.group(1), match.group(2).upper())] = value
+            raise TableError(f"{log}: {line.strip()} is no number") from None
+        if not math.isfinite(value):
+            raise TableError(f"{log}: {line.strip()}")
+        found[(device, state or "", band.upper())] = value
     return found
+
+
+def headroom_devices():
+    """Every headroom figure expected in one range, with its label."""
+    expected = {(device, ""): label for device, label in BALANCED.items()}
+    expected.update({(device, state): f"{label} steered" for (device, state), label in STEERED.items()})
+    return expected
+
+
+def condition_text(settings):
+    return ", ".join(f"{key}={value}" for key, value in settings) or "both ranges"
 
 
 def limit_text(row):
@@ -114,71 +147,96 @@ def meets(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
+def judged(row, corner):
+    """A row that names its own corners holds there only, so elsewhere it is for information."""
+    return "corners" not in row or corner in row["corners"]
+
+
 def build_lines(folder, corners, rows):
+    """The main table's lines, one per crossing and range, and every other figure of the runs."""
     values = read_values(folder)
+    for row, _corner, _settings in values:
+        if row not in rows:
+            raise TableError(f"values.csv names a row {row} that no configuration holds")
     missing = []
     checked = []
+    shown = set()
 
-    def figure(figure_name, row, corner, where):
-        key = (row, corner, where)
+    def figure(figure_name, row, corner, settings):
+        key = (row, corner, settings)
         if key not in values:
-            label = corner if where is None else f"{corner} range_hl={where}"
-            missing.append(f"{figure_name} ({row}) at {label}")
+            missing.append(f"{figure_name} ({row}) at {corner} {condition_text(settings)}")
             return None
+        shown.add((rows[row]["figure"], corner, settings))
         return values[key]
 
     lines = []
     for corner in corners:
         name = corner["name"]
         headroom = read_headroom(folder, name)
-        ratio = figure("m1_ratio", "range_current_ratio", name, None)
-        cm_shift = figure("if_cm_diff_mv", "range_if_cm", name, None)
-        headroom_min = figure("headroom_min_mv", "headroom", name, None)
+        ratio = figure("m1_ratio", "range_current_ratio", name, ())
+        cm_shift = figure("if_cm_diff_mv", "range_if_cm", name, ())
+        headroom_min = figure("headroom_min_mv", "headroom", name, ())
 
         for label, where in RANGES:
-            line = {"corner": name, "range": label, "missed": [], "aims": []}
+            settings = (("range_hl", str(where)),)
+            line = {"corner": name, "range": label, "settings": settings, "missed": [], "aims": []}
             gain_row = "gain_lp" if where == 0 else "function"
-            line["gain"] = figure("gain_db", gain_row, name, where)
-            line["power"] = figure("power_mw", f"power_{label.lower()}", name, where)
-            line["s11"] = figure("s11_db", "s11", name, where)
-            line["change"] = figure("gain_change_db", "compression_hl", name, where) if where else None
+            line["gain"] = figure("gain_db", gain_row, name, settings)
+            line["power"] = figure("power_mw", f"power_{label.lower()}", name, settings)
+            line["s11"] = figure("s11_db", "s11", name, settings)
+            line["change"] = figure("gain_change_db", "compression_hl", name, settings) if where else None
             line["ratio"] = ratio
             line["cm_shift"] = cm_shift
             devices = []
-            for key, device in HEADROOM_DEVICES.items():
-                if (key, label) in headroom:
-                    devices.append((headroom[(key, label)], device))
+            for (device, state), text in headroom_devices().items():
+                if (device, state, label) in headroom:
+                    devices.append((headroom[(device, state, label)], text))
                 else:
-                    missing.append(f"headroom_{key}_{label.lower()}_mv at {name} (ranges run.log)")
+                    suffix = f"_steer_{state}" if state else ""
+                    missing.append(f"headroom_{device}_{label.lower()}{suffix}_mv at {name} (ranges run.log)")
             line["headroom"] = min(devices) if devices else None
             lines.append(line)
 
-        if headroom_min is not None and len(headroom) == 2 * len(HEADROOM_DEVICES):
+        if headroom_min is not None and len(headroom) == 2 * len(headroom_devices()):
             checked.append((name, headroom_min, min(headroom.values())))
 
     if missing:
         raise TableError("no figure for " + "; ".join(missing))
 
     # the per-range split must agree with the judged figure
-    for name, judged, smallest in checked:
-        if abs(smallest - judged) > 1e-6 * max(1.0, abs(judged)):
-            raise TableError(f"{name}: headroom_min_mv is {judged:g} but the least device figure is {smallest:g}")
+    for name, judged_figure, smallest in checked:
+        if abs(smallest - judged_figure) > 1e-6 * max(1.0, abs(judged_figure)):
+            raise TableError(f"{name}: headroom_min_mv is {judged_figure:g} but the least device figure is {smallest:g}")
 
-    # rows and aims
+    # Every row at a line's own conditions is judged there, those of one range on its line and
+    # those of both ranges on the LP line. Headroom is judged on each range's own least figure.
     for line in lines:
-        checks = [("s11", line["s11"])]
-        if line["range"] == "LP":
-            checks += [("gain_lp", line["gain"]), ("function", line["gain"]),
-                       ("range_current_ratio", line["ratio"]), ("range_if_cm", line["cm_shift"])]
-        else:
-            checks += [("function", line["gain"]), ("compression_hl", line["change"])]
-        checks.append(("headroom", line["headroom"][0]))
-        line["missed"] = [row for row, value in checks if not meets(rows[row], value)]
+        places = {line["settings"]} | ({()} if line["range"] == "LP" else set())
+        for (row, corner, settings), value in sorted(values.items()):
+            if corner != line["corner"] or settings not in places or not judged(rows[row], corner):
+                continue
+            if row != "headroom" and not meets(rows[row], value):
+                line["missed"].append(row)
+        if not meets(rows["headroom"], line["headroom"][0]):
+            line["missed"].append("headroom")
         if line["range"] == "LP" and line["gain"] < GAIN_AIM_DB:
             line["aims"].append("LP gain")
         if line["s11"] > S11_AIM_DB:
             line["aims"].append("S11")
-    return lines
+
+    # figures that the main table does not show, at other settings or of rows of their own
+    order = {corner["name"]: index for index, corner in enumerate(corners)}
+    for row, corner, _settings in values:
+        if corner not in order:
+            raise TableError(f"values.csv holds {row} at {corner}, which is no crossing")
+    others = []
+    for (row, corner, settings), value in sorted(values.items(), key=lambda item: (order[item[0][1]], item[0])):
+        if (rows[row]["figure"], corner, settings) in shown:
+            continue
+        others.append({"corner": corner, "row": row, "settings": settings, "value": value,
+                       "judged": judged(rows[row], corner), "met": meets(rows[row], value)})
+    return lines, others
 
 
 def cell(value, digits, missed):
@@ -186,7 +244,7 @@ def cell(value, digits, missed):
     return f"**{text}**" if missed else text
 
 
-def render(lines, corners, rows):
+def render(lines, others, corners, rows):
     out = [
         "Corner crossings",
         "~~~~~~~~~~~~~~~~",
@@ -221,8 +279,8 @@ def render(lines, corners, rows):
         "A figure in bold misses its row. Power is printed for information, since its rows hold at",
         "the typical corner only. M1 ratio and IF common-mode shift compare the two ranges in one",
         "operating point, so they stand on the LP line. Headroom is the smallest VDS less VDSsat in",
-        "that range, with the device that sets it. The design aims are at least",
-        f"{GAIN_AIM_DB:g} dB of LP gain and an S11 of {S11_AIM_DB:g} dB or better.",
+        "that range, balanced or steered by a -6 dBm LO, with the device that sets it. The design",
+        f"aims are at least {GAIN_AIM_DB:g} dB of LP gain and an S11 of {S11_AIM_DB:g} dB or better.",
         "",
         ".. list-table::",
         "   :header-rows: 2",
@@ -267,6 +325,40 @@ def render(lines, corners, rows):
             f"     - {', '.join(line['missed']) or 'none'}",
             f"     - {', '.join(line['aims']) or 'none'}",
         ]
+    if not others:
+        return "\n".join(out) + "\n"
+
+    out += [
+        "",
+        "The other rows of the same runs follow, among them those at the ends of the reference-current",
+        "and LO ranges. A row that names its own corners is shown for information only.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - Row",
+        "     - Setting",
+        "     - Value",
+        "     - Limit",
+        "     - Result",
+    ]
+    for other in others:
+        row = rows[other["row"]]
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        if not other["judged"]:
+            result = "information"
+        else:
+            result = "met" if other["met"] else "missed"
+        digits = 3 if row.get("unit") == "V" else 2
+        out += [
+            f"   * - {other['corner']}",
+            f"     - {other['row']}",
+            f"     - {condition_text(other['settings'])}",
+            f"     - {cell(other['value'], digits, result == 'missed')}",
+            f"     - {limit_text(row)}{unit}",
+            f"     - {result}",
+        ]
     return "\n".join(out) + "\n"
 
 
@@ -277,11 +369,11 @@ def main(argv):
         corners = crossing_corners(all_corners)
         if not corners:
             raise TableError(f"{CONFIG} defines no corners of its own")
-        lines = build_lines(folder, corners, rows)
+        lines, others = build_lines(folder, corners, rows)
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as err:
         print(f"crossings_table.py: {err}", file=sys.stderr)
         return 1
-    sys.stdout.write(render(lines, corners, rows))
+    sys.stdout.write(render(lines, others, corners, rows))
     return 0
 
 

@@ -123,14 +123,18 @@ op
 {lets}
 {prints}
 let node_rfn = v(rfn)
-let node_out = v(out_p)
+let node_out_cm = (v(out_p)+v(out_n))/2
 let node_if = v(if_p)
 let node_vb_cg = v(xdut.vb_cg)
 let node_vb_lo = v(xdut.vb_lo)
 let node_vb_sink = v(xdut.vb_sink)
 let node_com = v(xdut.xcore.com)
+let node_vb_bleed = v(xdut.vb_bleed)
+let node_cmfb_sense = v(xdut.xcmfb.cm)
+let node_cmfb_ref = v(xdut.xcmfb.ref)
 let supply_ma = -i(vdd)*1e3
-print node_rfn node_out node_if node_vb_cg node_vb_lo node_vb_sink node_com supply_ma
+print node_rfn node_out_cm node_if node_vb_cg node_vb_lo node_vb_sink node_com
+print node_vb_bleed node_cmfb_sense node_cmfb_ref supply_ma
 alter iload acmag=1
 ac lin 1 60meg 60meg
 let cap_out_ff = 1e15*imag(1/v(out_p))/(2*pi*60e6)
@@ -195,11 +199,11 @@ def table(corner):
     out += [rule, " ".join(h.ljust(w) for h, w in zip(head, widths)), rule]
     out += [" ".join(str(c).ljust(w) for c, w in zip(r, widths)) for r in rows]
     out += [rule, ""]
-    nodes = ("node_rfn", "node_com", "node_out", "node_if", "node_vb_cg", "node_vb_lo", "node_vb_sink",
-             "supply_ma", "cap_out_ff", "cap_rfn_ff")
-    labels = ("RF node (V)", "common node (V)", "load node (V)", "IF output (V)", "vb_cg (V)", "vb_lo (V)",
-              "vb_sink (V)", "supply current (mA)", "load node capacitance at 60 MHz (fF)",
-              "RF node capacitance at 2.44 GHz (fF)")
+    nodes = ("node_rfn", "node_com", "node_out_cm", "node_if", "node_vb_cg", "node_vb_lo", "node_vb_sink",
+             "node_vb_bleed", "node_cmfb_sense", "node_cmfb_ref", "supply_ma", "cap_out_ff", "cap_rfn_ff")
+    labels = ("RF node (V)", "common node (V)", "load common mode (V)", "IF output (V)", "vb_cg (V)", "vb_lo (V)",
+              "vb_sink (V)", "vb_bleed (V)", "common-mode sense tap (V)", "common-mode reference (V)",
+              "supply current (mA)", "load node capacitance at 60 MHz (fF)", "RF node capacitance at 2.44 GHz (fF)")
     width = max(len(x) for x in labels)
     rule = "=" * width + " ======= ======="
     out += [rule, "Node".ljust(width) + " LP      HL", rule]

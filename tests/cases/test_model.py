@@ -61,11 +61,11 @@ def hard_switched():
         "if_load": [2 * IF_GAIN * 0.03 + 0j, 2 * IF_GAIN * 0.03 + 0j],
         "if_im3_low": 0j, "if_im3_high": 0j,
         "if_noise_vd": np.linspace(0.0, 0.3, 11), "if_noise_parts": [{} for _ in range(11)],
-        "range_hl": 1, "load_drop": 0.3,
+        "range_hl": 1, "load_drop": 0.3, "bleed_current": 1e-4, "bleed_gm": 2e-3,
         "mismatch": {"spread": {"switch": (1e-4, 0.0), "follower": (1e-4, 0.0), "sink": (1e-4, 0.0),
-                                "res": (1e-3, 0.0)},
-                     "counts": {"switch": 32, "follower": 24, "sink": 8, "load": 20},
-                     "gm": {"switch": 1e-3, "follower": 1e-3, "sink": 1e-3}},
+                                "bleed": (1e-4, 0.0), "res": (1e-3, 0.0)},
+                     "counts": {"switch": 32, "follower": 24, "sink": 8, "bleed": 2, "load": 20},
+                     "gm": {"switch": 1e-3, "follower": 1e-3, "sink": 1e-3, "bleed": 1e-3}},
     }
     params.update(noise_source_only())
     return params
@@ -208,7 +208,46 @@ def test_switch_offset_takes_sixteen_fingers_a_side():
     assert sm.offset_sigma_mv(params) == pytest.approx(expected, rel=1e-3)
 
 
-@pytest.mark.parametrize("part,count", [("switch", 33), ("follower", 0), ("sink", -8)])
+def test_bleed_offset_at_the_bleeds_own_gm():
+    # one device a side: 1 uA over 1 mS is 1 mV at the gate, sqrt(2) for the pair, 2 mS at the
+    # operating point, into the loads of the hard-switched mixer with a buffer gain of one
+    params = hard_switched()
+    params["mismatch"]["spread"]["bleed"] = (1e-4, 1e-6)
+    params["if_load"] = list(params["if_out"])
+    z_if = IF_GAIN * math.pi / (2 * Y0)
+    expected = 1e3 * math.sqrt(2) * 1e-3 * 2e-3 * z_if
+    assert sm.offset_terms(params)["bleeds"] * 1e3 == pytest.approx(expected, rel=1e-3)
+    assert sm.offset_sigma_mv(params) == pytest.approx(expected, rel=1e-3)
+
+
+def test_bleeds_that_are_off_add_no_offset():
+    params = hard_switched()
+    params["mismatch"]["spread"]["bleed"] = (1e-4, 1e-6)
+    params.update(bleed_current=0.9e-6, bleed_gm=3e-5)
+    assert sm.offset_terms(params)["bleeds"] == 0.0
+    params["bleed_current"] = 1.1e-6
+    assert sm.offset_terms(params)["bleeds"] > 0.0
+
+
+@pytest.mark.parametrize("name,value", [("bleed_current", None), ("bleed_gm", None), ("bleed_gm", float("nan"))])
+def test_a_missing_or_garbled_bleed_figure_is_an_error(name, value):
+    params = hard_switched()
+    if value is None:
+        del params[name]
+    else:
+        params[name] = value
+    with pytest.raises(sm.ModelError, match=name):
+        sm.offset_sigma_mv(params)
+
+
+def test_a_missing_bleed_spread_is_an_error():
+    params = hard_switched()
+    del params["mismatch"]["spread"]["bleed"]
+    with pytest.raises(sm.ModelError, match="bleed"):
+        sm.offset_sigma_mv(params)
+
+
+@pytest.mark.parametrize("part,count", [("switch", 33), ("follower", 0), ("sink", -8), ("bleed", 1)])
 def test_a_pair_of_odd_or_no_fingers_is_an_error(part, count):
     params = hard_switched()
     params["mismatch"]["counts"][part] = count
@@ -345,6 +384,31 @@ def test_an_unbalanced_switch_pair_is_an_error(tmp_path, lo_gn_fingers):
     devices = bench.core_devices(core_netlist(tmp_path / "cells.spice", lo_gn_fingers=lo_gn_fingers))
     with pytest.raises(bench.BenchError, match="balanced pair"):
         bench.finger_counts(devices)
+
+
+def bleed_netlist(path, sides=("out_p", "out_n")):
+    lines = [".subckt sylmix_bleed vdd out_p out_n vb_bleed vss"]
+    lines += [f"xmb_{k} {out} vb_bleed vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16" for k, out in enumerate(sides)]
+    lines += ["xw_p out_p vss cparasitic c=15f", ".ends sylmix_bleed"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_bleeds_are_read_by_side_with_their_fingers(tmp_path):
+    sides = bench.bleed_devices(bleed_netlist(tmp_path / "cells.spice"))
+    assert list(sides["p"]) == ["xmb_0"] and list(sides["n"]) == ["xmb_1"]
+    assert sides["p"]["xmb_0"][1:] == ("sg13_lv_pmos", "160u", "0.5u", "16")
+
+
+@pytest.mark.parametrize("sides", [("out_p", "out_p"), ("out_n",)])
+def test_an_unbalanced_or_missing_bleed_pair_is_an_error(tmp_path, sides):
+    with pytest.raises(bench.BenchError, match="balanced pair"):
+        bench.bleed_devices(bleed_netlist(tmp_path / "cells.spice", sides))
+
+
+def test_a_netlist_without_the_bleed_cell_is_an_error(tmp_path):
+    with pytest.raises(bench.BenchError, match="no sylmix_bleed subcircuit"):
+        bench.bleed_devices(core_netlist(tmp_path / "cells.spice"))
 
 
 def test_an_ngspice_error_stops_the_bench(tmp_path):
