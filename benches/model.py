@@ -30,6 +30,9 @@ HARMONICS = (1, 3, 5)           # LO harmonics that fold RF-side noise
 GATE_BIAS_OHM = 8e3             # least LO bias resistance expected; sets the gate current range
 MISMATCH_COPIES = 64            # copies of each finger in the mismatch block
 BLEED_CELL = "sylmix_bleed"
+CMFB_CELL = "sylmix_cmfb"
+RESISTORS = ("rsil", "rppd", "rhigh")
+SUPPLIES = ("vdd", "vss")
 
 
 class BenchError(Exception):
@@ -79,7 +82,7 @@ def cell_devices(path, cell):
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
-        model = next((f for f in fields[1:] if "=" not in f and f.startswith(("sg13_", "rsil"))), None)
+        model = next((f for f in fields[1:] if "=" not in f and f.startswith(("sg13_",) + RESISTORS)), None)
         if model is None:
             continue
         nets = fields[1:fields.index(model)]
@@ -104,6 +107,33 @@ def bleed_devices(path):
     if counts[0] != counts[1] or not counts[0]:
         raise BenchError(f"bleeds: {counts[0]} on out_p and {counts[1]} on out_n, a balanced pair expected")
     return sides
+
+
+def sense_string(path):
+    """The common-mode amplifier's resistors that hang from the load nodes, down to the supplies."""
+    ends = {name: set(d[0][:2]) for name, d in cell_devices(path, CMFB_CELL).items() if d[1] in RESISTORS}
+    reached, string = {"out_p", "out_n"}, set()
+    while True:
+        more = {name for name in ends if name not in string and ends[name] & reached}
+        if not more:
+            break
+        string |= more
+        reached |= {net for name in more for net in ends[name] if net not in SUPPLIES}
+    sides = [sum(1 for name in string if net in ends[name]) for net in ("out_p", "out_n")]
+    if sides[0] != sides[1] or not sides[0]:
+        raise BenchError(f"sense string: {sides[0]} on out_p and {sides[1]} on out_n, a balanced pair expected")
+    return sorted(string)
+
+
+def noise_sources(path):
+    """Devices outside the core that put noise into the load nodes: instance path -> part."""
+    # the amplifier's own noise is left out, since it reaches the loads only as common mode
+    sources = {}
+    bleed, cmfb = instance_of(BLEED_CELL), instance_of(CMFB_CELL)
+    for side in bleed_devices(path).values():
+        sources.update({f"{bleed}.{device}": "bleed" for device in side})
+    sources.update({f"{cmfb}.{resistor}": "sense" for resistor in sense_string(path)})
+    return sources
 
 
 def role(nets, model):
@@ -415,7 +445,7 @@ destroy all""")
     return {"freq": table[:, 0], "onoise": table[:, 1], "inoise": table[:, 2]}
 
 
-def if_noise(env, folder, point, amplitude, devices):
+def if_noise(env, folder, point, amplitude, devices, outside):
     """IF noise at frozen LO states, split by the part of the mixer that makes it."""
     body = SUPPLY + LO_QUIET + fill(CHOKED, point) + "rrf rf 0 50\n"
     loop = []
@@ -431,6 +461,7 @@ destroy all""")
     output = run("if_noise", deck("Model block: IF noise at frozen LO states", env, body, "\n".join(loop)), folder)
     states = rows(output, "noisestate", 1, NOISE_STATES)[:, 0]
     groups = [dict() for _ in states]
+    found = [set() for _ in states]
     index = -1
     for line in output.splitlines():
         fields = line.split()
@@ -441,16 +472,21 @@ destroy all""")
         if not match or index < 0:
             continue
         name, value = match.group(1), float(match.group(2))
-        part = noise_part(name, devices)
+        part = noise_part(name, devices, outside)
         if part:
             groups[index][part] = groups[index].get(part, 0.0) + value ** 2
+        if outside_path(name) in outside:
+            found[index].add(outside_path(name))
     for index, group in enumerate(groups):
         if "switch" not in group or "load" not in group:
             raise BenchError(f"if_noise: state {index} holds no switch or load noise")
+        missing = sorted(set(outside) - found[index])
+        if missing:
+            raise BenchError(f"if_noise: state {index} holds no noise of {', '.join(missing)}")
     return {"vd": states, "parts": groups}
 
 
-def noise_part(name, devices):
+def noise_part(name, devices, outside):
     """A device total in ngspice's noise summary, by the part of the mixer it belongs to."""
     match = re.fullmatch(r"[nr]\.xcore\.(x\w+)\.(?:nsg13_lv_[np]mos|nr1)", name)
     if match:
@@ -462,8 +498,16 @@ def noise_part(name, devices):
                 "rf": None, "dummy": None, "other": "other"}[part]
     if re.fullmatch(r"n\.xcpl\.xr_lo[pn]\.\w+|r\.xcpl\.xr_lo[pn]\w*", name) or re.fullmatch(r"rlo[pn]", name):
         return "gate"
+    if outside_path(name) in outside:
+        return outside[outside_path(name)]
     # the RF side's IF noise is counted at RF, the IF load belongs to the next stage
     return None
+
+
+def outside_path(name):
+    """The instance path (cell.device) of a device total outside the core, or None."""
+    match = re.fullmatch(r"n\.(x\w+\.x\w+)\.(?:nsg13_lv_[np]mos|nr1)", name)
+    return match.group(1) if match else None
 
 
 def mismatch(env, folder, point, devices, bleeds):
@@ -603,7 +647,7 @@ def parameters(env, folder):
 
     noise = rf_noise(env, folder, point)
     params.update(rf_noise_freq=noise["freq"], rf_noise_out=noise["onoise"], rf_noise_in=noise["inoise"])
-    quiet = if_noise(env, folder, point, abs(swing), devices)
+    quiet = if_noise(env, folder, point, abs(swing), devices, noise_sources(env["SIGNOFF_NETLIST"]))
     params.update(if_noise_vd=quiet["vd"], if_noise_parts=quiet["parts"])
 
     spread = mismatch(env, folder, point, devices, bleeds)

@@ -27,7 +27,7 @@ The RF port always sees 50 ohm, the LO ports 50 ohm each, and the IF the benches
      - Parameters
    * - operating point
      - whole mixer at rest
-     - node voltages, the load drop
+     - node voltages, the load drop, the bleeds' current and gm
    * - LO path
      - .ac at 2.38 GHz from both LO sources, switches balanced
      - the differential swing at the gates and its phase
@@ -52,12 +52,13 @@ The RF port always sees 50 ohm, the LO ports 50 ohm each, and the IF the benches
      - the RF side's noise current and the source's share of it
    * - IF noise
      - 11 frozen LO states, load nodes free at IF behind chokes; .noise at 60 MHz
-     - IF noise of the switches, the LO bias network, the loads and the buffer,
-       device by device
+     - IF noise of the switches, the LO bias network, the loads, the bleeds, the
+       sense string and the buffer, device by device
    * - mismatch
-     - 64 copies of one switch, follower and sink finger at their operating
-       point, and of one rsil segment, with the kit's mismatch models
-     - current spread of each finger and segment, and their gm
+     - 64 copies of one switch, follower and sink finger and of one whole bleed
+       at their operating point, and of one rsil segment, with the kit's
+       mismatch models
+     - current spread of each finger, bleed and segment, and their gm
 
 The load two-tone block needs the switches' currents at every LO harmonic, not just
 the IF. The load nodes carry an RF common mode of the same size as the IF signal,
@@ -84,20 +85,38 @@ other's compression back, so P1dB is searched for on a 0.1 dB grid and then
 bisected. The model stays third order, so its gain curve is drawn only to 3 dB of
 compression.
 
-The offset spread adds four pairs in power: the switches (the gate offset times the
+The offset spread adds five pairs in power: the switches (the gate offset times the
 LO-averaged slope of the DC steering, into the IF transimpedance), the loads (the
 rsil ratio error of the segments in use times their drop), the followers (their
-gate offset), and the sinks (their current error into the follower's output
-resistance and the IF load). Each pair's spread is one finger's divided by the root
-of its finger count.
+gate offset), the sinks (their current error into the follower's output
+resistance and the IF load), and the bleeds (their gate offset times their own gm,
+a current error into the load nodes). Each pair's spread is one finger's divided by
+the root of its finger count, except the bleeds'. Each bleed is one 160/0.5 um
+instance of 16 fingers, which draws its length error once, so the block copies
+whole 160/0.5/16 devices and takes their spread as it is. The load nodes'
+impedance at the IF with the LO running stands in for their resistance, because it
+holds the switches' and the bleeds' output conductance. Where the bleeds carry less
+than 1 uA (fast_cold, where the loop turns them off) their term is zero.
 
 The noise figure is an estimate. Near each odd LO harmonic the RF side's noise
 current reaches the IF through that harmonic's coefficient of the steering. The
 source is counted at 290 K at the first harmonic's two sidebands, which makes this
-the DSB figure; its folding from the third and fifth harmonics counts as noise. The
-switches and the LO bias network add IF noise while both switches conduct, and the
-loads and the buffer add theirs at every state, so those are averaged over the LO
-period from the 11 states.
+the DSB figure; its folding from the third and fifth harmonics counts as noise.
+
+The switches and the LO bias network add IF noise while both switches conduct. The
+loads, the PMOS bleeds, the sense string of the common-mode loop and the buffer add
+theirs at every state, and more where one switch is off and leaves its load node
+at a higher impedance. Each of these sources is averaged over the LO period from
+the 11 states, with the gates at A sin(theta):
+
+.. code-block:: text
+
+   v_x^2 = mean over theta of v_x^2(|A sin(theta)|)
+
+The sense string is every resistor that hangs from the load nodes down to the
+supplies, and the bench finds it from the netlist. The loop's amplifier is left
+out, since its noise reaches the loads only through the bleeds' gates, as common
+mode. When the bleeds conduct, a noise state without their noise stops the model.
 
 Agreement with the transistors
 ------------------------------
@@ -278,3 +297,35 @@ model finds larger:
 The source's folding from the third and fifth harmonics is 0.1 % in the model and
 0.8 % by hand. The model's figures come from model.json of the typical LP run
 above, split by noise_terms().
+
+These runs predate the common-mode loop, and the hand estimate has no bleeds. With
+the loop in, we ran the model bench in LP at typical and slow_hot on the extracted
+core (``signoff sim signoff/sylmix.toml model --corner typical --at range_hl=0
+--samples 0``, and the same at slow_hot, 2026-12-25), first with the IF noise of
+the core and the LO bias network alone, then with the bleeds and the sense string
+counted as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LP
+     - nf_dsb_db, core alone
+     - nf_dsb_db, bleeds and sense string counted
+     - Bleeds' share
+     - Sense string's share
+   * - typical
+     - 10.94 dB
+     - 12.00 dB
+     - 21.7 %
+     - 0.1 %
+   * - slow_hot
+     - 12.18 dB
+     - 13.69 dB
+     - 29.3 %
+     - 0.1 %
+
+Each bleed gives 2.5 nV/rtHz at the IF at typical and 3.4 nV/rtHz at slow_hot with
+the switches balanced, where the pair makes 17 % and 25 % of the IF noise power
+that the model counts. Averaged over the LO period their share is larger, since a
+switch that is off leaves its load node at a higher impedance. The stretch row's
+22 dB keeps 8.3 dB at slow_hot.

@@ -36,22 +36,23 @@ xbleed.xmb_p     160/0.5/16  148.9      12.6     0.206  0.168     296.9      9.6
 xbleed.xmb_n     160/0.5/16  148.9      12.6     0.206  0.168     296.9      9.6      0.211  0.197    
 ================ =========== ========== ======== ====== ========= ========== ======== ====== =========
 
-==================================== ======= =======
-Node                                 LP      HL
-==================================== ======= =======
-RF node (V)                          0.292   0.253  
-common node (V)                      0.499   0.463  
-load common mode (V)                 0.874   0.869  
-IF output (V)                        0.527   0.522  
-vb_cg (V)                            0.790   0.790  
-vb_lo (V)                            0.898   0.898  
-vb_sink (V)                          0.462   0.524  
-vb_bleed (V)                         0.607   0.545  
-common-mode sense tap (V)            0.656   0.652  
-common-mode reference (V)            0.648   0.648  
-supply current (mA)                  1.087   1.737  
-load node capacitance at 60 MHz (fF) 340.070 258.553
-RF node capacitance at 2.44 GHz (fF) 300.335 324.443
-==================================== ======= =======
+======================================================================== ======= =======
+Node                                                                     LP      HL
+======================================================================== ======= =======
+RF node (V)                                                              0.292   0.253  
+common node (V)                                                          0.499   0.463  
+load common mode (V)                                                     0.874   0.869  
+IF output (V)                                                            0.527   0.522  
+vb_cg (V)                                                                0.790   0.790  
+vb_lo (V)                                                                0.898   0.898  
+vb_sink (V)                                                              0.462   0.524  
+vb_bleed (V)                                                             0.607   0.545  
+common-mode sense tap (V)                                                0.656   0.652  
+common-mode reference (V)                                                0.648   0.648  
+supply current (mA)                                                      1.087   1.737  
+load node capacitance, differential, at 60 MHz (fF, xc_if counted twice) 664.314 672.318
+load node capacitance, differential, at 60 MHz, without xc_if (fF)       439.750 447.754
+RF node capacitance at 2.44 GHz (fF)                                     300.335 324.443
+======================================================================== ======= =======
 
 sylmix_core holds 11 transistors with 102 fingers in all.

@@ -36,22 +36,23 @@ xbleed.xmb_p     160/0.5/16  87.3       17.3     0.230  0.132     182.0      13.
 xbleed.xmb_n     160/0.5/16  87.3       17.3     0.230  0.132     182.0      13.4     0.233  0.153    
 ================ =========== ========== ======== ====== ========= ========== ======== ====== =========
 
-==================================== ======= =======
-Node                                 LP      HL
-==================================== ======= =======
-RF node (V)                          0.286   0.249  
-common node (V)                      0.492   0.458  
-load common mode (V)                 0.970   0.967  
-IF output (V)                        0.623   0.620  
-vb_cg (V)                            0.768   0.768  
-vb_lo (V)                            0.872   0.872  
-vb_sink (V)                          0.445   0.502  
-vb_bleed (V)                         0.778   0.730  
-common-mode sense tap (V)            0.728   0.725  
-common-mode reference (V)            0.720   0.720  
-supply current (mA)                  1.159   1.857  
-load node capacitance at 60 MHz (fF) 297.714 178.526
-RF node capacitance at 2.44 GHz (fF) 293.888 315.964
-==================================== ======= =======
+======================================================================== ======= =======
+Node                                                                     LP      HL
+======================================================================== ======= =======
+RF node (V)                                                              0.286   0.249  
+common node (V)                                                          0.492   0.458  
+load common mode (V)                                                     0.970   0.967  
+IF output (V)                                                            0.623   0.620  
+vb_cg (V)                                                                0.768   0.768  
+vb_lo (V)                                                                0.872   0.872  
+vb_sink (V)                                                              0.445   0.502  
+vb_bleed (V)                                                             0.778   0.730  
+common-mode sense tap (V)                                                0.728   0.725  
+common-mode reference (V)                                                0.720   0.720  
+supply current (mA)                                                      1.159   1.857  
+load node capacitance, differential, at 60 MHz (fF, xc_if counted twice) 639.676 643    
+load node capacitance, differential, at 60 MHz, without xc_if (fF)       435.332 438.656
+RF node capacitance at 2.44 GHz (fF)                                     293.888 315.964
+======================================================================== ======= =======
 
 sylmix_core holds 11 transistors with 102 fingers in all.

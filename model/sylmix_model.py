@@ -262,9 +262,15 @@ def noise_terms(params):
 
     Near each odd LO harmonic k, the RF side's noise current into the switches (both
     sidebands) is steered to the IF by the k-th coefficient of the steering. The 50 ohm
-    source at the fundamental's sidebands, taken at 290 K, is the reference. While both
-    switches conduct, they and the LO bias network add IF noise directly, and the loads and
-    the buffer add theirs at every state: these are averaged over the LO period.
+    source at the fundamental's sidebands, taken at 290 K, is the reference.
+
+    The IF sources are tabled at frozen gate states vd. While both switches conduct, they and
+    the LO bias network add IF noise directly. The loads, the bleeds, the sense string and the
+    buffer add theirs at every state, more where one switch is off and its load node is left
+    with a higher impedance. Each source x is averaged over the LO period, with the gates at
+    vd = A sin(theta):
+
+        v_x^2 = mean over theta of v_x^2(|A sin(theta)|)
     """
     freq, out, inp, temperature, f_lo = need(params, "rf_noise_freq", "rf_noise_out", "rf_noise_in",
                                              "temperature", "lo_frequency")
@@ -279,15 +285,29 @@ def noise_terms(params):
         terms["source" if k == 1 else "source_harmonics"] += weight * source_ref
         terms["rf_circuit"] += weight * max(so ** 2 - source_sim, 0.0)
 
-    vd, parts = need(params, "if_noise_vd", "if_noise_parts")
+    vd, parts, swing = need(params, "if_noise_vd", "if_noise_parts", "lo_swing")
+    check_if_noise(params, vd, parts)
     theta = lo_phases()
-    swing, = need(params, "lo_swing")
     for name in sorted({n for state in parts for n in state}):
         values = np.array([state.get(name, 0.0) for state in parts])
         if np.abs(swing) > vd[-1]:
             raise ModelError("the LO swing runs past the IF noise states")
         terms[f"if_{name}"] = float(np.mean(np.interp(np.abs(swing * np.sin(theta)), vd, values)))
     return terms
+
+
+def check_if_noise(params, vd, parts):
+    """Every IF noise state must be a table of finite powers, with the bleeds' own when they conduct."""
+    if len(parts) != len(vd):
+        raise ModelError(f"{len(parts)} IF noise states for {len(vd)} gate voltages")
+    bleed_current, = need(params, "bleed_current")
+    for index, state in enumerate(parts):
+        for name, value in state.items():
+            if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value < 0:
+                raise ModelError(f"IF noise state {index}: {name} is {value!r}, not a noise power")
+        if bleed_current >= BLEED_OFF and "bleed" not in state:
+            raise ModelError(f"the bleeds carry {bleed_current * 1e6:.1f} uA, but IF noise state {index} "
+                             "holds none of their noise")
 
 
 def nf_dsb_db(params):

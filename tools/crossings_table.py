@@ -96,7 +96,10 @@ def read_values(folder):
                     raise TableError(f"{path}: {record['row']} at {record['where']} is '{record['value']}'") from None
                 if not math.isfinite(value):
                     raise TableError(f"{path}: {record['row']} at {record['where']} is {value}")
-                values[(record["row"], words[0], settings)] = value
+                key = (record["row"], words[0], settings)
+                if key in values:
+                    raise TableError(f"{path}: {record['row']} at {record['where']} is given twice")
+                values[key] = value
     return values
 
 

@@ -60,7 +60,7 @@ def hard_switched():
         "if_emf": 0.03, "if_out": [IF_GAIN * 0.03 + 0j, IF_GAIN * 0.03 + 0j],
         "if_load": [2 * IF_GAIN * 0.03 + 0j, 2 * IF_GAIN * 0.03 + 0j],
         "if_im3_low": 0j, "if_im3_high": 0j,
-        "if_noise_vd": np.linspace(0.0, 0.3, 11), "if_noise_parts": [{} for _ in range(11)],
+        "if_noise_vd": np.linspace(0.0, 0.3, 11), "if_noise_parts": [{"bleed": 0.0} for _ in range(11)],
         "range_hl": 1, "load_drop": 0.3, "bleed_current": 1e-4, "bleed_gm": 2e-3,
         "mismatch": {"spread": {"switch": (1e-4, 0.0), "follower": (1e-4, 0.0), "sink": (1e-4, 0.0),
                                 "bleed": (1e-4, 0.0), "res": (1e-3, 0.0)},
@@ -279,8 +279,52 @@ def test_the_third_harmonic_folds_a_ninth_of_the_source():
 def test_an_if_source_equal_to_the_rf_source_costs_3_db():
     params = hard_switched()
     source = sm.noise_terms(params)["source"]
-    params["if_noise_parts"] = [{"load": source} for _ in range(11)]
+    params["if_noise_parts"] = [{"load": source, "bleed": 0.0} for _ in range(11)]
     assert sm.nf_dsb_db(params) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_bleeds_and_sense_string_count_as_if_sources():
+    params = hard_switched()
+    source = sm.noise_terms(params)["source"]
+    params["if_noise_parts"] = [{"bleed": source / 4, "sense": source / 4} for _ in range(11)]
+    terms = sm.noise_terms(params)
+    assert terms["if_bleed"] == pytest.approx(source / 4, rel=1e-12)
+    assert terms["if_sense"] == pytest.approx(source / 4, rel=1e-12)
+    assert sm.nf_dsb_db(params) == pytest.approx(10 * math.log10(1.5), abs=1e-9)
+
+
+def test_bleed_noise_that_grows_with_the_steering_averages_over_the_lo_period():
+    # v^2 in proportion to |vd|, which the LO sweeps as |A sin(theta)| with a mean of 2A/pi
+    params = hard_switched()
+    source = sm.noise_terms(params)["source"]
+    vd = params["if_noise_vd"]
+    params["if_noise_parts"] = [{"bleed": source * v / SWING} for v in vd]
+    assert sm.noise_terms(params)["if_bleed"] == pytest.approx(2 / math.pi * source, rel=1e-4)
+    assert sm.nf_dsb_db(params) == pytest.approx(10 * math.log10(1 + 2 / math.pi), abs=1e-4)
+
+
+def test_conducting_bleeds_without_their_noise_are_an_error():
+    params = hard_switched()
+    del params["if_noise_parts"][4]["bleed"]
+    with pytest.raises(sm.ModelError, match="IF noise state 4 holds none of their noise"):
+        sm.nf_dsb_db(params)
+    params["bleed_current"] = 0.9e-6
+    assert sm.nf_dsb_db(params) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1e-18, "3.4e-9"])
+def test_a_garbled_if_noise_power_is_an_error(value):
+    params = hard_switched()
+    params["if_noise_parts"][2]["bleed"] = value
+    with pytest.raises(sm.ModelError, match="IF noise state 2: bleed"):
+        sm.nf_dsb_db(params)
+
+
+def test_if_noise_states_that_miss_their_gate_voltages_are_an_error():
+    params = hard_switched()
+    params["if_noise_parts"].pop()
+    with pytest.raises(sm.ModelError, match="10 IF noise states for 11 gate voltages"):
+        sm.nf_dsb_db(params)
 
 
 # missing and garbled parameters
@@ -409,6 +453,92 @@ def test_an_unbalanced_or_missing_bleed_pair_is_an_error(tmp_path, sides):
 def test_a_netlist_without_the_bleed_cell_is_an_error(tmp_path):
     with pytest.raises(bench.BenchError, match="no sylmix_bleed subcircuit"):
         bench.bleed_devices(core_netlist(tmp_path / "cells.spice"))
+
+
+def cmfb_netlist(path, sense_n=True):
+    """The common-mode amplifier's resistor strings, with one device of the amplifier."""
+    lines = [".subckt sylmix_cmfb vdd vss out_p out_n iref vb_bleed",
+             "xrs_p1 out_p sp vss rhigh w=0.5u l=18u", "xrs_p2 sp cm vss rhigh w=0.5u l=18u"]
+    if sense_n:
+        lines += ["xrs_n1 out_n sn vss rhigh w=0.5u l=18u", "xrs_n2 sn cm vss rhigh w=0.5u l=18u"]
+    lines += ["xrs_g1 cm sg1 vss rhigh w=0.5u l=18u", "xrs_g2 sg1 vss vss rhigh w=0.5u l=18u",
+              "xrr_t1 vdd ref vss rhigh w=0.5u l=18u", "xrr_b1 ref vss vss rhigh w=0.5u l=18u",
+              "xma da cm tail vss sg13_lv_nmos w=4u l=1u ng=1", ".ends sylmix_cmfb"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_sense_string_runs_from_the_loads_to_ground_and_leaves_the_reference(tmp_path):
+    netlist = cmfb_netlist(tmp_path / "cells.spice")
+    assert bench.sense_string(netlist) == ["xrs_g1", "xrs_g2", "xrs_n1", "xrs_n2", "xrs_p1", "xrs_p2"]
+
+
+def test_a_sense_string_on_one_load_is_an_error(tmp_path):
+    with pytest.raises(bench.BenchError, match="1 on out_p and 0 on out_n"):
+        bench.sense_string(cmfb_netlist(tmp_path / "cells.spice", sense_n=False))
+
+
+def test_noise_outside_the_core_is_read_by_part():
+    outside = {"xbleed.xmb_p": "bleed", "xcmfb.xrs_p1": "sense"}
+    assert bench.noise_part("n.xbleed.xmb_p.nsg13_lv_pmos", {}, outside) == "bleed"
+    assert bench.noise_part("n.xcmfb.xrs_p1.nr1", {}, outside) == "sense"
+    assert bench.noise_part("n.xcmfb.xma.nsg13_lv_nmos", {}, outside) is None
+    assert bench.noise_part("n.xbleed.xmb_p.nsg13_lv_pmos_idid", {}, outside) is None
+
+
+def test_the_noise_sources_outside_the_core_are_the_bleeds_and_the_sense_string(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    text = bleed_netlist(tmp_path / "bleed.spice").read_text() + cmfb_netlist(tmp_path / "cmfb.spice").read_text()
+    netlist.write_text(text)
+    sources = bench.noise_sources(netlist)
+    assert {path for path, part in sources.items() if part == "bleed"} == {"xbleed.xmb_0", "xbleed.xmb_1"}
+    assert len([part for part in sources.values() if part == "sense"]) == 6
+    assert "xcmfb.xma" not in sources and "xcmfb.xrr_t1" not in sources
+
+
+def noise_log(states, outside):
+    """ngspice's noise summary of a few frozen states, one switch finger, one rsil and the outside devices."""
+    lines = []
+    for vd in states:
+        lines += [f"noisestate {vd}", "onoise_n.xcore.x0.nsg13_lv_nmos = 2.0e-09",
+                  "onoise_n.xcore.xr0.nr1 = 1.0e-09", "onoise_n.xcmfb.xma.nsg13_lv_nmos = 1.0e-12"]
+        lines += [f"onoise_n.{path}.{'nr1' if part == 'sense' else 'nsg13_lv_pmos'} = 3.0e-09"
+                  for path, part in outside.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def noise_block(tmp_path, monkeypatch):
+    """if_noise on a logged run, so that no ngspice is needed."""
+    devices = {"x0": (["out_n", "lo_gp", "com", "vss"], "sg13_lv_nmos", "10u", "0.25u", "1"),
+               "xr0": (["vdd", "out_p", "vss"], "rsil", "1u", "26.2u", "1")}
+    outside = {"xbleed.xmb_p": "bleed", "xbleed.xmb_n": "bleed", "xcmfb.xrs_p1": "sense"}
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    point = {"out_p": 0.96, "out_n": 0.96}
+
+    def block(log):
+        monkeypatch.setattr(bench, "run", lambda name, text, folder: log)
+        return bench.if_noise(env, tmp_path, point, 0.2, devices, outside)
+    return block, outside
+
+
+def test_the_noise_block_sums_the_bleeds_and_the_sense_string(noise_block):
+    block, outside = noise_block
+    states = np.linspace(0.0, 0.26, bench.NOISE_STATES)
+    parts = block(noise_log(states, outside))["parts"]
+    assert parts[0]["bleed"] == pytest.approx(2 * 9e-18)
+    assert parts[0]["sense"] == pytest.approx(9e-18)
+    assert set(parts[0]) == {"switch", "load", "bleed", "sense"}
+
+
+def test_a_noise_state_without_a_bleed_is_an_error(noise_block):
+    block, outside = noise_block
+    states = np.linspace(0.0, 0.26, bench.NOISE_STATES)
+    log = noise_log(states, outside)
+    cut = log.rindex("onoise_n.xbleed.xmb_n.nsg13_lv_pmos")
+    log = log[:cut] + log[cut:].split("\n", 1)[1]
+    with pytest.raises(bench.BenchError, match="state 10 holds no noise of xbleed.xmb_n"):
+        block(log)
 
 
 def test_an_ngspice_error_stops_the_bench(tmp_path):
