@@ -57,12 +57,14 @@ typical: layout
 table: deps
 	$(PYTHON) tools/results_table.py build/signoff
 
-# each bench once at the crossings of the operating ranges, outside CI
+# each bench once at the crossings of the operating ranges, outside CI. A row missed there (such
+# as power_lp, which the specification sets at 1.2 V) fails the target after the table is written.
 crossings: layout
-	@for bench in $(BENCHES); do \
-	    signoff sim tools/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 || exit 1; \
-	done
-	$(PYTHON) tools/crossings_table.py > doc/crossings.rst
+	@status=0; for bench in $(BENCHES); do \
+	    signoff sim tools/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 || status=1; \
+	done; \
+	$(PYTHON) tools/crossings_table.py > doc/crossings.rst || status=1; \
+	exit $$status
 
 # the range-pin step response of the bias, outside CI
 bias_step: layout

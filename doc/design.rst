@@ -103,8 +103,8 @@ Operating point
 The tables below are written by ``tools/op_table.py typical`` and
 ``tools/op_table.py slow_hot`` (an .op of the whole mixer with the conv
 bench's sources at rest, both ranges), run outside CI. The load-node and
-RF-node capacitances come from .ac runs that inject a test current into those
-nets at 60 MHz and 2.44 GHz.
+RF-node capacitances come from .ac runs that inject a test current at 60 MHz
+(differential, into both load nodes) and 2.44 GHz (into the RF node).
 
 .. include:: op_typical.rst
 
@@ -113,18 +113,21 @@ nets at 60 MHz and 2.44 GHz.
 Load node and follower (review R3)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The load node's budget is 0.6 pF. On the schematic it measures 326 fF at typical
-and 340 fF at slow_hot, both in LP, so its pole sits well above 1 GHz with
-0.92 kohm and costs nothing at 60 MHz. The extracted core adds 43 fF of wiring
-to out_p. The follower sink (xms_p) keeps 0.56 V across it against a VDSsat of
-0.19 V at typical, and 0.37 V against 0.23 V at slow_hot, where the body effect
-lifts the follower's threshold.
+The load node's budget is 0.6 pF. The operating point tables measure it as the
+IF sees it, with a differential test current at 60 MHz. Each node holds 435 fF
+at typical and 440 fF at slow_hot in LP on the schematic, the bleeds included,
+and the 0.1 pF IF filter across the loads adds twice its value, 640 and 664 fF
+in all. With 0.92 kohm that puts the pole near 270 MHz at typical, which costs
+about 0.2 dB at 60 MHz. The extracted core adds 43 fF of wiring to out_p. With
+the loads held at 0.8 vdd the follower sink (xms_p) keeps 0.62 V across it
+against a VDSsat of 0.19 V at typical, and 0.53 V against 0.23 V at slow_hot,
+where the body effect lifts the follower's threshold.
 
 RF node (review R4)
 ~~~~~~~~~~~~~~~~~~~
 
-The RF node was budgeted at 0.45 pF. On the schematic it measures 299 fF in LP and
-329 fF in HL at typical, and 306 fF and 341 fF at slow_hot (M1's gate-source and
+The RF node was budgeted at 0.45 pF. On the schematic it measures 294 fF in LP and
+316 fF in HL at typical, and 300 fF and 324 fF at slow_hot (M1's gate-source and
 source junction, M2's drain, and the far side of C_rf). The extracted core adds
 34 fF of wiring, 21 fF of it to the common node across M1. C_rf itself is 10 pF
 (6.5 ohm at 2.44 GHz) and is in series in every S11 run.
@@ -281,6 +284,41 @@ extracted core (``signoff sim ... ranges --corner slow_hot``, 2026-12-25) the on
 switch keeps 84 mV (LP) and 108 mV (HL), and M2 in HL 70 mV. With the loads
 alone and 2 pF coupling the on switch read -74 and -62 mV on the schematic.
 
+Mismatch tail
+~~~~~~~~~~~~~
+
+``make mismatch_tail`` runs LP conv over 200 mismatch samples at each slow corner,
+with seed 7 (CI's rows use the default seed), on the extracted core with the bias,
+coupling and loop schematics. The run of 2026-12-25 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least
+     - Mean
+     - Spread (one sigma)
+     - Nominal run
+     - IF offset, one sigma
+   * - slow_cold
+     - 11.62 dB
+     - 12.06 dB
+     - 0.20 dB
+     - 12.08 dB
+     - 1.16 mV
+   * - slow_hot
+     - 11.33 dB
+     - 11.68 dB
+     - 0.15 dB
+     - 11.69 dB
+     - 1.34 mV
+
+Both means sit within 0.01 dB of the nominal run, against 0.48 dB below it at
+slow_hot with the loads alone (30 samples), so the nominal point no longer sits on
+a knee. Every sample keeps 11.3 dB or more, against the aim of 8 dB. Each corner is
+one ``signoff sim`` of about 6,050 CPU-seconds, 19 and 25 minutes of wall time here
+while the machine was shared with other runs.
+
 The drawn core (review C3)
 --------------------------
 
@@ -380,10 +418,14 @@ costs nothing; the settling times are the figures for the datasheet.
 
 .. include:: crossings.rst
 
-Every locked row holds at every crossing, and the project rows too after M2's
-change above. The LP gain aim (9.5 dB) holds everywhere (9.70 dB at slow_cold_bcs).
-The S11 aim (-10 dB) holds at every crossing (-10.04 dB at fast_hot_lv) but not at
-the locked slow_hot corner (see below).
+In the ``make crossings`` run of 2026-12-25, with the common-mode loop in, every
+row judged at the crossings holds. The least figures are LP gain 10.13 dB
+(slow_cold_bcs), HL gain 6.30 dB (fast_cold_lv), S11 -10.11 dB (fast_hot_lv, LP),
+headroom 15.1 mV (M2 in HL, fast_hot_lv), 9.12 dB for LP and 5.05 dB for HL with
+a -12 dBm LO (fast_hot_lv), 9.67 dB for LP at 18 uA (slow_cold_bcs), and an IF
+common mode of 0.459 to 0.703 V. LP power is 1.54 mW at slow_hot_hv, where the
+supply is 1.32 V. The specification sets power at 1.2 V and typical only, so the
+figure is for information, but it does make the target exit non-zero.
 
 Simulation time (review R2)
 ---------------------------
@@ -407,6 +449,41 @@ signoff/sylmix.toml`` spent 776 s on the rows and 641 s on the five faults. A
 ``signoff run --only faults`` alone is slower, because it must first run the rows
 on a clean copy, one sample after another. One such run, sharing 8 cores with the
 datasheet sweeps, stopped at signoff's 60-minute limit.
+
+The rows for the common-mode loop, the reference current and LO ranges and the
+steered headroom were timed before they landed. Each bench's run folder at typical
+was rerun alone with ngspice on the extracted core, while six other runs shared the
+8 cores, so the figures read somewhat high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-seconds, one run
+     - Runs in ``signoff run signoff/sylmix.toml``
+   * - conv (150 ns)
+     - 28.3
+     - 110 (10 nominal, 40 at the ends of the iref and LO ranges, 60 samples)
+   * - compress (two 150 ns runs)
+     - 53.8
+     - 10
+   * - s11
+     - 19.8
+     - 10
+   * - ranges
+     - 2.5
+     - 66
+   * - cmfb_loop, cmfb_start
+     - 0.9, 3.2
+     - 4 each
+   * - model
+     - about 105
+     - 10
+
+The rows then add up to about 85 CPU-minutes and the faults to about 37. Shortening conv and compress from 200 to 150 ns paid for
+most of the new rows, since the gain settles within 0.01 dB by 50 ns (conv's
+gain_early_db, over 50 to 100 ns, against gain_db over 100 to 150 ns).
+``make test`` now runs the two configurations side by side.
 
 Results across corners
 ----------------------

@@ -53,8 +53,8 @@ built with that part.
        was left out.
      - medium
      - LP current 0.65 mA, RL 0.92 kohm, the RF node budgeted at 0.45 pF, C_rf of
-       10 pF in series in every estimate. The RF node measures 299 fF (LP) and
-       329 fF (HL) at typical in the operating point table.
+       10 pF in series in every estimate. The RF node measures 294 fF (LP) and
+       316 fF (HL) at typical in the operating point table.
      - s11 at every corner, both ranges; RF node capacitance in the operating
        point tables.
    * - R5
