@@ -186,9 +186,10 @@ HL's IIP3 is the same in the CI run above.
 
 .. image:: gain_vs_lo_power.png
 
-From -9 to -3 dBm of LO the gain is within 0.5 dB (LP) and 0.7 dB (HL) of its
-peak near -5 dBm. Below -9 dBm the switches no longer steer fully, and at -15 dBm
-LP has lost 3.3 dB and HL 4.6 dB against their gain at -9 dBm.
+From -9 to -3 dBm of LO the gain is within 0.4 dB (LP) and 0.5 dB (HL) of its
+peak. Below -9 dBm the switches no longer steer fully: at -11 dBm LP has lost
+0.5 dB and HL 0.8 dB against their gain at -9 dBm, and at -15 dBm, below the
+LO range that the rows hold, 2.7 dB and 4.1 dB.
 
 .. image:: s11_vs_frequency.png
 

@@ -700,3 +700,17 @@ An LO power that never reached the deck
   that a parameter set by ``--at`` is used in the deck, reads the expression
   only up to its first space, and refused ``--at lo_dbm`` with "never uses
   {lo_dbm}". The decks now write the expression without spaces.
+
+Circuit faults aimed at the model
+  The model is built from block runs of the same netlists, top-level wiring
+  included, so most slips move the model and the transistors together. Driving
+  the load's range switches from the pin itself (RL2 across the loads in LP,
+  missing in HL) was worked first: the bleeds take up HL's larger drop, HL's
+  load nodes go from 470 to 611 ohm, the model's IIP3 moves only from -7.3 to
+  -7.9 dBm at slow_hot and gain_error_db stays within 0.26 dB. The IF common mode
+  between the ranges moves by up to 119 mV, so range_if_cm catches it. One LO
+  bias resistor returned to vb_cg offsets the gates by 0.10 V and puts
+  gain_error_db at 0.9 to 1.0 dB, too near the row's edge to be a test. Returned
+  to vb_sink, the offset is 0.43 V, the pair stops commutating and the model, which
+  evaluates its frozen LO states about the pair's balance, misses by 12 to 21 dB.
+  Both kept faults carry their working in their headers.

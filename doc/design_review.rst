@@ -156,8 +156,17 @@ built with that part.
    * - D3
      - No planted circuit fault moves a figure of the model out of its row.
      - medium
-     - FAULT_FIX
-     - FAULT_COVER
+     - Three slips were worked by hand first. The load's range switches driven
+       from the pin itself can't move either model row, because the bleeds take
+       up HL's larger drop and the model follows the top cell's wiring (patch
+       header); range_if_cm catches it. One LO bias resistor on vb_cg puts
+       gain_error at 0.9 to 1.0 dB, on the row's edge, so it was not kept. One
+       LO bias resistor on vb_sink stops the pair commutating, while the model,
+       which centres the LO on the pair's balance, still converts.
+     - tests/faults/lo_bias_on_vb_sink.patch fails model_gain_agreement (12 to
+       21 dB in the runs of its header); tests/faults/load_switches_on_range_pin.patch
+       fails range_if_cm. The follower-sink fault's two entries stay listed
+       misses.
    * - D4
      - Documents quoted figures that no run made (the RF node's capacitance, the
        core's device count, M2's size, the replica rppd, vb_cg's step, the range

@@ -75,6 +75,12 @@ current per volt of EMF is the first Fourier coefficient of y_p - y_n over the L
 period. The load two-tone block turns it into IF volts, and the conversion gain is
 twice the IF per volt of EMF (the available voltage is half the EMF).
 
+The LO is taken to swing about vd = 0, the pair's balance, because the coupling
+capacitors and the two equal bias resistors centre it there. A DC offset between the
+gates, such as a bias resistor returned to the wrong net, is outside the model: it
+still sees a commutating pair where the transistors have stopped, and
+model_gain_agreement catches the difference (the planted fault on vb_sink).
+
 Each two-tone block gives its own third-order coefficient, a3/a1 per volt squared of
 EMF, from the IM3 product and the two fundamentals taken as phasors, so that the
 phases of M1, the switches and the buffer add as they do in the circuit. IIP3 comes

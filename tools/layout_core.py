@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Draw sylmix_core on SG13G2 and write build/gds/sylmix_core.gds."""
+import datetime
 import pathlib
 
 import gdstk
@@ -489,4 +490,5 @@ if __name__ == "__main__":
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.cell)
     GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(GDS)
+    # a fixed date in the header, so the same script always writes the same bytes
+    library.write_gds(GDS, timestamp=datetime.datetime(2026, 1, 1))
