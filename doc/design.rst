@@ -142,7 +142,8 @@ emf/(Rs+Rin), and 0.74 of that reached the switches with the first, larger switc
 pair, the rest going into the common node's capacitance. The switches turned 0.73
 of the ideal 2/pi into IF current, and the follower passed 0.60 of the load
 voltage. The smaller pair and 2 pF LO coupling raised the gain from 9.1 dB to
-10.6 dB, and 120 um followers (gain 0.7 into 1 kohm) added about 1 dB more.
+10.6 dB, and 120 um followers (gain 0.7 into 1 kohm) added about 1 dB more. The
+common-mode loop and 4 pF coupling came later (see "Holding the switches' VDS").
 
 Headroom (review C2)
 --------------------

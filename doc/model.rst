@@ -127,9 +127,10 @@ mode. When the bleeds conduct, a noise state without their noise stops the model
 Agreement with the transistors
 ------------------------------
 
-The CI run of commit 9938bee on 2026-12-25 (``signoff run signoff/sylmix.toml`` on
-a clean clone) measured the model's rows at every corner. gain_error_db is the
-model's gain less the bench's own conv run on the same netlists:
+The model runs of ``make model_check`` on 2026-12-25 at 08:20 UTC (``signoff sim
+signoff/sylmix.toml model`` at every corner, both ranges, the same bench and netlists
+that the rows judge) gave the model's rows as below. gain_error_db is the model's gain
+less the bench's own conv run on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -140,46 +141,39 @@ model's gain less the bench's own conv run on the same netlists:
      - iip3_dbm, HL
      - nf_dsb_db, LP (estimate)
    * - typical
-     - +0.07
-     - -0.02
-     - -3.44
-     - 10.67
-   * - slow_cold
-     - +0.13
-     - +0.02
-     - -3.60
-     - 9.32
-   * - slow_hot
-     - -0.14
-     - -0.16
-     - -9.34
-     - 12.17
-   * - fast_cold
      - +0.11
-     - -0.03
-     - +7.18
-     - 9.86
+     - -0.00
+     - -5.07
+     - 12.00
+   * - slow_cold
+     - +0.17
+     - +0.04
+     - -5.71
+     - 10.46
+   * - slow_hot
+     - +0.02
+     - -0.08
+     - -7.26
+     - 13.69
+   * - fast_cold
+     - +0.15
+     - -0.01
+     - -0.79
+     - 9.26
    * - fast_hot
-     - +0.01
-     - -0.05
-     - -3.11
-     - 12.01
+     - +0.05
+     - -0.04
+     - -4.34
+     - 13.10
 
-The gain agrees within 0.16 dB everywhere, against the 1 dB that model_gain_agreement
-allows. IIP3 is lowest at slow_hot, where the loads and buffer give about three
-quarters of the third-order term, and it keeps 7.7 dB on the -17 dBm row.
+The gain agrees within 0.17 dB everywhere, against the 1 dB that model_gain_agreement
+allows. IIP3 is lowest at slow_hot, where it keeps 9.7 dB on the -17 dBm row.
 
-At fast_cold in HL the load block's third-order term expands the gain and cancels
-most of the front end's, so the model's IIP3 reads +7.18 dBm. A whole-mixer
-two-tone transient there (``signoff sim tools/datasheet.toml two_tone --corner
-fast_cold,slow_hot --at range_hl=1 --at ptone_dbm=-25``, 2026-12-25) gave +2.77 dBm,
-so the model is 4.4 dB optimistic where two terms cancel. At slow_hot, where the
-row is decided, the same run gave -10.00 dBm against the model's -9.34 dBm. The
-load block's IM3 at fast_cold does not grow as the cube of the level, which marks
-terms above the third order that the model leaves out. Rerun outside CI from the
-fast_cold HL run folder with its injected currents scaled by 0.5, 1, 2 and 3.16
-(2026-12-25), its IM3 grew 5.9 times from half to full level and 1.7 times from
-twice to 3.16 times.
+Before the common-mode loop the load block's third-order term at fast_cold in HL
+expanded the gain and cancelled most of the front end's, and the model read +7.18 dBm
+against +2.77 dBm from a whole-mixer two-tone transient, 4.4 dB optimistic. With the
+loop and the 4 pF coupling the model reads -0.79 dBm there against -1.95 dBm, 1.2 dB
+optimistic (next section).
 
 Against whole-mixer runs
 ------------------------
@@ -206,12 +200,13 @@ summary then fails the comparisons whose runs were left out:
    build/venv/bin/python3 tools/model_check.py run --corners slow_hot --jobs 2 model two_tone
    build/venv/bin/python3 tools/model_check.py summary --corners slow_hot
 
-The table comes from ``make model_check`` on 2026-12-25: the model runs
-(``signoff sim signoff/sylmix.toml model`` at typical, slow_cold and slow_hot, both
-ranges) at 02:13 UTC, the mismatch run (``signoff sim signoff/sylmix.toml conv`` at
-slow_cold and slow_hot, LP, 30 samples) at 02:15 UTC, the two-tone sweep of ``make
-two_tone`` at 01:47 UTC and the gain sweep of ``make datasheet`` at 01:56 UTC, all on
-the extracted core.
+The tables come from ``make model_check`` on 2026-12-25: the model runs at 08:20 UTC,
+the two-tone runs at 08:23 UTC, the mismatch run (``signoff sim signoff/sylmix.toml
+conv`` at slow_cold and slow_hot, LP, 30 samples) at 08:24 UTC, the gain sweep of
+``make datasheet`` at 08:09 UTC and the hand noise estimate at 08:32 UTC, all on the
+extracted core. The corner table is written by tools/model_check.py.
+
+.. include:: model_corners.rst
 
 .. list-table::
    :header-rows: 1
@@ -221,41 +216,31 @@ the extracted core.
      - Model
      - Whole mixer or hand
      - Difference
-   * - IIP3, two tones of -25 dBm
-     - LP, typical
-     - -8.14 dBm
-     - -8.42 dBm
-     - +0.28 dB
-   * - IIP3, two tones of -25 dBm
-     - HL, typical
-     - -3.44 dBm
-     - -4.12 dBm
-     - +0.68 dB
    * - P1dB, input
      - LP, typical
-     - -17.39 dBm
-     - -17.59 dBm
-     - +0.20 dB
+     - -17.57 dBm
+     - -17.64 dBm
+     - +0.08 dB
    * - P1dB, input
      - HL, typical
-     - -12.63 dBm
-     - -13.81 dBm
-     - +1.19 dB
+     - -14.03 dBm
+     - -14.46 dBm
+     - +0.42 dB
    * - IF offset, one sigma
      - LP, slow_cold
-     - 1.03 mV
-     - 1.24 mV
-     - -0.21 mV
+     - 1.04 mV
+     - 1.29 mV
+     - -0.25 mV
    * - IF offset, one sigma
      - LP, slow_hot
-     - 1.08 mV
-     - 1.10 mV
-     - -0.01 mV
+     - 1.16 mV
+     - 1.43 mV
+     - -0.27 mV
    * - DSB noise figure
      - LP, typical
-     - 10.67 dB
-     - 7.45 to 10.16 dB (hand)
-     - within the hand's range
+     - 12.00 dB
+     - 7.91 to 10.43 dB (hand)
+     - 1.6 dB above the hand's range
 
 The model is slightly optimistic on linearity, most in HL. Two things are left
 out. The load two-tone block is fed the switches' currents from a linear table, so
@@ -267,13 +252,19 @@ of running the LO, and read IIP3 1.7 dB high in HL. Running the LO and reading t
 switches' IF current put the commutation's own third-order term in.
 
 The whole-mixer offsets come from 30 samples, so their sigma is known to about
-13 %. Both corners agree within that.
+13 %. The model reads 19 % low at both corners, just outside that. Against the
+200-sample runs of ``make mismatch_tail`` (1.16 mV at slow_cold, 1.34 mV at slow_hot)
+it reads 10 and 13 % low. Part of the gap is that the model refers every pair's
+error through the load impedance at 60 MHz, 703 ohm at slow_hot in LP, where the
+offset sees the DC value, 765 ohm.
 
-The hand noise estimate gives 7.45 dB with its own conversion gain, which is
-4.1 dB above the simulated one, and 10.16 dB if that gap is taken as a loss
-ahead of the switches. The model's 10.67 dB sits just above that range. Its shares
-of the output noise differ from the hand's mainly on the RF side, which the
-model finds larger:
+The hand noise estimate, brought up to the loop (bleeds and sense string
+included), gives 7.91 dB with its own conversion gain, which is 3.6 dB above the
+simulated one, and 10.43 dB if that gap is taken as a loss ahead of the switches.
+The model's 12.00 dB sits 1.6 dB above that range. The bleeds make 16.5 % of the
+output noise by hand and 21.7 % in the model. Before the loop, with the model at
+10.67 dB and the hand at 7.45 to 10.16 dB, the two split the noise as below; the
+model found the RF side larger:
 
 .. list-table::
    :header-rows: 1

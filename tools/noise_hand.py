@@ -7,9 +7,9 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # Every figure is at typical (tt, 1.2 V, 27 C) in LP. Currents, gm/ID and node
-# capacitances come from the operating point table at typical (the run of
-# tools/op_table.py typical). Resistors and capacitors are the values in the circuit
-# files, and the ports, tones and IF load are those of the conv bench.
+# capacitances come from the operating point table at typical (doc/op_typical.rst, the
+# run of tools/op_table.py typical on 2026-12-25). Resistors and capacitors are the
+# values in the circuit files, and the ports, tones and IF load are those of the conv bench.
 TYPICAL_LP = {
     # Everything is at 27 C, the source included, as in the simulations. The NF is
     # therefore referred to a 300 K source and not to 290 K, which differs by less than 0.1 dB here.
@@ -26,45 +26,58 @@ TYPICAL_LP = {
 
     # circuit files
     "rf_coupling": 10e-12,
-    "lo_coupling": 2e-12,
+    "lo_coupling": 4e-12,
     "lo_bias_resistance": 10e3,
     "load_resistance": 920.0,
-    "if_filter_capacitance": 0.1e-12,
+    # rhigh sense string, from each load node to the common-mode sense tap
+    "sense_resistance": 110e3,
 
     # operating point table at typical, LP
-    "m1_current": 676.7e-6,
+    "m1_current": 676.9e-6,
     "m1_gm_over_id": 18.1,
-    "m2_current": 676.7e-6,
+    "m2_current": 676.9e-6,
     "m2_gm_over_id": 14.2,
-    "switch_current": 338.3e-6,
-    "switch_gm_over_id": 19.6,
-    "follower_current": 181.1e-6,
-    "follower_gm_over_id": 19.3,
-    "sink_current": 181.1e-6,
-    "sink_gm_over_id": 9.6,
-    "rf_node_capacitance": 299.475e-15,
-    "load_node_capacitance": 325.541e-15,
+    "switch_current": 338.4e-6,
+    "switch_gm_over_id": 19.7,
+    "follower_current": 184.7e-6,
+    "follower_gm_over_id": 19.1,
+    "sink_current": 184.7e-6,
+    "sink_gm_over_id": 9.5,
+    "bleed_current": 87.3e-6,
+    "bleed_gm_over_id": 17.3,
+    "rf_node_capacitance": 293.888e-15,
+    # We take the figure with xc_if counted twice. It is each node's capacitance under a
+    # differential current, which is what the IF sees, so the filter is not added again.
+    "load_node_capacitance": 639.676e-15,
 
     # The table has no figure for these two nodes. Both come from a one-off .ac run of
-    # the schematic at typical in LP with the LO at rest. It injects a test current into
-    # each node as tools/op_table.py does for the RF node (into both gates in antiphase,
-    # less the 50 ohm and 2 pF branch). With this gate figure the gates see 0.279 V
-    # differential, against 0.280 V in a one-off transient of the conv deck.
-    "common_node_capacitance": 465e-15,
-    "switch_gate_capacitance": 238e-15,
+    # the schematic with 4 pF LO coupling at typical in LP, with the LO at rest. It
+    # injects a test current into each node as tools/op_table.py does for the RF node
+    # (into both gates in antiphase, less a copy of the 50 ohm and 4 pF branch). The
+    # same run with 2 pF gives the same gate figure. With it the gates see 0.294 V
+    # differential, as in a one-off transient of the conv deck on the schematic. An .ac
+    # from the LO ports reads 0.286 V, because each gate also has about 0.6 mS of input
+    # conductance at 2.38 GHz, which we leave out.
+    "common_node_capacitance": 424e-15,
+    "switch_gate_capacitance": 235e-15,
 
     # gmb over gm for every NMOS, which also sets the slope factor n = 1 + gmb/gm. A
     # one-off .op of the schematic at typical gives 0.09 to 0.13 for the signal path.
     "body_ratio": 0.1,
+    # The bleeds are PMOS with the bulk on vdd. Their own ratio comes from the .op of the
+    # one-off .ac run above.
+    "bleed_body_ratio": 0.19,
 
-    # gain_lp at typical, extracted core, from "Results across corners" in the design notes
-    "measured_gain_db": 11.34,
+    # LP gain at -40 dBm, typical, extracted core, from the gain sweep of make datasheet
+    # on 2026-12-25
+    "measured_gain_db": 11.78,
 }
 
-# We leave out output conductance (gds), flicker noise (60 MHz is above its corner) and
-# the bias nodes, which are bypassed. The 2 kohm IF load is taken as noiseless because
-# its noise belongs to the next stage. The circuit is balanced, so neither M1's noise at
-# IF nor the LO's even harmonics reach the differential output.
+# We leave out output conductance (gds), flicker noise (60 MHz is above its corner), the
+# bias nodes, which are bypassed, and the loop's amplifier, whose noise reaches the loads
+# only as common mode. The 2 kohm IF load is taken as noiseless because its noise belongs
+# to the next stage. The circuit is balanced, so neither M1's noise at IF nor the LO's
+# even harmonics reach the differential output.
 HARMONICS = (1, 3, 5)
 
 
@@ -129,6 +142,7 @@ class Mixer:
         self.gm_switch = c["switch_gm_over_id"] * c["switch_current"]
         self.gm_follower = c["follower_gm_over_id"] * c["follower_current"]
         self.gm_sink = c["sink_gm_over_id"] * c["sink_current"]
+        self.gm_bleed = c["bleed_gm_over_id"] * c["bleed_current"]
         self.g1 = self.gm1 * self.slope
 
         self.gamma_m1 = gamma(c["m1_gm_over_id"], self.ut, self.slope)
@@ -136,6 +150,7 @@ class Mixer:
         self.gamma_switch = gamma(c["switch_gm_over_id"], self.ut, self.slope)
         self.gamma_follower = gamma(c["follower_gm_over_id"], self.ut, self.slope)
         self.gamma_sink = gamma(c["sink_gm_over_id"], self.ut, self.slope)
+        self.gamma_bleed = gamma(c["bleed_gm_over_id"], self.ut, 1 + c["bleed_body_ratio"])
 
         # The pair's n UT is taken as ID/gm at balance, so that the tanh has the device's
         # slope there. Near gm/ID 20 the pair is in moderate inversion and steers more
@@ -164,10 +179,10 @@ class Mixer:
 
     # loads and followers
     def load_impedance(self):
-        # The IF filter capacitor sees the whole differential swing, so it is counted once more per side.
+        # The sense tap sits at a differential ground, so each side carries its own string.
         c = self.c
-        node = c["load_node_capacitance"] + c["if_filter_capacitance"]
-        return parallel(c["load_resistance"], capacitor(node, c["if_frequency"]))
+        node = capacitor(c["load_node_capacitance"], c["if_frequency"])
+        return parallel(c["load_resistance"], c["sense_resistance"], node)
 
     def follower_admittance(self):
         c = self.c
@@ -251,9 +266,18 @@ class Mixer:
         current = mean_square * differential(c["if_frequency"]) + ripple_square * differential(2 * c["lo_frequency"])
         return current * self.if_transfer() ** 2
 
+    def load_node_noise(self, density):
+        """Differential IF noise of one current density into each load node, the sides uncorrelated."""
+        return 2 * density * abs(self.load_impedance()) ** 2 * self.follower_gain() ** 2
+
     def load_noise(self):
-        side = 4 * self.kt / self.c["load_resistance"] * abs(self.load_impedance()) ** 2
-        return 2 * side * self.follower_gain() ** 2
+        return self.load_node_noise(4 * self.kt / self.c["load_resistance"])
+
+    def bleed_noise(self):
+        return self.load_node_noise(4 * self.kt * self.gamma_bleed * self.gm_bleed)
+
+    def sense_noise(self):
+        return self.load_node_noise(4 * self.kt / self.c["sense_resistance"])
 
     def follower_noise(self):
         side = 4 * self.kt * (self.gamma_follower * self.gm_follower + self.gamma_sink * self.gm_sink)
@@ -269,6 +293,8 @@ class Mixer:
             (f"switching pair, both conducting (gamma {self.gamma_switch:.2f})", self.switch_noise(), False),
             ("LO bias resistors and LO ports at the gates", self.gate_noise(), False),
             ("rsil loads", self.load_noise(), False),
+            (f"PMOS bleeds (gamma {self.gamma_bleed:.2f})", self.bleed_noise(), False),
+            ("rhigh sense string", self.sense_noise(), False),
             (f"followers and sinks (gamma {self.gamma_follower:.2f}, {self.gamma_sink:.2f})",
              self.follower_noise(), False),
         ]

@@ -11,9 +11,11 @@ SCRIPT = os.path.join(ROOT, "tools", "noise_hand.py")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import noise_hand  # noqa: E402
-from noise_hand import HandError, Mixer, TYPICAL_LP  # noqa: E402
+from noise_hand import CHARGE, HandError, Mixer, TYPICAL_LP  # noqa: E402
 
 TINY = 1e-30
+# RL with the 110 kohm sense string across it
+LOAD = 1 / (1 / 920.0 + 1 / 110e3)
 
 
 def flat():
@@ -23,7 +25,7 @@ def flat():
     """
     constants = dict(TYPICAL_LP)
     for name in ("rf_node_capacitance", "common_node_capacitance", "load_node_capacitance",
-                 "if_filter_capacitance", "if_load_capacitance"):
+                 "if_load_capacitance"):
         constants[name] = TINY
     constants["rf_coupling"] = 1.0
     constants["m1_gm_over_id"] = 1 / (50.0 * 1.1 * constants["m1_current"])
@@ -41,12 +43,12 @@ def test_flat_gain_is_the_hard_switched_figure():
     mixer = Mixer(constants)
     follower = mixer.gm_follower / (1.1 * mixer.gm_follower + 2 / 2e3)
     # matched input: M1 carries EMF/(2 Rs), and 2/pi of it reaches the IF
-    expected = 2 * 920.0 * follower * (2 / math.pi) / (2 * 50.0)
+    expected = 2 * LOAD * follower * (2 / math.pi) / (2 * 50.0)
     assert mixer.gain() == pytest.approx(expected, rel=1e-9)
 
 
 def test_typical_gain_stays_near_its_hand_figure():
-    assert 20 * math.log10(Mixer(TYPICAL_LP).gain()) == pytest.approx(15.42, abs=0.01)
+    assert 20 * math.log10(Mixer(TYPICAL_LP).gain()) == pytest.approx(15.41, abs=0.01)
 
 
 # noise against the source
@@ -85,8 +87,34 @@ def test_loads_against_the_source():
     mixer = Mixer(flat())
     found = rows(mixer)
     # 4kT/RL on each side, against 4kT Rs on both sidebands
-    expected = 920.0 * mixer.follower_gain() ** 2 / (50.0 * (mixer.gain() / 2) ** 2)
+    expected = LOAD ** 2 / 920.0 * mixer.follower_gain() ** 2 / (50.0 * (mixer.gain() / 2) ** 2)
     assert found["rsil loads"] / found["50 ohm source, RF and image"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_bleeds_into_the_load_nodes():
+    # At an inversion coefficient of 1 gamma is 7/12 of the slope factor, so each side
+    # gives 4kT (7/12) n gm into LOAD.
+    constants = flat()
+    slope = 1 + constants["bleed_body_ratio"]
+    kt = noise_hand.BOLTZMANN * TYPICAL_LP["temperature"]
+    constants["bleed_gm_over_id"] = CHARGE / kt / (slope * (0.5 + math.sqrt(1.25)))
+    mixer = Mixer(constants)
+    gm = constants["bleed_gm_over_id"] * 87.3e-6
+    expected = 2 * 4 * kt * 7 / 12 * slope * gm * LOAD ** 2 * mixer.follower_gain() ** 2
+    assert rows(mixer)["PMOS bleeds"] == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_sense_string_into_the_load_nodes():
+    mixer = Mixer(flat())
+    kt = noise_hand.BOLTZMANN * TYPICAL_LP["temperature"]
+    expected = 2 * 4 * kt / 110e3 * LOAD ** 2 * mixer.follower_gain() ** 2
+    assert rows(mixer)["rhigh sense string"] == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_typical_bleeds_against_the_loads():
+    # gamma 0.72 and 1.51 mS against 1/(920 ohm)
+    found = rows(Mixer(TYPICAL_LP))
+    assert found["PMOS bleeds"] / found["rsil loads"] == pytest.approx(0.998, abs=0.01)
 
 
 # switching pair
@@ -161,7 +189,8 @@ def test_gamma_limits():
 
 # bad constants
 
-@pytest.mark.parametrize("name", ["m1_current", "switch_gate_capacitance", "measured_gain_db"])
+@pytest.mark.parametrize("name", ["m1_current", "switch_gate_capacitance", "bleed_gm_over_id", "bleed_body_ratio",
+                                  "sense_resistance", "measured_gain_db"])
 def test_missing_constant_raises(name):
     constants = dict(TYPICAL_LP)
     del constants[name]
@@ -169,11 +198,12 @@ def test_missing_constant_raises(name):
         Mixer(constants)
 
 
+@pytest.mark.parametrize("name", ["source_resistance", "bleed_current", "sense_resistance"])
 @pytest.mark.parametrize("value", [0.0, -50.0, math.nan, "50"])
-def test_non_positive_value_raises(value):
+def test_non_positive_value_raises(name, value):
     constants = dict(TYPICAL_LP)
-    constants["source_resistance"] = value
-    with pytest.raises(HandError, match="source_resistance"):
+    constants[name] = value
+    with pytest.raises(HandError, match=name):
         Mixer(constants)
 
 
