@@ -145,44 +145,43 @@ end and the buffer cascaded, drawn to 3 dB of compression.
      - HL
      - Source
    * - Conversion gain at -50 dBm
-     - 11.34 dB
-     - 7.26 dB
+     - 11.78 dB
+     - 8.31 dB
      - extracted core, gain sweep
    * - P1dB, input
      - -17.6 dBm
-     - -13.8 dBm
+     - -14.5 dBm
      - extracted core, gain sweep
    * - P1dB, input
-     - -17.4 dBm
-     - -12.6 dBm
+     - -17.6 dBm
+     - -14.0 dBm
      - model
    * - IIP3, two tones of -25 dBm at 2.44 and 2.46 GHz
      - -8.4 dBm
-     - -4.1 dBm
+     - -5.0 dBm
      - extracted core, two-tone transient
    * - IIP3
-     - -8.1 dBm
-     - -3.4 dBm
+     - -8.3 dBm
+     - -5.1 dBm
      - model
    * - IF offset, one sigma
      - 1.12 mV
-     - 1.01 mV
+     - 1.07 mV
      - model
    * - DSB noise figure (estimate)
-     - 10.7 dB
-     - 12.3 dB
+     - 12.0 dB
+     - 12.5 dB
      - model
    * - S11, worst from 2.40 to 2.48 GHz, LO running
-     - -10.72 dB
-     - -13.89 dB
+     - -10.79 dB
+     - -14.07 dB
      - extracted core, S11 sweep
 
 The gain sweep, the S11 sweep and the LO sweep were made by ``make datasheet`` on
-2026-12-25 (``signoff sim tools/datasheet.toml`` with the conv_power and s11_sweep
-benches, typical corner, the run folders under build/datasheet), and the two-tone
-figures by ``make two_tone`` on 2026-12-25. The model's figures at typical come from
-the model runs of ``make model_check`` on 2026-12-25 at 02:13 UTC, and
-HL's IIP3 is the same in the CI run above.
+2026-12-25 at 08:09 UTC (``signoff sim tools/datasheet.toml`` with the conv_power and
+s11_sweep benches, typical corner, the run folders under build/datasheet), and the
+two-tone figures by ``make two_tone`` the same day. The model's figures at typical
+come from the model runs of ``make model_check`` on 2026-12-25 at 08:20 UTC.
 
 .. image:: gain_vs_lo_power.png
 
