@@ -112,7 +112,7 @@ corner.
 Rows at every corner
 --------------------
 
-The table comes from the CI run of commit 9938bee on 2026-12-25 (``signoff run
+The table comes from the CI run of commit d234bda on 2026-12-25 (``signoff run
 signoff/sylmix.toml`` on a clean clone: every corner, both ranges where the row
 asks, 30 mismatch samples at slow_cold and slow_hot). It is written by
 tools/datasheet_tables.py from that run's values.csv. A dash marks a corner where
@@ -199,5 +199,5 @@ loss in LP against the .ac figure at rest.
 Supply power
 ------------
 
-At 1.2 V and typical, LP draws 1.363 mW and HL 2.203 mW, bias and buffer included
-(the CI run above).
+At 1.2 V and typical, LP draws 1.394 mW and HL 2.235 mW, bias, buffer and
+common-mode loop included (the CI run above).

@@ -159,14 +159,16 @@ went from 128/1 um to 96/0.2 um, which lowers its VDSsat in HL from 0.24 V to
 rises, so the stack stops where their headroom meets M1's there.
 
 The ranges bench prints each device's VDS less VDSsat in both ranges from its
-observer copies, and the project row headroom judges the least of them at every
-corner. In the ``signoff run`` of "Results across corners" the least figure is
-33 mV (M2, HL, fast_hot) and the others are 36 mV (M1, HL, slow_hot), 50 mV
-(typical), 65 mV (fast_cold) and 66 mV (slow_cold). At slow_hot the switches keep
-52 mV in LP. The aim of 50 mV is therefore met at typical, fast_cold and
-slow_cold only; M1 and M2 in HL at the hot corners are 14 to 17 mV short of it.
-The crossing of fast transistors with 1.08 V is the tightest case (14 mV,
-M2 in HL) and is kept as the project row headroom_fast_hot_low_supply.
+observer copies, balanced and steered by a -6 dBm LO (next section), and the project
+row headroom judges the least of them at every corner. In the CI run of commit
+d234bda the least figures are 55 mV at typical, 69 mV at slow_cold, 49 mV at
+slow_hot, 65 mV at fast_cold and 36 mV at fast_hot, all in HL (M2 at fast_hot, M1
+elsewhere), and 44 mV over 30 mismatch samples at the slow corners
+(headroom_mismatch). The aim of 50 mV is met at typical and at the cold corners;
+M1 at slow_hot and M2 at fast_hot in HL are 1 and 14 mV short of it, as before the
+loop, since the loop changes nothing below the switches.
+The crossing of fast transistors with 1.08 V is the tightest case (15 mV, M2 in
+HL) and is kept as the project row headroom_fast_hot_low_supply.
 
 Holding the switches' VDS (review D1, R9, R10)
 ----------------------------------------------
@@ -489,15 +491,10 @@ gain_early_db, over 50 to 100 ns, against gain_db over 100 to 150 ns).
 Results across corners
 ----------------------
 
-The figures below come from ``signoff run signoff/sylmix.toml -j 8`` on
-2026-12-24 with the design as committed (every corner, 30 mismatch samples at
-slow_cold and slow_hot), with the extracted sylmix_core and the bias and coupling
-schematics. (signoff's values.csv marks these rows "schematic", since the bias and
-coupling cells have no layout; each run's cells.spice holds the extracted core.)
-Every transistor row is met. The CI run of commit 9938bee on 2026-12-25 repeated
-each transistor figure below to the digits shown, and measured the model's rows,
-which the model notes give at every corner (worst iip3_hl -9.34 dBm at slow_hot,
-model_gain_agreement within 0.16 dB).
+The CI run of commit d234bda on 2026-12-25 (.ci/run on a clean clone with an empty
+HOME) judged every row at every corner with the extracted sylmix_core and the bias,
+coupling, common-mode amplifier and bleed schematics. The datasheet's row table is
+written from it. Every row is met. The least margins are the following.
 
 .. list-table::
    :header-rows: 1
@@ -506,87 +503,59 @@ model_gain_agreement within 0.16 dB).
      - Worst
      - Where
      - Limit
-     - Netlist
    * - gain_lp
-     - 10.20 dB
-     - slow_hot
-     - at least 8 dB
-     - extracted core
-   * - function (HL)
-     - 5.18 dB
+     - 10.96 dB
      - fast_cold
-     - at least 0 dB
-     - extracted core
-   * - function_typical
-     - 7.26 dB (HL)
-     - typical
-     - at least 0 dB
-     - extracted core
+     - at least 8 dB
+   * - gain_lp_lo
+     - 9.92 dB
+     - fast_hot, -12 dBm LO
+     - at least 8 dB
+   * - gain_hl_lo
+     - 5.50 dB
+     - fast_cold, -12 dBm LO
+     - at least 4 dB
    * - s11
-     - -9.85 dB
+     - -9.90 dB
      - slow_hot, LP
      - at most -8 dB
-     - extracted core
-   * - compression_hl
-     - -0.23 dB
-     - slow_hot
-     - within 1 dB
-     - extracted core
    * - power_lp
-     - 1.363 mW
+     - 1.394 mW
      - typical
      - at most 1.5 mW
-     - extracted core
-   * - power_hl
-     - 2.203 mW
-     - typical
-     - at most 4 mW
-     - extracted core
    * - mismatch_gain_lp
-     - 8.08 dB
-     - slow_hot, sample 3
-     - at least 7 dB
-     - extracted core
-   * - mismatch_offset_lp
-     - 2.80 mV
-     - slow_cold, sample 8
-     - within 40 mV
-     - extracted core
-   * - range_current_ratio
-     - 1.959
-     - fast_hot
-     - 1.8 to 2.2
-     - extracted core
-   * - range_if_cm
-     - -13.6 mV
+     - 11.28 dB
      - slow_hot
-     - within 50 mV
-     - extracted core
-   * - headroom
-     - 32.8 mV
-     - fast_hot
-     - at least 0 mV
-     - extracted core
+     - at least 7 dB
+   * - iip3_hl (model)
+     - -7.26 dBm
+     - slow_hot
+     - at least -17 dBm
    * - headroom_fast_hot_low_supply
-     - 14.4 mV
+     - 15.1 mV
      - fast_hot at 1.08 V
      - at least 0 mV
-     - extracted core
+   * - if_common_mode
+     - 0.454 V
+     - slow_cold, HL
+     - 0.4 to 0.85 V
 
-The S11 aim of -10 dB is missed by 0.15 dB at slow_hot in LP, where M1's gm/ID
-falls with temperature. The two ways to close it were tried on the schematic and
-rejected (see "Design failures"): M1 wider (240 um reached -10.00 dB and loads the
-RF node) or 9 % more current (power_lp rose to 1.45 mW of its 1.5 mW at typical,
-and the gain fell 0.5 dB with the load drop). The locked row (-8 dB) keeps
-1.85 dB.
+The aims for this work were LP gain of 10 dB or more and S11 of -10 dB or better
+at every corner on the extracted core, and power_lp at most 1.4 mW. LP gain is
+10.96 dB or more and power_lp 1.394 mW, so both are met. S11 misses its aim by
+0.10 dB at slow_hot in LP (-9.90 dB, against -9.85 dB before the loop), where M1's
+gm/ID falls with temperature; the two ways to close it (a wider M1, or more
+current, which the power aim no longer allows) were tried before and rejected (see
+"Design failures"). The locked row (-8 dB) keeps 1.9 dB.
 
-The worst mismatch sample at slow_hot loses 2.1 dB against the nominal run: its
-bias stack sits 15 mV higher and its M1 carries 6 % more current, so the switches
-keep 0.14 V across them instead of 0.20 V and come close to triode. The locked
-row (7 dB) keeps 1.08 dB.
+HL gain is lowest at the fast corners, where rsil is 14 % low, the HL load is
+halved as well and the loop is idle.
 
-HL gain is lowest at the fast corners, where rsil is 14 % low and the HL load
-is halved as well.
+The whole CI took 28.4 minutes of wall time (1706 s) on 8 cores. ``signoff run
+signoff/sylmix.toml`` spent 704 s on the 25 rows and 975 s on the seven faults,
+with ``signoff run signoff/sylmix_core.toml`` beside it. The faults that rerun the
+model at every corner (the follower sinks aimed at iip3_hl, and the LO bias fault)
+are the largest share, so they are the first place to look when the next rows land.
 
 Design failures
 ---------------
