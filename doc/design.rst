@@ -223,7 +223,8 @@ idle, which is why its rows take slow_cold and fast_hot.
 ``benches/cmfb_loop.sp`` breaks the loop in a copy of the top cell's wiring, at
 the bleeds' gates, with a second bleed pair keeping the amplifier's load, and
 ``benches/cmfb_start.sp`` ramps the supply and the reference from 0 V over 1 us.
-On the extracted core (``make cmfb``, 2026-12-25):
+On the extracted core (the ``signoff sim`` command of ``make cmfb`` with ``-j 2``,
+2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +293,9 @@ Mismatch tail
 
 ``make mismatch_tail`` runs LP conv over 200 mismatch samples at each slow corner,
 with seed 7 (CI's rows use the default seed), on the extracted core with the bias,
-coupling and loop schematics. The run of 2026-12-25 gave:
+coupling and loop schematics. Its two ``signoff sim`` commands, run as the target
+writes them but with ``-j 6``, and tools/mismatch_tail.py on their values.csv gave on
+2026-12-25:
 
 .. list-table::
    :header-rows: 1
