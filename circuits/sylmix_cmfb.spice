@@ -20,7 +20,7 @@ xrr_b2 rb1 rb2 vss rhigh w=0.5u l=18u
 xrr_b3 rb2 vss vss rhigh w=0.5u l=18u
 
 * amplifier
-* NMOS pair because its inputs sit at 0.67 to 0.83 V. The sense input drives the diode side,
+* NMOS pair because its inputs sit at 0.65 to 0.79 V. The sense input drives the diode side,
 * so a rising common mode raises vb_bleed and turns the bleeds down.
 * tail: half the iref diode's width, 10 uA
 xmt tail iref vss vss sg13_lv_nmos w=2u l=1u ng=1
@@ -31,7 +31,8 @@ xmc da da vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xmd vb_bleed da vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * compensation
-* dominant pole at vb_bleed, referred to vdd like the bleeds' sources
+* dominant pole at vb_bleed, referred to vdd like the bleeds' sources; 0.49 pF puts the unity
+* gain at 5 to 9 MHz with 80 degrees of margin or more
 xc_comp vb_bleed vdd cap_cmim w=18u l=18u
 xw_bleed vb_bleed vss cparasitic c=10f
 .ends sylmix_cmfb
