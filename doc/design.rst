@@ -687,3 +687,16 @@ Circuit faults aimed at the model
   to vb_sink, the offset is 0.43 V, the pair stops commutating and the model, which
   evaluates its frozen LO states about the pair's balance, misses by 12 to 21 dB.
   Both kept faults carry their working in their headers.
+
+Run digests and the drawn core's date
+  ``make model_check`` refuses to compare runs of different circuits, by a digest
+  of the schematics and the core's GDS. Its first run failed on P1dB, because gdstk
+  writes the time of writing into the GDS header and every ``make layout`` changed
+  the digest. tools/layout_core.py now writes a fixed date, so the same script
+  always writes the same bytes, and the sweeps were rerun.
+
+Operating point table with the RF pad open
+  tools/op_table.py leaves the rf port open to read the RF node's capacitance.
+  With no DC path on the pad side the .op failed and ngspice fell back to a
+  transient operating point without saying so. 1 Gohm from the pad to ground
+  gives it a DC path, and every figure stayed the same to three decimals.
