@@ -5,10 +5,10 @@ Each deck writes its waveforms with ngspice's wrdata (one shared time column,
 vector names on the first line, after linearize).  This script turns them into
 the figures that the architecture's bench table defines:
 
-  conv      gain_db       20 log10(|IF differential at 60 MHz| / (RF EMF / 2)), 100-150 ns
-            gain_early_db the same over 50-100 ns, to show settling
-            offset_mv     mean of if_p - if_n over 100-150 ns
-            power_mw      vdd times the mean supply current over 100-150 ns
+  conv      gain_db       20 log10(|IF differential at 60 MHz| / (RF EMF / 2)), 50-100 ns
+            gain_early_db the same over 25-75 ns, to show settling
+            offset_mv     mean of if_p - if_n over 50-100 ns
+            power_mw      vdd times the mean supply current over 50-100 ns
   compress  gain_change_db  gain at -26 dBm less gain at -40 dBm (each as conv's gain_db)
   s11       s11_db        worst over 2.40, 2.44 and 2.48 GHz of 20 log10 |(V - 50 I)/(V + 50 I)|,
                           from the Fourier terms of v(rf) and the port current, 50-100 ns
@@ -26,8 +26,11 @@ import numpy as np
 F_IF = 60e6                     # IF tone: 2.44 GHz RF less 2.38 GHz LO
 F_S11 = (2.40e9, 2.44e9, 2.48e9)
 R_PORT = 50.0                   # the RF source resistance
-CONV_WINDOW = (100e-9, 150e-9)  # the conv deck runs 150 ns, settled within 0.01 dB by 50 ns
-EARLY_WINDOW = (50e-9, 100e-9)
+# The conv and compress decks run 100 ns. Over the 110 conv runs of the CI run of commit
+# 1992f17 (then 150 ns long), gain over 50-100 ns lay within 0.011 dB of gain over 100-150 ns,
+# and within 0.03 dB of gain over 25-75 ns; each window holds three IF periods.
+CONV_WINDOW = (50e-9, 100e-9)
+EARLY_WINDOW = (25e-9, 75e-9)
 
 
 class MeasureError(Exception):

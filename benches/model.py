@@ -24,6 +24,15 @@ F_IF = 60e6
 F_IF2 = 80e6
 LO_EMF = 0.1585                 # per side, -9 dBm differential
 TWO_TONE_DBM = -25.0            # per tone
+# The front-end two-tone has its loads held, so it settles fast: over the 10 model runs of the
+# CI run of commit 1992f17 its tones over 25-75 ns lay within 0.003 dB (wanted) and 0.17 dB
+# (third order) of those over 50-100 ns. The load block, with the common-mode loop in, does not
+# settle by 25 ns and keeps 50-100 ns. Each window holds one period of the 20 MHz tone spacing.
+# Its largest step is 10 ps (41 points a period at 2.44 GHz): over signoff sim model at typical and
+# fast_cold, both ranges, the 75 ns, 10 ps run gave IIP3 within 0.04 dB and P1dB within 0.03 dB of
+# the 100 ns, 5 ps run, and the same gains, in half the block's time.
+FRONT_WINDOW = (25e-9, 75e-9)
+LOAD_WINDOW = (50e-9, 100e-9)
 STATES = 41                     # frozen LO states, both signs
 NOISE_STATES = 11               # frozen LO states for IF noise, one sign
 HARMONICS = (1, 3, 5)           # LO harmonics that fold RF-side noise
@@ -374,13 +383,13 @@ vrf1 rf_src rf_mid sin(0 {emf:.6g} {F_RF:g})
 vrf2 rf_mid 0 sin(0 {emf:.6g} {F_RF2:g})
 rrf rf_src rf 50
 """
-    control = ("save i(vhp) i(vhn)\ntran 5p 100n 0 5p\nlet isum = -i(vhp) - i(vhn)\nlet idiff = -i(vhp) + i(vhn)\n"
+    control = (f"save i(vhp) i(vhn)\ntran 5p {FRONT_WINDOW[1] * 1e9:g}n 0 10p\nlet isum = -i(vhp) - i(vhn)\nlet idiff = -i(vhp) + i(vhn)\n"
                + wrdata("two_tone.dat", ["isum", "idiff"]))
     run("two_tone", deck("Model block: transconductor and switches, two tones", env, body, control), folder)
     table = measure.load_table(str(folder / "two_tone.dat"))
     return {"emf": emf,
-            "rf": tones(table, "isum", (2.42e9, F_RF, F_RF2, 2.48e9), 50e-9, 100e-9),
-            "if": tones(table, "idiff", (40e6, F_IF, F_IF2, 100e6), 50e-9, 100e-9)}
+            "rf": tones(table, "isum", (2.42e9, F_RF, F_RF2, 2.48e9), *FRONT_WINDOW),
+            "if": tones(table, "idiff", (40e6, F_IF, F_IF2, 100e6), *FRONT_WINDOW)}
 
 
 def switch_currents(params, emf, f_rf):
@@ -404,15 +413,15 @@ def load_two_tone(env, folder, params):
     emf = measure.rf_emf(TWO_TONE_DBM)
     body = (SUPPLY + LO_RUNNING + "rrf rf 0 50\n" + switch_currents(params, emf, F_RF) + "\n"
             + switch_currents(params, emf, F_RF2) + "\n")
-    control = ("save v(out_p) v(out_n) v(if_p) v(if_n)\ntran 5p 100n 0 10p\n"
+    control = (f"save v(out_p) v(out_n) v(if_p) v(if_n)\ntran 5p {LOAD_WINDOW[1] * 1e9:g}n 0 10p\n"
                "let vload = v(out_p) - v(out_n)\nlet vif = v(if_p) - v(if_n)\n"
                + wrdata("load_two_tone.dat", ["vload", "vif"]))
     run("load_two_tone", deck("Model block: load and buffer, LO running", env, body, control), folder)
     table = measure.load_table(str(folder / "load_two_tone.dat"))
     freqs = (40e6, F_IF, F_IF2, 100e6)
     return {"emf": emf,
-            "load": tones(table, "vload", freqs, 50e-9, 100e-9),
-            "out": tones(table, "vif", freqs, 50e-9, 100e-9)}
+            "load": tones(table, "vload", freqs, *LOAD_WINDOW),
+            "out": tones(table, "vif", freqs, *LOAD_WINDOW)}
 
 
 def rf_noise(env, folder, point):

@@ -15,7 +15,7 @@ import measure  # noqa: E402
 STEP = 5e-12
 
 
-def write_table(path, columns, stop=150e-9, step=STEP):
+def write_table(path, columns, stop=100e-9, step=STEP):
     t = np.arange(0.0, stop + step / 2, step)
     names = ["time"] + list(columns)
     with open(path, "w") as handle:
@@ -63,13 +63,13 @@ def test_offset_sign_and_power(tmp_path):
 def test_settling_shows_in_the_early_window(tmp_path):
     columns = conv_columns(0.02)
     late_only = {
-        "v(if_p)": lambda t: np.where(t >= 100e-9, columns["v(if_p)"](t), 0.5),
-        "v(if_n)": lambda t: np.where(t >= 100e-9, columns["v(if_n)"](t), 0.5),
+        "v(if_p)": lambda t: np.where(t >= measure.EARLY_WINDOW[1], columns["v(if_p)"](t), 0.5),
+        "v(if_n)": lambda t: np.where(t >= measure.EARLY_WINDOW[1], columns["v(if_n)"](t), 0.5),
         "i(vdd)": columns["i(vdd)"],
     }
     table = measure.load_table(write_table(tmp_path / "conv.dat", late_only))
     with pytest.raises(measure.MeasureError):
-        measure.conv_figures(table, vdd=1.2)     # no IF at all before 100 ns: no figure
+        measure.conv_figures(table, vdd=1.2)     # no IF at all in the early window: no figure
 
 
 def s11_columns(resistances):
@@ -120,14 +120,14 @@ def test_garbled_or_short_row_fails(tmp_path, line):
 
 
 def test_short_run_fails(tmp_path):
-    table = measure.load_table(write_table(tmp_path / "conv.dat", conv_columns(0.01), stop=130e-9))
+    table = measure.load_table(write_table(tmp_path / "conv.dat", conv_columns(0.01), stop=0.9 * measure.CONV_WINDOW[1]))
     with pytest.raises(measure.MeasureError):
         measure.conv_figures(table, vdd=1.2)
 
 
 def test_uneven_steps_fail(tmp_path):
     path = tmp_path / "conv.dat"
-    t = np.sort(np.concatenate([np.arange(0, 200e-9, 5e-12), [101.0001e-9]]))
+    t = np.sort(np.concatenate([np.arange(0, 200e-9, 5e-12), [75.0001e-9]]))
     with open(path, "w") as handle:
         handle.write("time v(if_p) v(if_n) i(vdd)\n")
         for x in t:
