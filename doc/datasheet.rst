@@ -120,7 +120,7 @@ the row is not judged.
 
 .. include:: datasheet_rows.rst
 
-Conversion gain is taken at -40 dBm RF over 100 to 150 ns of the conv transient.
+Conversion gain is taken at -40 dBm RF over 50 to 100 ns of the conv transient.
 Where a row has 30 mismatch samples, the cell gives the sample nearest the limit.
 The noise figure is an estimate from .noise, since ngspice has no periodic noise
 analysis: the switches are taken at frozen LO states and averaged over the LO
@@ -145,11 +145,11 @@ end and the buffer cascaded, drawn to 3 dB of compression.
      - HL
      - Source
    * - Conversion gain at -50 dBm
-     - 11.78 dB
-     - 8.31 dB
+     - 11.80 dB
+     - 8.33 dB
      - extracted core, gain sweep
    * - P1dB, input
-     - -17.6 dBm
+     - -17.7 dBm
      - -14.5 dBm
      - extracted core, gain sweep
    * - P1dB, input
@@ -178,10 +178,10 @@ end and the buffer cascaded, drawn to 3 dB of compression.
      - extracted core, S11 sweep
 
 The gain sweep, the S11 sweep and the LO sweep were made by ``make datasheet`` on
-2026-12-25 at 08:09 UTC (``signoff sim tools/datasheet.toml`` with the conv_power and
+2026-12-25 at 11:10 UTC (``signoff sim tools/datasheet.toml`` with the conv_power and
 s11_sweep benches, typical corner, the run folders under build/datasheet), and the
 two-tone figures by ``make two_tone`` the same day. The model's figures at typical
-come from the model runs of ``make model_check`` on 2026-12-25 at 08:20 UTC.
+come from the model runs of ``make model_check`` on 2026-12-25 at 11:16 UTC.
 
 .. image:: gain_vs_lo_power.png
 

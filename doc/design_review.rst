@@ -36,7 +36,7 @@ built with that part.
        is a transistor, so the run grows 4 to 7 times and passes 2 hours on 2 cores.
      - high
      - The core is kept to 11 transistors of wide fingers (102 fingers in all,
-       operating point tables), conv is 150 ns with a 50 ns window, and one run of
+       operating point tables), conv is 100 ns with a 50 ns window, and one run of
        each bench is timed.
      - CPU time of one extracted conv run and the wall time of the whole CI in the
        design notes (section "Simulation time").
@@ -222,7 +222,7 @@ built with that part.
        variant land.
      - medium
      - Each part times its benches before its rows land. conv and compress run
-       150 ns instead of 200 ns (the gain settles within 0.01 dB by 50 ns), and
+       100 ns instead of 200 ns (the gain settles within 0.011 dB by 50 ns), and
        the configurations run side by side in ``make test``.
      - CPU-seconds of each bench and the CI wall time in the design notes
        ("Simulation time").

@@ -8,8 +8,8 @@ the same netlists that the rows judge: the extracted sylmix_core, probed at its 
 nets, and the bias and coupling schematics, under the corner's header. The bench
 prints gain_model_db, iip3_dbm, p1db_dbm, offset_sigma_mv, nf_dsb_db, gain_tran_db and
 gain_error_db, and it exits non-zero when any simulation fails or prints no figure.
-Nothing is cached: each corner and range is measured from scratch in about two CPU
-minutes.
+Nothing is cached: each corner and range is measured from scratch in about one CPU
+minute.
 
 Blocks
 ------
@@ -38,7 +38,8 @@ The RF port always sees 50 ohm, the LO ports 50 ohm each, and the IF the benches
      - each switch's DC current and RF transadmittance against the gate voltage
    * - front-end two-tone
      - M1 with C_rf and M2 in place, the LO running, load nodes held; two tones of
-       -25 dBm at 2.44 and 2.46 GHz, 100 ns transient read over 50 to 100 ns
+       -25 dBm at 2.44 and 2.46 GHz, 75 ns transient (10 ps step) read over 25 to
+       75 ns
      - third-order term of the switches' IF current (M1 and the commutation),
        and of their summed RF current (M1 alone, kept in model.json for reference)
    * - load two-tone
@@ -127,7 +128,7 @@ mode. When the bleeds conduct, a noise state without their noise stops the model
 Agreement with the transistors
 ------------------------------
 
-The model runs of ``make model_check`` on 2026-12-25 at 08:20 UTC (``signoff sim
+The model runs of ``make model_check`` on 2026-12-25 at 11:16 UTC (``signoff sim
 signoff/sylmix.toml model`` at every corner, both ranges, the same bench and netlists
 that the rows judge) gave the model's rows as below. gain_error_db is the model's gain
 less the bench's own conv run on the same netlists.
@@ -141,38 +142,38 @@ less the bench's own conv run on the same netlists.
      - iip3_dbm, HL
      - nf_dsb_db, LP (estimate)
    * - typical
-     - +0.11
-     - -0.00
-     - -5.07
+     - +0.10
+     - -0.01
+     - -5.06
      - 12.00
    * - slow_cold
-     - +0.17
+     - +0.16
      - +0.04
-     - -5.71
+     - -5.69
      - 10.46
    * - slow_hot
-     - +0.02
-     - -0.08
+     - +0.01
+     - -0.09
      - -7.26
      - 13.69
    * - fast_cold
      - +0.15
      - -0.01
-     - -0.79
+     - -0.77
      - 9.26
    * - fast_hot
-     - +0.05
+     - +0.04
      - -0.04
      - -4.34
      - 13.10
 
-The gain agrees within 0.17 dB everywhere, against the 1 dB that model_gain_agreement
+The gain agrees within 0.16 dB everywhere, against the 1 dB that model_gain_agreement
 allows. IIP3 is lowest at slow_hot, where it keeps 9.7 dB on the -17 dBm row.
 
 Before the common-mode loop the load block's third-order term at fast_cold in HL
 expanded the gain and cancelled most of the front end's, and the model read +7.18 dBm
 against +2.77 dBm from a whole-mixer two-tone transient, 4.4 dB optimistic. With the
-loop and the 4 pF coupling the model reads -0.79 dBm there against -1.95 dBm, 1.2 dB
+loop and the 4 pF coupling the model reads -0.77 dBm there against -1.95 dBm, 1.2 dB
 optimistic (next section).
 
 Against whole-mixer runs
@@ -191,8 +192,8 @@ written to build/model_check/iip3_corners.rst in the form used on this page.
 
 Each run records a digest of the schematics and the drawn core, and a comparison
 between runs of different circuits fails, because the design can move between them.
-A model run takes about 100 CPU-seconds and a two-tone run about 35, so the ten of
-each cost about 17 and 6 CPU-minutes. One corner can be checked on its own, and the
+A model run takes about 58 CPU-seconds and a two-tone run about 33, so the ten of
+each cost about 10 and 6 CPU-minutes. One corner can be checked on its own, and the
 summary then fails the comparisons whose runs were left out:
 
 .. code-block:: sh
@@ -200,10 +201,10 @@ summary then fails the comparisons whose runs were left out:
    build/venv/bin/python3 tools/model_check.py run --corners slow_hot --jobs 2 model two_tone
    build/venv/bin/python3 tools/model_check.py summary --corners slow_hot
 
-The tables come from ``make model_check`` on 2026-12-25: the model runs at 08:20 UTC,
-the two-tone runs at 08:23 UTC, the mismatch run (``signoff sim signoff/sylmix.toml
-conv`` at slow_cold and slow_hot, LP, 30 samples) at 08:24 UTC, the gain sweep of
-``make datasheet`` at 08:09 UTC and the hand noise estimate at 08:32 UTC, all on the
+The tables come from ``make model_check`` on 2026-12-25: the model runs at 11:16 UTC,
+the two-tone runs at 11:18 UTC, the mismatch run (``signoff sim signoff/sylmix.toml
+conv`` at slow_cold and slow_hot, LP, 30 samples) at 11:19 UTC, the gain sweep of
+``make datasheet`` at 11:10 UTC and the hand noise estimate at 11:22 UTC, all on the
 extracted core. The corner table is written by tools/model_check.py.
 
 .. include:: model_corners.rst
@@ -218,14 +219,14 @@ extracted core. The corner table is written by tools/model_check.py.
      - Difference
    * - P1dB, input
      - LP, typical
-     - -17.57 dBm
-     - -17.64 dBm
-     - +0.08 dB
+     - -17.55 dBm
+     - -17.69 dBm
+     - +0.14 dB
    * - P1dB, input
      - HL, typical
-     - -14.03 dBm
-     - -14.46 dBm
-     - +0.42 dB
+     - -14.04 dBm
+     - -14.50 dBm
+     - +0.46 dB
    * - IF offset, one sigma
      - LP, slow_cold
      - 1.04 mV
@@ -234,7 +235,7 @@ extracted core. The corner table is written by tools/model_check.py.
    * - IF offset, one sigma
      - LP, slow_hot
      - 1.16 mV
-     - 1.43 mV
+     - 1.44 mV
      - -0.27 mV
    * - DSB noise figure
      - LP, typical
