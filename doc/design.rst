@@ -161,7 +161,7 @@ rises, so the stack stops where their headroom meets M1's there.
 The ranges bench prints each device's VDS less VDSsat in both ranges from its
 observer copies, balanced and steered by a -6 dBm LO (next section), and the project
 row headroom judges the least of them at every corner. In the CI run of commit
-d234bda the least figures are 55 mV at typical, 69 mV at slow_cold, 49 mV at
+5c891aa the least figures are 55 mV at typical, 69 mV at slow_cold, 49 mV at
 slow_hot, 65 mV at fast_cold and 36 mV at fast_hot, all in HL (M2 at fast_hot, M1
 elsewhere), and 44 mV over 30 mismatch samples at the slow corners
 (headroom_mismatch). The aim of 50 mV is met at typical and at the cold corners;
@@ -323,7 +323,11 @@ Both means sit within 0.01 dB of the nominal run, against 0.48 dB below it at
 slow_hot with the loads alone (30 samples), so the nominal point no longer sits on
 a knee. Every sample keeps 11.3 dB or more, against the aim of 8 dB. Each corner is
 one ``signoff sim`` of about 6,050 CPU-seconds, 19 and 25 minutes of wall time here
-while the machine was shared with other runs.
+while the machine was shared with other runs. These runs were made before conv was
+shortened (see "Simulation time"): the deck then ran 150 ns and read its gain over
+100 to 150 ns. The 200 samples have not been rerun on the 100 ns deck. Over the 110
+conv runs of the CI run of commit 1992f17, which read both windows, the gain over 50
+to 100 ns was within 0.011 dB of the gain over 100 to 150 ns.
 
 The drawn core (review C3)
 --------------------------
@@ -458,8 +462,8 @@ datasheet sweeps, stopped at signoff's 60-minute limit.
 
 The rows for the common-mode loop, the reference current and LO ranges and the
 steered headroom were timed before they landed. Each bench's run folder at typical
-was rerun alone with ngspice on the extracted core, while six other runs shared the
-8 cores, so the figures read somewhat high.
+was rerun alone with ngspice on the extracted core. The s11, ranges and cmfb figures
+were taken while six other runs shared the 8 cores, so they read somewhat high.
 
 .. list-table::
    :header-rows: 1
@@ -467,11 +471,11 @@ was rerun alone with ngspice on the extracted core, while six other runs shared 
    * - Bench
      - CPU-seconds, one run
      - Runs in ``signoff run signoff/sylmix.toml``
-   * - conv (150 ns)
-     - 28.3
+   * - conv (100 ns)
+     - 16.9
      - 110 (10 nominal, 40 at the ends of the iref and LO ranges, 60 samples)
-   * - compress (two 150 ns runs)
-     - 53.8
+   * - compress (two 100 ns runs)
+     - 30.1
      - 10
    * - s11
      - 19.8
@@ -483,18 +487,31 @@ was rerun alone with ngspice on the extracted core, while six other runs shared 
      - 0.9, 3.2
      - 4 each
    * - model
-     - about 105
+     - about 58
      - 10
 
-The rows then add up to about 85 CPU-minutes and the faults to about 37. Shortening conv and compress from 200 to 150 ns paid for
-most of the new rows, since the gain settles within 0.01 dB by 50 ns (conv's
-gain_early_db, over 50 to 100 ns, against gain_db over 100 to 150 ns).
+The conv and compress figures were taken again after the transients were shortened,
+from the typical run folders of the CI run of commit 5c891aa rerun alone with
+ngspice on an idle machine, and the model's from the ten model runs of ``make
+model_check`` (579 CPU-seconds). The rows then add up to about 52 CPU-minutes (85
+before), and the seven faults, each on one core and side by side, to about 20 (1,223
+s, the sum of their own times in that run). Shortening conv and compress from 200 to
+150 ns, and then to 100 ns, paid for the new rows (see "Design failures", "CI over
+30 minutes"). Over the 110 conv runs of the CI run of commit 1992f17, which then ran
+150 ns, the gain over 50 to 100 ns lay within 0.011 dB of the gain over 100 to 150
+ns, and within 0.03 dB of the gain over 25 to 75 ns, which conv now reports as
+gain_early_db. Read from the same runs' waveforms, the IF offset moved by at most
+0.083 mV between the 50 to 100 ns and 100 to 150 ns windows, the supply power by
+2e-5 of itself, and compress's gain change by at most 0.0106 dB. The model's
+front-end two-tone now runs 75 ns with a largest step of 10 ps: over ``signoff sim
+signoff/sylmix.toml model`` at typical and fast_cold in both ranges it gave IIP3
+within 0.04 dB and P1dB within 0.03 dB of the 100 ns, 5 ps run.
 ``make test`` now runs the two configurations side by side.
 
 Results across corners
 ----------------------
 
-The CI run of commit d234bda on 2026-12-25 (.ci/run on a clean clone with an empty
+The CI run of commit 5c891aa on 2026-12-25 (.ci/run on a clean clone with an empty
 HOME) judged every row at every corner with the extracted sylmix_core and the bias,
 coupling, common-mode amplifier and bleed schematics. The datasheet's row table is
 written from it. Every row is met. The least margins are the following.
@@ -507,7 +524,7 @@ written from it. Every row is met. The least margins are the following.
      - Where
      - Limit
    * - gain_lp
-     - 10.96 dB
+     - 10.97 dB
      - fast_cold
      - at least 8 dB
    * - gain_lp_lo
@@ -527,7 +544,7 @@ written from it. Every row is met. The least margins are the following.
      - typical
      - at most 1.5 mW
    * - mismatch_gain_lp
-     - 11.28 dB
+     - 11.29 dB
      - slow_hot
      - at least 7 dB
    * - iip3_hl (model)
@@ -545,7 +562,7 @@ written from it. Every row is met. The least margins are the following.
 
 The aims for this work were LP gain of 10 dB or more and S11 of -10 dB or better
 at every corner on the extracted core, and power_lp at most 1.4 mW. LP gain is
-10.96 dB or more and power_lp 1.394 mW, so both are met. S11 misses its aim by
+10.97 dB or more and power_lp 1.394 mW, so both are met. S11 misses its aim by
 0.10 dB at slow_hot in LP (-9.90 dB, against -9.85 dB before the loop), where M1's
 gm/ID falls with temperature; the two ways to close it (a wider M1, or more
 current, which the power aim no longer allows) were tried before and rejected (see
@@ -554,11 +571,13 @@ current, which the power aim no longer allows) were tried before and rejected (s
 HL gain is lowest at the fast corners, where rsil is 14 % low, the HL load is
 halved as well and the loop is idle.
 
-The whole CI took 28.4 minutes of wall time (1706 s) on 8 cores. ``signoff run
-signoff/sylmix.toml`` spent 704 s on the 25 rows and 975 s on the seven faults,
-with ``signoff run signoff/sylmix_core.toml`` beside it. The faults that rerun the
-model at every corner (the follower sinks aimed at iip3_hl, and the LO bias fault)
-are the largest share, so they are the first place to look when the next rows land.
+The whole CI took 16.3 minutes of wall time (977 s) on 8 cores and 76 CPU-minutes
+(4,531 s of user time). ``signoff run signoff/sylmix.toml`` spent 432 s on the 25
+rows and 522 s on the seven faults, with ``signoff run signoff/sylmix_core.toml``
+beside it. The faults run side by side, one core each, so the longest sets their
+time: the LO bias fault, whose row reruns the model at ten corners and ranges, took
+518 s, and the follower sinks aimed at iip3_hl 273 s. They are the first place to
+look when the next rows land.
 
 Design failures
 ---------------
@@ -694,6 +713,18 @@ Run digests and the drawn core's date
   writes the time of writing into the GDS header and every ``make layout`` changed
   the digest. tools/layout_core.py now writes a fixed date, so the same script
   always writes the same bytes, and the sweeps were rerun.
+
+CI over 30 minutes
+  The CI run of commit 1992f17 (.ci/run on a clean clone with an empty HOME,
+  8 cores) took 1988 s, of which ``signoff run signoff/sylmix.toml`` spent 816 s
+  on the rows and 1138 s on the faults. A fault reruns its row at every corner,
+  one run after another on one core, and the LO bias fault, aimed at
+  model_gain_agreement, ran the model's ten runs that way, each with its front-end
+  two-tone at 100 ns and a 5 ps step, while the rows' conv and compress ran 150 ns. conv and compress now run 100 ns
+  and read 50 to 100 ns, and the front-end two-tone runs 75 ns with a 10 ps step
+  and reads 25 to 75 ns; the evidence that the figures hold is under "Simulation
+  time". The CI run of commit 5c891aa then took 977 s, 432 s on the rows and
+  522 s on the faults.
 
 Operating point table with the RF pad open
   tools/op_table.py leaves the rf port open to read the RF node's capacitance.
