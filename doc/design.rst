@@ -614,12 +614,12 @@ Mirror finger width
 
 Switch dummies on the common node
   The first drawn switch array ended in dummies with their gate and both sides on
-  com, which LVS drops. The extractor then gave one dummy's unshared side the
-  whole common node's junction (72.6 um2 and 735 um of perimeter) on top of each
-  finger's own share, and LP gain at slow_hot (M2 then at L = 0.25 um) fell from 10.96 dB (the schematic
-  with the loads split as drawn) to 9.58 dB; with those two dummy lines deleted
-  from the extracted netlist it was 10.51 dB. The dummies are now off devices,
-  gate and outer side on vss, and stand in the switch schematic as xdum.
+  com, which LVS drops. The extractor then gave one dummy's unshared side the whole
+  common node's junction (72.6 um2 and 735 um of perimeter) on top of each finger's
+  own share, and LP gain at slow_hot (M2 then at L = 0.25 um) fell from 10.96 dB
+  (the schematic with the loads split as drawn) to 9.58 dB; with those two dummy
+  lines deleted from the extracted netlist it was 10.51 dB. The dummies are now off
+  devices, gate and outer side on vss, and stand in the switch schematic as xdum.
 
 M2 in triode at the crossing of fast transistors with 1.08 V
   The first crossings run left M2 1.3 mV into triode in HL at ff, 1.08 V, 85 C,
@@ -715,16 +715,16 @@ Run digests and the drawn core's date
   always writes the same bytes, and the sweeps were rerun.
 
 CI over 30 minutes
-  The CI run of commit 1992f17 (.ci/run on a clean clone with an empty HOME,
-  8 cores) took 1988 s, of which ``signoff run signoff/sylmix.toml`` spent 816 s
-  on the rows and 1138 s on the faults. A fault reruns its row at every corner,
-  one run after another on one core, and the LO bias fault, aimed at
-  model_gain_agreement, ran the model's ten runs that way, each with its front-end
-  two-tone at 100 ns and a 5 ps step, while the rows' conv and compress ran 150 ns. conv and compress now run 100 ns
-  and read 50 to 100 ns, and the front-end two-tone runs 75 ns with a 10 ps step
-  and reads 25 to 75 ns; the evidence that the figures hold is under "Simulation
-  time". The CI run of commit 5c891aa then took 977 s, 432 s on the rows and
-  522 s on the faults.
+  The CI run of commit 1992f17 (.ci/run on a clean clone with an empty HOME, 8
+  cores) took 1988 s, of which ``signoff run signoff/sylmix.toml`` spent 816 s on
+  the rows and 1138 s on the faults. A fault reruns its row at every corner, one run
+  after another on one core, and the LO bias fault, aimed at model_gain_agreement,
+  ran the model's ten runs that way, each with its front-end two-tone at 100 ns and
+  a 5 ps step, while the rows' conv and compress ran 150 ns. conv and compress now
+  run 100 ns and read 50 to 100 ns, and the front-end two-tone runs 75 ns with a 10
+  ps step and reads 25 to 75 ns; the evidence that the figures hold is under
+  "Simulation time". The CI run of commit 5c891aa then took 977 s, 432 s on the rows
+  and 522 s on the faults.
 
 Operating point table with the RF pad open
   tools/op_table.py leaves the rf port open to read the RF node's capacitance.
