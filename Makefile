@@ -18,7 +18,7 @@ export PDK_ROOT ?= /opt/pdk
 # python3, get the venv's python3 and its packages too.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps gmid layout margins views typical table crossings bias_step cmfb mismatch_tail datasheet two_tone model_check unit test clean
+.PHONY: all deps gmid layout margins views typical table crossings bias_step cmfb off_state wake_reference mismatch_tail datasheet two_tone model_check unit test clean
 
 all: typical table
 
@@ -74,6 +74,22 @@ bias_step: layout
 # (at fast_cold the loads alone drop less than its target), outside CI
 cmfb: layout
 	signoff sim $(CONFIG) cmfb_loop cmfb_start --corner typical,slow_cold,slow_hot,fast_hot --at range_hl=0,1 --samples 0
+
+# the off state at every corner in both ranges: the off current, each string's current and the
+# IF outputs' level, outside CI. signoff sim holds off_current's typical limit at every corner
+# given and exits 1 at the fast ones, so the target fails only when a run printed no figures.
+off_state: layout
+	@mkdir -p build; \
+	signoff sim $(CONFIG) off --corner $(subst $(space),$(comma),$(CORNERS)) --at range_hl=0,1 --samples 0 \
+	    --out build/off_state > build/off_state.log 2>&1; cat build/off_state.log; \
+	test "$$(grep -c '^off .* off_current_ua=' build/off_state.log)" = $(words $(CORNERS) $(CORNERS))
+
+# the wake bench as in CI, and again with the RF and LO running from en's edge at the conv step
+# of 10 ps, outside CI
+wake_reference: layout
+	signoff sim $(CONFIG) wake --corner slow_cold,slow_hot --at range_hl=0,1 --samples 0 --out build/wake_reference/window
+	signoff sim $(CONFIG) wake --corner slow_cold,slow_hot --at range_hl=0,1 --at lo_from_start=1 --at wake_step=10p \
+	    --samples 0 --out build/wake_reference/from_start
 
 # LP gain over 200 mismatch samples with a seed of its own, one corner a run, outside CI
 mismatch_tail: deps layout

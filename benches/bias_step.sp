@@ -3,7 +3,7 @@ Sylmix bias settling: vb_sink and vb_cg after a step of the range pin, LP to HL 
 
 .param vdd=1.2
 
-xdut vdd 0 rf lo_p lo_n iref range_hl if_p if_n sylmix
+xdut vdd 0 rf lo_p lo_n iref range_hl vdd if_p if_n sylmix
 
 * supply and reference
 vdd vdd 0 {vdd}

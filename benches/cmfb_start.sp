@@ -3,7 +3,7 @@ Sylmix start-up from a supply ramp: the output common mode and its loop from a c
 
 .param vdd=1.2 range_hl=0
 
-xdut vdd 0 rf lo_p lo_n iref range_hl if_p if_n sylmix
+xdut vdd 0 rf lo_p lo_n iref range_hl vdd if_p if_n sylmix
 
 * supply and reference ramp together over 1 us, from every node at 0 V
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})

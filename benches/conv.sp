@@ -9,7 +9,7 @@ Sylmix conversion gain, offset and supply power
 .param lo_dbm=-9
 .param lo_emf={sqrt(0.8*pwr(10,lo_dbm/10))/2}
 
-xdut vdd 0 rf lo_p lo_n iref range_hl if_p if_n sylmix
+xdut vdd 0 rf lo_p lo_n iref range_hl vdd if_p if_n sylmix
 
 * supply and reference
 vdd vdd 0 {vdd}

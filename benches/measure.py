@@ -19,6 +19,7 @@ non-zero exit and no figure, so that a broken run can never read as a pass.
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -31,6 +32,9 @@ R_PORT = 50.0                   # the RF source resistance
 # and within 0.03 dB of gain over 25-75 ns; each window holds three IF periods.
 CONV_WINDOW = (50e-9, 100e-9)
 EARLY_WINDOW = (25e-9, 75e-9)
+# the wake bench's window, 2 us after en rises (t_wake in benches/wake.sp)
+WAKE_WINDOW = (2.0e-6, 2.05e-6)
+WAKE_BAND = 5e-3                # vb_cg within 5 mV of its static value
 
 
 class MeasureError(Exception):
@@ -140,6 +144,48 @@ def s11_figures(table):
     return out
 
 
+def settle_time(t, error, band):
+    """Time after which |error| stays inside band; the run must end well inside it."""
+    outside = np.nonzero(np.abs(error) >= band)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last >= len(t) - 1 or t[last] > t[0] + 0.8 * (t[-1] - t[0]):
+        raise MeasureError(f"still outside {band * 1e3:g} mV at {t[last]:g} s of a run to {t[-1]:g} s")
+    return float(t[last + 1])
+
+
+def wake_figures(static, bias, wake):
+    gain_static = conv_gain_db(static, -40.0, *CONV_WINDOW)
+    gain_wake = conv_gain_db(wake, -40.0, *WAKE_WINDOW)
+    t = column(wake, "time")
+    sel = window(t, *WAKE_WINDOW)
+    return {
+        "gain_static_db": gain_static,
+        "gain_wake_db": gain_wake,
+        "gain_change_db": gain_wake - gain_static,
+        "vb_cg_error_mv": 1e3 * float(np.mean(column(wake, "cg_error")[sel])),
+        "rfn_error_mv": 1e3 * float(np.mean(column(wake, "rfn_error")[sel])),
+        "wake_time_us": 1e6 * settle_time(column(bias, "time"), column(bias, "cg_error"), WAKE_BAND),
+    }
+
+
+def off_figures(log):
+    """The rest of the off current, once the pin and the strings are taken out, from the deck's log."""
+    # A failed operating point turns silently into a transient one, whose leakage-held nodes
+    # have not settled, so such a run gives no figure.
+    if re.search(r"transient op", log, re.I):
+        raise MeasureError("the off state's operating point fell back to a transient one")
+    values = {}
+    for name in ("off_current_ua", "iref_pin_ua", "sense_string_ua", "reference_string_ua"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"'{name}' printed {len(found)} times in the log, once expected")
+        values[name] = float(found[0])
+    rest = values.pop("off_current_ua") - sum(values.values())
+    return {"rest_off_ua": rest}
+
+
 def emit(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -149,8 +195,8 @@ def emit(figures):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("conv", "compress", "s11"):
-        print("usage: measure.py conv|compress|s11", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("conv", "compress", "s11", "wake", "off"):
+        print("usage: measure.py conv|compress|s11|wake|off", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -164,6 +210,15 @@ def main(argv):
             low = conv_gain_db(load_table(os.path.join(folder, "compress_m40.dat")), -40.0, *CONV_WINDOW)
             high = conv_gain_db(load_table(os.path.join(folder, "compress_m26.dat")), -26.0, *CONV_WINDOW)
             emit({"gain_m40_db": low, "gain_m26_db": high, "gain_change_db": high - low})
+        elif bench == "off":
+            path = os.path.join(folder, "run.log")
+            if not os.path.isfile(path):
+                raise MeasureError(f"{path}: no log (did the simulation run?)")
+            with open(path, errors="replace") as handle:
+                emit(off_figures(handle.read()))
+        elif bench == "wake":
+            tables = [load_table(os.path.join(folder, f"{name}.dat")) for name in ("wake_static", "wake_bias", "wake")]
+            emit(wake_figures(*tables))
         else:
             emit(s11_figures(load_table(os.path.join(folder, "s11.dat"))))
     except MeasureError as err:

@@ -169,6 +169,7 @@ def role(nets, model):
 
 SUPPLY = """
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 iref vdd iref 20u
 vrange range_src 0 {range_hl*vdd}
 rrange range_src range_hl 1k
@@ -295,7 +296,7 @@ def wrdata(name, vectors):
 
 # ---------------------------------------------------------------- blocks
 
-NODES = ("out_p", "out_n", "if_p", "if_n", "rfn", "xcore.com", "vb_lo", "vb_cg", "vb_sink", "iref", "vb_bleed")
+NODES = ("out_p", "out_n", "if_p", "if_n", "rfn", "xcore.com", "vb_lo", "vb_cg", "vb_sink", "vb_ref", "vb_bleed")
 
 
 def operating_point(env, folder, bleeds):
@@ -536,7 +537,7 @@ def mismatch(env, folder, point, devices, bleeds):
         return sizes.pop()
 
     lines = [f"vcom com 0 {point['com']:.6g}", f"vout out 0 {point['out_p']:.6g}", f"vgate gate 0 {point['vb_lo']:.6g}",
-             f"vif ifn 0 {point['if_p']:.6g}", f"vbuf buf 0 {point['iref']:.6g}", "vdd vdd 0 {vdd}",
+             f"vif ifn 0 {point['if_p']:.6g}", f"vbuf buf 0 {point['vb_ref']:.6g}", "vdd vdd 0 {vdd}",
              f"vbgate bleed_gate 0 {point['vb_bleed']:.6g}", "vr rtop 0 1"]
     parts = {"switch": ("out", "gate", "com"), "follower": ("vdd", "out", "ifn"), "sink": ("ifn", "buf", "0")}
     for part, (drain, gate, source) in parts.items():

@@ -10,8 +10,8 @@ Sylmix range pin and headroom: both ranges side by side, LO at rest and steered
 * the deck reads a value only up to its first space.
 .param lo_emf={sqrt(0.8*pwr(10,lo_dbm/10))/2}
 
-xlp vdd 0 rf_lp lo_p_lp lo_n_lp iref_lp rng_lp if_p_lp if_n_lp sylmix
-xhl vdd 0 rf_hl lo_p_hl lo_n_hl iref_hl rng_hl if_p_hl if_n_hl sylmix
+xlp vdd 0 rf_lp lo_p_lp lo_n_lp iref_lp rng_lp vdd if_p_lp if_n_lp sylmix
+xhl vdd 0 rf_hl lo_p_hl lo_n_hl iref_hl rng_hl vdd if_p_hl if_n_hl sylmix
 
 vdd vdd 0 {vdd}
 iref_lp vdd iref_lp 20u
@@ -130,7 +130,7 @@ let node_ifp_lp = v(if_p_lp)
 alter vo_ifp_lp dc = $&node_ifp_lp
 let node_ifn_lp = v(if_n_lp)
 alter vo_ifn_lp dc = $&node_ifn_lp
-let node_buf_lp = v(iref_lp)
+let node_buf_lp = v(xlp.vb_ref)
 alter vo_buf_lp dc = $&node_buf_lp
 let node_lo_lp = v(xlp.vb_lo)
 alter vo_lo_lp dc = $&node_lo_lp
@@ -154,7 +154,7 @@ let node_ifp_hl = v(if_p_hl)
 alter vo_ifp_hl dc = $&node_ifp_hl
 let node_ifn_hl = v(if_n_hl)
 alter vo_ifn_hl dc = $&node_ifn_hl
-let node_buf_hl = v(iref_hl)
+let node_buf_hl = v(xhl.vb_ref)
 alter vo_buf_hl dc = $&node_buf_hl
 let node_lo_hl = v(xhl.vb_lo)
 alter vo_lo_hl dc = $&node_lo_hl

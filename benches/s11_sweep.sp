@@ -8,7 +8,7 @@ Sylmix RF input match from 2.30 to 2.60 GHz: RF tones with the LO running, and .
 * upper = 1 runs the tones above the LO, upper = 0 those below it
 .param upper=1
 
-xdut vdd 0 rf lo_p lo_n iref range_hl if_p if_n sylmix
+xdut vdd 0 rf lo_p lo_n iref range_hl vdd if_p if_n sylmix
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -7,7 +7,7 @@ Sylmix two-tone intermodulation: RF tones at 2.44 and 2.46 GHz with the LO runni
 .param rf_emf={2*sqrt(2*50*1e-3*pwr(10, ptone_dbm/10))}
 .param lo_emf=0.1585
 
-xdut vdd 0 rf lo_p lo_n iref range_hl if_p if_n sylmix
+xdut vdd 0 rf lo_p lo_n iref range_hl vdd if_p if_n sylmix
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -1,6 +1,19 @@
-* sylmix_bias: iref mirrors, vb_cg and vb_lo leg, vb_sink replica, range decode
+* sylmix_bias: iref mirrors, vb_cg and vb_lo leg, vb_sink replica, range and power-down decode
 
-.subckt sylmix_bias vdd vss iref range_hl range_b vb_cg vb_lo vb_sink
+.subckt sylmix_bias vdd vss iref en range_hl range_b vb_ref vb_cg vb_lo vb_sink
+* power-down decode
+xen_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xen_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* iref cut
+* Series NMOS between the pin and the diode, 38 mV at 22 uA at slow_cold. With en low the
+* source's compliance takes the pin to vdd and this switch carries only its leakage (0.6 nA
+* at typical, 37 nA at fast_hot), which a longer channel would raise, because its Vth is lower.
+xsw_ref iref en vb_ref vss sg13_lv_nmos w=10u l=0.13u ng=1
+* off state: the diode's gate to vss and the PMOS mirror's gates to vdd, so every leg stops
+xpd_ref vb_ref en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpu_pd pd en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
 * range decode
 * minimum length, PMOS twice as wide for a centred trip point
 xinv_n range_b range_hl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -8,9 +21,9 @@ xinv_p range_b range_hl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * iref diode and its copy
 * also the gate of the buffer sinks (vb_buf); gm/ID near 10 at 20 uA
-xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmref vb_ref vb_ref vss vss sg13_lv_nmos w=4u l=1u ng=1
 * the same size as xmref, because a half-width copy ran about 14 % low at slow_cold
-xmn_p pd iref vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmn_p pd vb_ref vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * PMOS mirror
 * Every finger in this mirror must stay 27u wide. The lv_pmos model changes its current

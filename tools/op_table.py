@@ -136,7 +136,7 @@ def deck(corner, vdd, range_hl, devices, across):
 {chr(10).join(header)}
 .include sylmix.spice
 .param vdd={vdd} range_hl={range_hl}
-xdut vdd 0 rf lo_p lo_n iref range_hl if_p if_n {' '.join(PROBES)} sylmix
+xdut vdd 0 rf lo_p lo_n iref range_hl vdd if_p if_n {' '.join(PROBES)} sylmix
 vdd vdd 0 {{vdd}}
 iref vdd iref 20u
 vrange range_src 0 {{range_hl*vdd}}

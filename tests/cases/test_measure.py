@@ -15,8 +15,8 @@ import measure  # noqa: E402
 STEP = 5e-12
 
 
-def write_table(path, columns, stop=100e-9, step=STEP):
-    t = np.arange(0.0, stop + step / 2, step)
+def write_table(path, columns, stop=100e-9, step=STEP, start=0.0):
+    t = np.arange(start, stop + step / 2, step)
     names = ["time"] + list(columns)
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -146,7 +146,7 @@ def test_window_of_broken_periods_fails():
 
 def test_command_fails_without_its_table(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    for bench in ("conv", "compress", "s11"):
+    for bench in ("conv", "compress", "s11", "wake", "off"):
         run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench],
                              env=env, capture_output=True, text=True)
         assert run.returncode != 0
@@ -173,3 +173,77 @@ def test_compression_sign(tmp_path):
                          env=env, capture_output=True, text=True, check=True)
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(figures["gain_change_db"]) == pytest.approx(-0.5, abs=0.01)
+
+
+def wake_tables(tmp_path, static_amp, wake_amp, cg_error=-0.02, tau=0.7e-6):
+    static = write_table(tmp_path / "wake_static.dat", conv_columns(static_amp))
+    columns = conv_columns(wake_amp)
+    wake_columns = {"v(if_p)": columns["v(if_p)"], "v(if_n)": columns["v(if_n)"],
+                    "cg_error": lambda t: cg_error + 0 * t, "rfn_error": lambda t: cg_error / 2 + 0 * t}
+    wake = write_table(tmp_path / "wake.dat", wake_columns, start=1.95e-6, stop=2.05e-6)
+    bias = write_table(tmp_path / "wake_bias.dat", {"cg_error": lambda t: -0.8 * np.exp(-t / tau)},
+                       stop=8e-6, step=1e-9)
+    return [measure.load_table(path) for path in (static, bias, wake)]
+
+
+@pytest.mark.parametrize("change_db", [-0.3, 0.2])
+def test_wake_gain_change_and_its_sign(tmp_path, change_db):
+    amp = 3.0 * measure.rf_emf(-40.0) / 2
+    figures = measure.wake_figures(*wake_tables(tmp_path, amp, amp * 10 ** (change_db / 20)))
+    assert figures["gain_static_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+    assert figures["gain_change_db"] == pytest.approx(change_db, abs=0.01)
+    assert figures["vb_cg_error_mv"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["rfn_error_mv"] == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_wake_time_of_an_exponential(tmp_path):
+    # 0.8 V of error with 0.7 us comes within 5 mV after 0.7 us x ln(160)
+    amp = measure.rf_emf(-40.0)
+    figures = measure.wake_figures(*wake_tables(tmp_path, amp, amp))
+    assert figures["wake_time_us"] == pytest.approx(0.7 * math.log(160), abs=2e-3)
+
+
+def test_wake_time_takes_the_last_exit_from_the_band():
+    t = np.arange(0, 8e-6, 1e-9)
+    error = np.where(t < 1e-6, -0.8, 0.0) + np.where((t > 2e-6) & (t < 3e-6), 0.01, 0.0)
+    assert measure.settle_time(t, error, measure.WAKE_BAND) == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_wake_time_fails_when_the_run_ends_outside_the_band():
+    t = np.arange(0, 8e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, -0.8 * np.exp(-t / 3e-6), measure.WAKE_BAND)
+
+
+def test_wake_window_outside_the_run_fails(tmp_path):
+    amp = measure.rf_emf(-40.0)
+    static, bias, wake = wake_tables(tmp_path, amp, amp)
+    late = wake["time"] >= 2.01e-6            # a run that starts after the window does
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(static, bias, {name: column[late] for name, column in wake.items()})
+
+
+OFF_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+off_current_ua = 0.0491
+iref_pin_ua = 0.0006
+sense_string_ua = 0.0002
+reference_string_ua = 0.0001
+"""
+
+
+def test_off_rest_of_the_current():
+    assert measure.off_figures(OFF_LOG)["rest_off_ua"] == pytest.approx(0.0482, abs=1e-9)
+
+
+def test_off_fails_on_a_transient_operating_point():
+    log = OFF_LOG.replace("Note: Dynamic gmin stepping completed", "Note: Transient op started")
+    with pytest.raises(measure.MeasureError):
+        measure.off_figures(log)
+
+
+@pytest.mark.parametrize("name", ["off_current_ua", "sense_string_ua"])
+def test_off_fails_without_a_figure(name):
+    log = "\n".join(line for line in OFF_LOG.splitlines() if not line.startswith(name))
+    with pytest.raises(measure.MeasureError):
+        measure.off_figures(log)
