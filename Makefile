@@ -85,11 +85,20 @@ off_state: layout
 	test "$$(grep -c '^off .* off_current_ua=' build/off_state.log)" = $(words $(CORNERS) $(CORNERS))
 
 # the wake bench as in CI, and again with the RF and LO running from en's edge at the conv step
-# of 10 ps, outside CI
+# of 10 ps, outside CI. The second kind runs about 15 CPU-minutes, so its four runs go side by side.
+WAKE_POINTS := slow_cold/0 slow_cold/1 slow_hot/0 slow_hot/1
 wake_reference: layout
-	signoff sim $(CONFIG) wake --corner slow_cold,slow_hot --at range_hl=0,1 --samples 0 --out build/wake_reference/window
-	signoff sim $(CONFIG) wake --corner slow_cold,slow_hot --at range_hl=0,1 --at lo_from_start=1 --at wake_step=10p \
-	    --samples 0 --out build/wake_reference/from_start
+	@status=0; pids=""; for point in $(WAKE_POINTS); do \
+	    corner=$${point%/*}; range=$${point#*/}; \
+	    for kind in window from_start; do \
+	        extra=""; [ $$kind = from_start ] && extra="--at lo_from_start=1 --at wake_step=10p"; \
+	        signoff sim $(CONFIG) wake --corner $$corner --at range_hl=$$range $$extra --samples 0 \
+	            --out build/wake_reference/$$kind/$$corner/$$range > build/wake_reference.$$kind.$$corner.$$range.log 2>&1 & \
+	        pids="$$pids $$!"; \
+	    done; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h '^wake ' build/wake_reference.*.log; exit $$status
 
 # LP gain over 200 mismatch samples with a seed of its own, one corner a run, outside CI
 mismatch_tail: deps layout

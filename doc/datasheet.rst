@@ -43,15 +43,21 @@ Ports
      - differential LO, 2.38 GHz, -9 dBm (-12 to -6 dBm) from two 50 ohm sources
    * - iref
      - input
-     - about 0.4 V
-     - 20 uA (18 to 22 uA) from vdd into a diode-connected NMOS
+     - 0.34 to 0.51 V by corner, 0.41 V at typical
+     - 20 uA (18 to 22 uA) from vdd into a diode-connected NMOS through a series
+       switch; rises to the source's compliance with en low
    * - range_hl
      - input
      - CMOS, vdd or vss
      - 0 selects LP, 1 selects HL; static
+   * - en
+     - input
+     - CMOS, vdd or vss
+     - 1 turns the IP on, 0 turns it off (see "Power-down")
    * - if_p, if_n
      - output
-     - 0.45 to 0.80 V common mode, by corner (row if_common_mode)
+     - 0.45 to 0.80 V common mode, by corner (row if_common_mode); 0.97 to
+       1.21 V, undriven, with en low
      - 60 MHz into 2 kohm and 0.5 pF differential
 
 Operating conditions
@@ -195,6 +201,79 @@ LO range that the rows hold, 2.7 dB and 4.1 dB.
 The match is set by M1's gm and is flat across the band. With the LO running, the
 switches' common node moves at twice the LO, which costs about 0.5 dB of return
 loss in LP against the .ac figure at rest.
+
+Power-down
+----------
+
+With en low the iref pin is cut inside the IP, every bias leg, the common-mode
+loop and the follower sinks stop, and the IF outputs are left undriven at the
+followers' leakage level. The off current is the supply current with the current
+into the iref pin, fed from a PMOS mirror output on vdd (``make off_state`` on
+commit 1b4ce09, schematic bias and loop, extracted core). It is at most 1 uA at
+typical (row off_current).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Off current, LP
+     - Off current, HL
+     - IF outputs with en low
+   * - typical
+     - 0.049 uA
+     - 0.051 uA
+     - 1.09 V
+   * - slow_cold
+     - 0.5 nA
+     - 0.6 nA
+     - 0.97 V
+   * - slow_hot
+     - 0.137 uA
+     - 0.137 uA
+     - 0.98 V
+   * - fast_cold
+     - 0.017 uA
+     - 0.021 uA
+     - 1.21 V
+   * - fast_hot
+     - 1.69 uA
+     - 1.72 uA
+     - 1.21 V
+
+The IP needs no start-up sequence: en may rise with the supply up and the LO
+running. Its wake time is the time from en's rising edge for vb_cg, which sets the
+transconductor's bias, to come within 5 mV of its static value from a long off
+time. The gain settles sooner: 2 us after en rises it is within 0.5 dB of its
+static value at slow_cold and slow_hot in both ranges (rows wake_gain_lp and
+wake_gain_hl), and within 0.16 dB in the runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake time
+     - Gain 2 us after en rises, less the static gain, LP / HL
+   * - typical
+     - 3.11 us
+     - +0.08 dB / -
+   * - slow_cold
+     - 3.33 us
+     - +0.08 dB / +0.02 dB
+   * - slow_hot
+     - 3.67 us
+     - +0.16 dB / +0.07 dB
+   * - fast_cold
+     - 2.42 us
+     - +0.02 dB / -
+   * - fast_hot
+     - 2.60 us
+     - +0.04 dB / -
+
+The slow corners come from ``make wake_reference`` and the others from ``signoff sim
+signoff/sylmix.toml wake --at range_hl=0`` at each corner, both on the circuits and
+benches of commit 1b4ce09 with the extracted core. A dash marks a range not run
+there. The wake time is the same in both ranges, because the range pin does not
+touch the vb_cg leg.
 
 Supply power
 ------------

@@ -437,6 +437,212 @@ common mode of 0.459 to 0.703 V. LP power is 1.54 mW at slow_hot_hv, where the
 supply is 1.32 V. The specification sets power at 1.2 V and typical only, so the
 figure is for information, but it does make the target exit non-zero.
 
+Power-down (review R13, R14, R15)
+---------------------------------
+
+The en pin turns the IP off for the idle slots of a duty-cycled receiver. It
+reaches sylmix_bias, where an inverter makes en_b, and the common-mode amplifier.
+With en low the following happens:
+
+- xsw_ref, a 10/0.13 um NMOS in series between the iref pin and the iref diode,
+  opens. The reference that feeds the pin rises to vdd at its compliance, and the
+  pin carries only the switch's leakage.
+- xpd_ref pulls the diode's gate (vb_ref) to vss, so every NMOS mirror stops: the
+  copy into the PMOS mirror, the follower sinks and the amplifier's tail. xpu_pd
+  pulls the PMOS mirror's gates to vdd, so the vb_cg, vb_lo and vb_sink legs stop
+  and the bias nodes discharge.
+- The footers xfoot_s and xfoot_r, 4/0.13 um NMOS at the vss ends of the sense and
+  reference strings, open. Without them the strings would go on drawing about
+  9 uA, because the loads pull out_p and out_n to vdd once the core stops.
+- xpu_bleed holds vb_bleed at vdd, so the bleeds are off and the loop starts from
+  there when en rises.
+
+An ungated leg would cost nothing here, because every leg hangs from the cut
+diode (R15). The strings are the only paths from the loads to vss once the
+switches are off, which is also why the bleeds can't conduct.
+
+With en high the series switch drops 38 mV at 22 uA at slow_cold, so the iref pin
+sits that much above the diode: 0.34 to 0.51 V over the corners and the 18 to
+22 uA range, 0.41 V at typical. The footers are 160 to 220 ohm. Against footers a
+thousand times wider they move the loop's target by 0.09 to 0.21 mV (an .op at
+slow_cold, typical, slow_hot and fast_hot in both ranges). conv, s11, ranges,
+cmfb_loop and cmfb_start at typical, and ranges and the loop benches at slow_cold
+and fast_hot, gave the figures of the CI run of commit 5c891aa to the digits they
+print, LP gain at typical 11.779 dB and LP power 1.3945 mW among them.
+
+benches/off.sp solves the off state. It feeds iref from a PMOS mirror output on
+vdd, 10/2 um, whose diode sits on a bench supply of its own, so that the pin
+rises to vdd as a chip's reference would, and the supply current then holds the
+pin current. Its post (measure.py off) refuses a run whose operating point fell
+back to a transient one, since leakage-held nodes would not have settled there.
+``make off_state`` on commit 1b4ce09 gave the following, and the row off_current
+(at most 1 uA, typical) holds it in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Off current, LP / HL (uA)
+     - iref pin (nA)
+     - Each string (nA)
+     - IF outputs (V)
+   * - typical
+     - 0.049 / 0.051
+     - 0.63
+     - 0.16
+     - 1.09
+   * - slow_cold
+     - 0.0005 / 0.0006
+     - 0.001
+     - 0.0001
+     - 0.97
+   * - slow_hot
+     - 0.137 / 0.137
+     - 0.76
+     - 0.20
+     - 0.98
+   * - fast_cold
+     - 0.017 / 0.021
+     - 0.16
+     - 0.03
+     - 1.21
+   * - fast_hot
+     - 1.69 / 1.72
+     - 37
+     - 10.5
+     - 1.21
+
+At fast_hot most of the 1.7 uA is subthreshold leakage of the follower sinks,
+0.57 uA each with the outputs near vdd, and 0.30 uA goes down the M1 and M2 stack
+(an .op of the schematic core at fast_hot with en low). The follower sinks are
+long-channel devices, whose threshold is lower. The IF outputs are not driven when
+the IP is off. The loads pull the followers' gates to vdd, and each output settles
+where its follower's subthreshold current meets its sink's leakage. A pull-down on
+the outputs would instead turn the followers hard on, about 0.5 mA with their gates
+at vdd, so the next stage must accept 0.97 to 1.21 V on the IF pins, or be off
+too, while the mixer is off.
+
+tests/faults/sense_footer_on_vdd.patch puts the sense string's footer gate on vdd.
+With en low that string then draws 5.11 uA at typical, and off_current reads
+5.15 uA (LP) and 5.16 uA (HL) against its 1 uA.
+
+Wake-up (review R11, R17, R18)
+------------------------------
+
+benches/wake.sp raises en through 1 kohm at t = 0 from the off state's operating
+point, which is where every node sits after a long off time, with the bias nodes
+discharged and the loads at vdd. The deck runs three transients:
+
+1. the static reference, en high from the start, as conv (100 ns at a 10 ps step,
+   read over 50 to 100 ns);
+2. the bias alone, en rising with no RF or LO for 8 us, from which the wake time
+   is the last time that vb_cg is 5 mV or more from its static value;
+3. the wake run, en rising and the RF and LO started 50 ns before the window at
+   2.00 to 2.05 us.
+
+gain_change_db is the window's gain less the static gain, and the rows
+wake_gain_lp and wake_gain_hl hold it within 0.5 dB at slow_cold and slow_hot. The
+bench also prints vb_cg's and the RF node's mean error over the window.
+
+``make wake_reference`` on the circuits and benches of commit 1b4ce09 (the CI form of
+the bench, extracted core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Static gain
+     - Window less static
+     - vb_cg at the window
+     - RF node at the window
+     - Wake time
+   * - slow_cold, LP
+     - 12.07 dB
+     - +0.08 dB
+     - -39.3 mV
+     - -32.9 mV
+     - 3.33 us
+   * - slow_cold, HL
+     - 8.64 dB
+     - +0.02 dB
+     - -39.6 mV
+     - -33.6 mV
+     - 3.33 us
+   * - slow_hot, LP
+     - 11.69 dB
+     - +0.16 dB
+     - -54.4 mV
+     - -46.1 mV
+     - 3.67 us
+   * - slow_hot, HL
+     - 8.67 dB
+     - +0.07 dB
+     - -54.5 mV
+     - -46.7 mV
+     - 3.67 us
+
+vb_cg comes up as one exponential from the first hundred nanoseconds on. In the
+bias-alone run at slow_hot in LP it is 449 mV short at 0.5 us, 231 mV at 1 us,
+57 mV at 2 us and 13 mV at 3 us, a time constant of 0.7 us. The 11 uA leg that
+feeds vb_lo and vb_cg charges about 14 pF: the 2 pF vb_lo bypass, the two 4 pF
+LO coupling capacitors through their bias resistors and the 4 pF vb_cg bypass.
+The replica below vb_cg is degenerated by the 31.5 kohm that sets the RF node,
+so it conducts about 28 uS, and by hand the loop's time constant is 0.5 us. The
+wake time is therefore 3.3 us at slow_cold and 3.7 us at slow_hot, against the
+aim of 1 us, which is not met. A charge path can't reach the aim. Extra current
+while vb_cg is low shortens only the first part, and it has to stop before vb_cg
+arrives. With 80 % of the replica's current flowing, vb_cg is still about 80 mV
+low, mostly in the I*R part, and from there it takes about 1.9 us at 0.7 us to
+come within 5 mV. Getting to 1 us needs a replica loop with more gain, for
+instance an amplifier that holds the drop across the 31.5 kohm, which is a change
+of the bias with its own stability row. The gain does not wait for vb_cg. At
+2 us it is within 0.16 dB of the static gain at both slow corners in both
+ranges, slightly above it.
+
+In HL the RF node follows vb_cg down, as review R18 expected. At slow_hot it sits
+46.7 mV low at the window, 0.206 V against 0.253 V static. M2's VDSsat there is
+0.192 V (operating point table), so M2 keeps about 14 mV at the window against
+61 mV static, and HL's gain holds.
+
+Before the signals start, nothing in the circuit needs a short step, so the wake
+run leaves the step to the truncation error throughout (a largest step of 1 ns).
+At ngspice's default trtol of 7 that gained 0.055 dB on conv's 100 ns at slow_hot
+in HL against the 10 ps step, and 0.09 dB on the wake window there. At trtol=1
+the same conv run came within 0.001 dB, so the wake run uses trtol=1. ``make
+wake_reference`` runs the bench as CI does and again with the RF and LO running
+from en's edge at a 10 ps step throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Window gain, RF and LO from 1.95 us, free step
+     - RF and LO from en's edge, 10 ps step
+     - Difference
+   * - slow_cold, LP
+     - 12.146 dB
+     - 12.153 dB
+     - -0.007 dB
+   * - slow_cold, HL
+     - 8.668 dB
+     - 8.654 dB
+     - +0.013 dB
+   * - slow_hot, LP
+     - 11.846 dB
+     - 11.842 dB
+     - +0.004 dB
+   * - slow_hot, HL
+     - 8.736 dB
+     - 8.772 dB
+     - -0.036 dB
+
+Both kinds use trtol=1 in the wake run. The window agrees within 0.036 dB, inside
+the 0.05 dB asked of a shortened run. An earlier run from en's edge at slow_hot in
+HL at the 10 ps step and the default trtol gave 8.731 dB, so the two reference
+runs differ from each other by 0.04 dB. One run from en's edge costs about 11
+CPU-minutes on the extracted core (the four took 48 CPU-minutes with the four of
+the CI form), the CI form 79 CPU-seconds (below).
+
 Simulation time (review R2)
 ---------------------------
 
@@ -731,3 +937,23 @@ Operating point table with the RF pad open
   With no DC path on the pad side the .op failed and ngspice fell back to a
   transient operating point without saying so. 1 Gohm from the pad to ground
   gives it a DC path, and every figure stayed the same to three decimals.
+
+Wake run at the default truncation tolerance
+  The first wake run left the step to ngspice's truncation error at its default
+  trtol of 7 once the RF and LO had started. Its window read 0.09 dB more gain at
+  slow_hot in LP than the run at trtol=1, and conv's 100 ns with the free step read
+  0.055 dB more than with the 10 ps step. The wake run now sets trtol=1, which puts
+  conv's free-step gain within 0.001 dB of the 10 ps run.
+
+An option set before a reset
+  The wake deck first set ``option trtol=1`` before the ``reset`` that applies the
+  wake run's parameters. The reset drops options set by command, so the window
+  gave the default-trtol figures to the last digit. The option now follows the
+  reset.
+
+A planted slip that took its probe with it
+  The power-down fault was first written to delete the sense string's footer. The
+  off bench reads each string's current from its footer, so the patched run would
+  stop on a probe of a missing device, which is no catch. It was changed before it
+  ran: the fault now ties that footer's gate to vdd, which keeps the device and
+  draws 5.1 uA with en low.

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed by hand calculation before any design work, and a second
 reading of the plan added one case. The landed circuit was reviewed again (D1 to
-D6), and so was the plan for the work after it (R9 to R13). Each finding below is
+D6), and so was the plan for the work after it (R9 to R13). The common-mode loop
+was reviewed once it landed (E1 to E3), and the plan for the power-down and the
+macro once more (R14 to R18). Each finding below is
 kept with the check that now covers it. A finding marked for a later part is
 built with that part.
 
@@ -215,8 +217,12 @@ built with that part.
      - A wake-up row at 1 us fails with today's bias, whose 10 uA leg needs about
        0.93 us for its coupling and bypass charge alone.
      - high
-     - For a later part (power-down): the wake row at 2 us, with 1 us as an aim.
-     - Not covered yet.
+     - The wake rows are at 2 us from the off state, at slow_cold and slow_hot, and
+       1 us is an aim. The aim is not met: vb_cg settles with the replica loop's
+       0.7 us time constant, which a charge path can't shorten (design notes,
+       "Wake-up").
+     - rows wake_gain_lp and wake_gain_hl (benches/wake.sp), and the wake time
+       (wake.wake_time_us) in the datasheet.
    * - R12
      - The CI budget breaks once the robust bias, the macro and the quadrature
        variant land.
@@ -230,5 +236,67 @@ built with that part.
      - An off-current row with the bench's iref source included can't pass, and
        a pull-down on the IF outputs turns a follower on when the core is off.
      - medium
-     - For a later part (power-down).
+     - off_current is the IP's supply current with its iref pin current, from a
+       PMOS mirror on vdd whose diode sits on a bench supply of its own. The IF
+       outputs stay undriven at the followers' leakage level, which the datasheet
+       gives by corner.
+     - row off_current (benches/off.sp); ``make off_state`` for every corner.
+   * - E1
+     - CI had little margin: 23.1 minutes on one machine, because the model-row
+       fault reran the model's ten runs one after another behind the rows.
+     - high
+     - The model bench's transients were timed block by block and shortened
+       where their figures settle, with the evidence beside each constant. No
+       fault, row, corner or sample was dropped.
+     - CPU-seconds of one conv, model and wake run and the CI wall time in the
+       design notes ("Simulation time").
+   * - E2
+     - The bleeds cost noise: the DSB estimate rose from 10.67 to 12.00 dB at
+       typical when the loop came in.
+     - medium
+     - For a later part (the loop's cells drawn).
      - Not covered yet.
+   * - E3
+     - The datasheet gives no LO leakage at the IF outputs or the rf port.
+     - low
+     - For a later part.
+     - Not covered yet.
+   * - R14
+     - With en low the loop's sense and reference strings keep conducting, 9.25 uA
+       at typical, because the loads pull out_p and out_n to vdd.
+     - high
+     - NMOS footers at the vss ends of both strings, switched by en. At 160 to
+       220 ohm they move the loop's target by 0.2 mV or less.
+     - row off_current, which prints each string's current; ``make off_state``.
+   * - R15
+     - An ungated bias leg can't fail the off-current row, because every leg hangs
+       from the cut iref diode.
+     - medium
+     - The planted fault is a slip that conducts with en low: the sense string's
+       footer gated by vdd (5.1 uA at typical).
+     - tests/faults/sense_footer_on_vdd.patch fails off_current.
+   * - R16
+     - C_rf drawn as one plate breaks the kit's MIM.g rule (5625 um2 a device).
+     - medium
+     - For a later part (the coupling drawn): two 5 pF plates, each its own
+       instance.
+     - Not covered yet.
+   * - R17
+     - The wake run at the LO's 10 ps step throughout costs about 460 CPU-seconds
+       extracted and can't be split.
+     - medium
+     - The RF and LO start 50 ns before the window and the step is left to the
+       truncation error (trtol=1) before and during it. ``make wake_reference``
+       compares the window's gain with a run whose RF and LO start with en, at a
+       10 ps step throughout.
+     - the CPU-seconds of one wake run in the design notes; ``make
+       wake_reference``.
+   * - R18
+     - The wake row passes while the bias still settles: vb_cg is 60 mV low at
+       2 us at slow_hot, and in HL the RF node follows it.
+     - low
+     - The wake bench prints vb_cg's and the RF node's error over the window
+       beside the gain, in both ranges at both slow corners, and the datasheet's
+       wake time is vb_cg's settling to 5 mV.
+     - wake.vb_cg_error_mv, wake.rfn_error_mv and wake.wake_time_us in the runs
+       of wake_gain_lp and wake_gain_hl.

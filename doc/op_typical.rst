@@ -5,15 +5,20 @@ Device           W/L/ng (um) LP ID (uA) LP gm/ID LP VDS LP VDSsat HL ID (uA) HL 
 ================ =========== ========== ======== ====== ========= ========== ======== ====== =========
 xcore.xcg.xm1    200/0.13/16 676.9      18.1     0.206  0.141     1334.1     15.1     0.210  0.154    
 xcore.xcg.xm2    96/0.2/16   676.9      14.2     0.286  0.151     1334.1     11.1     0.249  0.177    
-xcore.xsw.xm3    160/0.25/16 338.4      19.7     0.478  0.124     667.1      16.0     0.509  0.134    
-xcore.xsw.xm4    160/0.25/16 338.4      19.7     0.478  0.124     667.1      16.0     0.509  0.134    
+xcore.xsw.xm3    160/0.25/16 338.4      19.7     0.479  0.124     667.1      16.0     0.509  0.134    
+xcore.xsw.xm4    160/0.25/16 338.4      19.7     0.479  0.124     667.1      16.0     0.509  0.134    
 xcore.xsw.xdum   20/0.25/2   0.0        off      0.492  0.114     0.0        off      0.458  0.114    
-xcore.xld.xsw_p  20/0.13/2   0.0        off      0.230  0.122     230.5      1.0      0.024  0.603    
-xcore.xld.xsw_n  20/0.13/2   0.0        off      0.230  0.122     230.5      1.0      0.024  0.603    
-xcore.xbuf.xmf_p 120/0.5/12  184.7      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
-xcore.xbuf.xmf_n 120/0.5/12  184.7      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
-xcore.xbuf.xms_p 30/1/4      184.7      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
-xcore.xbuf.xms_n 30/1/4      184.7      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
+xcore.xld.xsw_p  20/0.13/2   0.0        off      0.230  0.122     230.3      1.0      0.024  0.603    
+xcore.xld.xsw_n  20/0.13/2   0.0        off      0.230  0.122     230.3      1.0      0.024  0.603    
+xcore.xbuf.xmf_p 120/0.5/12  184.8      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
+xcore.xbuf.xmf_n 120/0.5/12  184.8      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
+xcore.xbuf.xms_p 30/1/4      184.8      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
+xcore.xbuf.xms_n 30/1/4      184.8      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
+xbias.xen_n      1/0.13/1    0.0        off      0.000  0.504     0.0        off      0.000  0.504    
+xbias.xen_p      2/0.13/1    0.0        off      1.200  0.124     0.0        off      1.200  0.124    
+xbias.xsw_ref    10/0.13/1   20.0       3.9      0.003  0.288     20.0       3.9      0.003  0.288    
+xbias.xpd_ref    1/0.13/1    0.0        off      0.409  0.125     0.0        off      0.409  0.125    
+xbias.xpu_pd     1/0.13/1    0.0        off      0.454  0.127     0.0        off      0.454  0.127    
 xbias.xinv_n     1/0.13/1    0.0        off      1.200  0.125     0.0        off      0.000  0.504    
 xbias.xinv_p     2/0.13/1    0.0        off      0.000  0.604     0.0        off      1.200  0.124    
 xbias.xmref      4/1/1       20.0       10.2     0.409  0.184     20.0       10.2     0.409  0.184    
@@ -27,13 +32,16 @@ xbias.xrsw       10/0.25/1   10.9       23.0     0.262  0.121     10.9       23.
 xbias.xrm1       12.5/0.13/1 10.9       23.7     0.165  0.129     10.9       23.7     0.165  0.129    
 xbias.xrm1s      12.5/0.13/1 42.1       18.1     0.164  0.142     83.6       15.1     0.250  0.153    
 xbias.xrm2       6/0.2/1     42.1       14.2     0.282  0.151     83.6       11.1     0.252  0.177    
-xcmfb.xmt        2/1/1       8.9        10.7     0.379  0.179     8.8        10.7     0.378  0.179    
+xcmfb.xfoot_s    4/0.13/1    4.1        1.1      0.001  0.514     4.1        1.1      0.001  0.514    
+xcmfb.xfoot_r    4/0.13/1    4.1        1.1      0.001  0.514     4.1        1.1      0.001  0.514    
+xcmfb.xmt        2/1/1       8.9        10.7     0.380  0.179     8.8        10.7     0.378  0.179    
 xcmfb.xma        4/1/1       4.5        17.5     0.248  0.134     4.4        17.5     0.250  0.133    
-xcmfb.xmb        4/1/1       4.4        17.5     0.399  0.131     4.4        17.5     0.352  0.131    
+xcmfb.xmb        4/1/1       4.4        17.5     0.398  0.131     4.4        17.5     0.352  0.132    
 xcmfb.xmc        2/1/1       4.5        8.2      0.572  0.215     4.4        8.2      0.572  0.215    
 xcmfb.xmd        2/1/1       4.4        8.2      0.422  0.215     4.4        8.2      0.470  0.215    
-xbleed.xmb_p     160/0.5/16  87.3       17.3     0.230  0.132     182.0      13.4     0.233  0.153    
-xbleed.xmb_n     160/0.5/16  87.3       17.3     0.230  0.132     182.0      13.4     0.233  0.153    
+xcmfb.xpu_bleed  1/0.13/1    0.0        off      0.422  0.127     0.0        off      0.470  0.127    
+xbleed.xmb_p     160/0.5/16  87.4       17.3     0.230  0.132     182.2      13.4     0.233  0.153    
+xbleed.xmb_n     160/0.5/16  87.4       17.3     0.230  0.132     182.2      13.4     0.233  0.153    
 ================ =========== ========== ======== ====== ========= ========== ======== ====== =========
 
 ======================================================================== ======= =======
@@ -50,9 +58,9 @@ vb_bleed (V)                                                             0.778  
 common-mode sense tap (V)                                                0.728   0.725  
 common-mode reference (V)                                                0.720   0.720  
 supply current (mA)                                                      1.159   1.857  
-load node capacitance, differential, at 60 MHz (fF, xc_if counted twice) 639.676 643    
-load node capacitance, differential, at 60 MHz, without xc_if (fF)       435.332 438.656
-RF node capacitance at 2.44 GHz (fF)                                     293.888 315.964
+load node capacitance, differential, at 60 MHz (fF, xc_if counted twice) 639.686 643.019
+load node capacitance, differential, at 60 MHz, without xc_if (fF)       435.342 438.675
+RF node capacitance at 2.44 GHz (fF)                                     293.889 315.972
 ======================================================================== ======= =======
 
 sylmix_core holds 11 transistors with 102 fingers in all.

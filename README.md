@@ -8,7 +8,9 @@ followers drive the 60 MHz IF. A range pin selects the low-power range (LP) or
 the high-linearity range (HL), which doubles the transconductor current and puts
 a second rsil across each load. A common-mode loop holds the loads at 0.8 vdd
 with PMOS bleeds, so the switches keep their VDS when the reference current, the
-LO level or mismatch moves the stack. There is no inductor and no tail source.
+LO level or mismatch moves the stack. There is no inductor and no tail source. An
+enable pin turns the whole IP off, the reference current included, for the idle
+slots of a duty-cycled receiver.
 
 ```
             vdd ──┬─────────────────────┬────────────────────┐
@@ -21,8 +23,9 @@ LO level or mismatch moves the stack. There is no inductor and no tail source.
     rf ───C_rf───────────┤ RF node
                          M2   gate at vb_sink
                          vss
-  iref, range_hl ──> bias: vb_cg, vb_lo, vb_sink (x1 LP, x2 HL), range switch drive
+  iref, range_hl, en ──> bias: vb_cg, vb_lo, vb_sink (x1 LP, x2 HL), range switch drive
   out_p, out_n ──> common-mode amplifier ──> bleed gates (loads held at 0.8 vdd)
+  en low: iref cut, every mirror and the amplifier's strings off
 ```
 
 ## Results
@@ -89,9 +92,10 @@ doc/design.rst.
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 | rf | input | 0 V DC, AC coupled inside | 50 ohm source, 2.40 to 2.48 GHz |
 | lo_p, lo_n | input | 0 V DC, AC coupled inside | differential LO, 2.38 GHz, -9 dBm (-12 to -6 dBm) |
-| iref | input | about 0.4 V | 20 uA (18 to 22 uA) from vdd into a diode-connected NMOS |
+| iref | input | 0.34 to 0.51 V by corner | 20 uA (18 to 22 uA) from vdd into a diode-connected NMOS through a series switch |
 | range_hl | input | CMOS, vdd or vss | 0 = LP, 1 = HL, static |
-| if_p, if_n | output | 0.45 to 0.80 V common mode, by corner | 60 MHz into 2 kohm and 0.5 pF differential |
+| en | input | CMOS, vdd or vss | 1 = on, 0 = off (every bias leg, the loop's strings and iref cut) |
+| if_p, if_n | output | 0.45 to 0.80 V common mode, by corner; 0.97 to 1.21 V, undriven, with en low | 60 MHz into 2 kohm and 0.5 pF differential |
 
 ## Commands
 
@@ -108,6 +112,9 @@ doc/layout.png from it, `make margins` prints its LU.b and wide-metal figures,
 `make crossings` runs every bench at the four crossings and writes
 doc/crossings.rst, `make bias_step` runs the range-pin step, `make cmfb` runs the
 common-mode loop's loop-gain and start-up benches wherever the bleeds are on, and
+`make off_state` prints the off state at every corner (the off current, each of the
+loop's strings and the IF outputs' level), `make wake_reference` runs the wake bench
+as CI does and again with the RF and LO running from en's edge at a 10 ps step, and
 `make mismatch_tail` runs LP conv over 200 mismatch samples with a seed of its own
 at slow_cold and slow_hot, one `signoff sim` a corner, and prints the least, the
 mean and the spread.
@@ -137,7 +144,7 @@ P1dB needs the gain sweep of `make datasheet`, so run that first.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block (the core's four, bias, coupling, common-mode amplifier, bleeds), and the top cell sylmix |
 | model/ | the model of gain, IIP3, P1dB, offset spread and noise (sylmix_model.py) |
-| benches/ | ngspice decks conv, compress, s11, ranges, cmfb_loop, cmfb_start and bias_step, and measure.py, which turns their waveforms into figures; model.py, the model bench's block runs; the datasheet's decks s11_sweep and two_tone, and datasheet_measure.py |
+| benches/ | ngspice decks conv, compress, s11, ranges, cmfb_loop, cmfb_start, off, wake and bias_step, and measure.py, which turns their waveforms into figures; model.py, the model bench's block runs; the datasheet's decks s11_sweep and two_tone, and datasheet_measure.py |
 | signoff/ | sylmix.toml, the locked sylmix.limits.toml, sylmix_core.toml (the drawn core) and pending |
 | tools/ | core layout script, layout margins and picture, gm/ID sweep, operating point table, results and crossings tables, finger-unfolded timing, datasheet sweeps (datasheet.toml, datasheet.py), plots and row tables, the model check, hand noise estimate, mismatch tail summary |
 | tests/ | unit tests (cases/) and planted faults (faults/) |
