@@ -475,6 +475,10 @@ vdd, 10/2 um, whose diode sits on a bench supply of its own, so that the pin
 rises to vdd as a chip's reference would, and the supply current then holds the
 pin current. Its post (measure.py off) refuses a run whose operating point fell
 back to a transient one, since leakage-held nodes would not have settled there.
+The wake bench uses the same mirror. The other benches keep their ideal 20 uA
+source, since with en high the mirror gives 19.90 to 20.22 uA at the five corners
+(an .op with the schematic bias), and the ideal source keeps the iref rows at
+exactly 18 and 22 uA.
 ``make off_state`` on commit 1b4ce09 gave the following, and the row off_current
 (at most 1 uA, typical) holds it in CI.
 
