@@ -26,13 +26,25 @@ LO_EMF = 0.1585                 # per side, -9 dBm differential
 TWO_TONE_DBM = -25.0            # per tone
 # The front-end two-tone has its loads held, so it settles fast: over the 10 model runs of the
 # CI run of commit 1992f17 its tones over 25-75 ns lay within 0.003 dB (wanted) and 0.17 dB
-# (third order) of those over 50-100 ns. The load block, with the common-mode loop in, does not
-# settle by 25 ns and keeps 50-100 ns. Each window holds one period of the 20 MHz tone spacing.
-# Its largest step is 10 ps (41 points a period at 2.44 GHz): over signoff sim model at typical and
-# fast_cold, both ranges, the 75 ns, 10 ps run gave IIP3 within 0.04 dB and P1dB within 0.03 dB of
-# the 100 ns, 5 ps run, and the same gains, in half the block's time.
+# (third order) of those over 50-100 ns. Each window holds one period of the 20 MHz tone spacing.
+# Over signoff sim model at typical and fast_cold, both ranges, the 75 ns, 10 ps run gave IIP3
+# within 0.04 dB and P1dB within 0.03 dB of the 100 ns, 5 ps run, and the same gains, in half the
+# block's time. A 12.5 ps step (33 points a period at 2.44 GHz) then gave IIP3 within 0.026 dB and
+# P1dB within 0.021 dB of the 10 ps step, and the same gains, over signoff sim model at the five
+# corners in both ranges on commit 00b2503, and cut the block's Newton iterations by 18 % (typical
+# in LP and slow_hot in HL). A 15 ps step moved IIP3 by up to 0.059 dB.
 FRONT_WINDOW = (25e-9, 75e-9)
+FRONT_STEP = 12.5e-12
+# The load block, with the common-mode loop in, still drifts at 50 ns, and its third-order tones
+# follow the drift. On the tables of those runs on commit 00b2503, a 45-95 ns window moved IIP3
+# by up to 0.50 dB, and a rerun of the block at a 15 ps step by up to 0.88 dB, so it keeps
+# 50-100 ns and 10 ps.
 LOAD_WINDOW = (50e-9, 100e-9)
+# The model's own conv run stops at 60 ns and is read over 10-60 ns. In the same runs its gain lay
+# within 0.016 dB of the 100 ns run read over measure.CONV_WINDOW, and the run took about 35 %
+# less CPU time. With the LO bias fault the pair does not commutate and the IF does not settle
+# there, but the gain error still read 7.8 dB or more.
+COMPARE_WINDOW = (10e-9, 60e-9)
 STATES = 41                     # frozen LO states, both signs
 NOISE_STATES = 11               # frozen LO states for IF noise, one sign
 HARMONICS = (1, 3, 5)           # LO harmonics that fold RF-side noise
@@ -207,6 +219,19 @@ vhn hold_n 0 dc @out_n@
 """
 
 
+def nodesets(point):
+    """Every node of the operating point block as a starting guess, the load nodes left to the block."""
+    # Without guesses each op, and the op under each ac and noise analysis, starts from zero and
+    # takes some 400 Newton iterations with gmin stepping. Over the ten model runs on commit
+    # 00b2503 the guesses took the steering block from 95 to 19 CPU-seconds and the IF noise
+    # block from 31 to 8, and moved gain_model_db, offset_sigma_mv and nf_dsb_db by 0.001 or
+    # less. They must cover the inner nodes too: with the top-level nodes alone, every op of the
+    # steering block still fell back to gmin stepping at slow_cold in HL under the LO bias fault.
+    guesses = [f"v({node})={value:.6g}" for node, value in point.get("nodes", {}).items()
+               if node not in ("out_p", "out_n")]
+    return f".nodeset {' '.join(guesses)}\n" if guesses else ""
+
+
 def deck(title, env, body, control):
     return (f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
             f"{top_instances()}\n{body}\n"
@@ -300,7 +325,10 @@ NODES = ("out_p", "out_n", "if_p", "if_n", "rfn", "xcore.com", "vb_lo", "vb_cg",
 
 
 def operating_point(env, folder, bleeds):
-    """Node voltages, and each side's bleed current and gm (magnitudes, the side's devices summed)."""
+    """Node voltages, and each side's bleed current and gm (magnitudes, the side's devices summed).
+
+    Every node of the circuit goes in as well, under "nodes", as starting guesses for the blocks.
+    """
     names = [f"node_{n.replace('.', '_')}" for n in NODES]
     lets = [f"let {name} = v({node})" for name, node in zip(names, NODES)]
     prefix = instance_of(BLEED_CELL)
@@ -312,9 +340,14 @@ def operating_point(env, folder, bleeds):
                 lets.append(f"let {bleed_names[-1][2]} = abs(@n.{prefix}.{device}.n{model}[{quantity}])")
     prints = "\n".join(f"print {name}" for name in names + [name for *_, name in bleed_names])
     body = SUPPLY + LO_QUIET + "rrf rf 0 50\n"
-    control = "op\n" + "\n".join(lets) + "\n" + prints
+    control = "op\necho nodes_begin\nprint all\necho nodes_end\n" + "\n".join(lets) + "\n" + prints
     output = run("op", deck("Model block: operating point", env, body, control), folder)
     point = {node.replace("xcore.", ""): printed(output, name) for name, node in zip(names, NODES)}
+    listing = re.search(r"^nodes_begin$(.*?)^nodes_end$", output, re.M | re.S)
+    if not listing:
+        raise BenchError("op: no node listing")
+    point["nodes"] = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", listing.group(1), re.M)
+                      if "#" not in name}
 
     # the two sides agree at rest, so their mean stands for either
     for quantity in ("ids", "gm"):
@@ -324,9 +357,9 @@ def operating_point(env, folder, bleeds):
     return point
 
 
-def lo_swing(env, folder):
+def lo_swing(env, folder, point):
     """Differential LO phasor at the gates, through 50 ohm and 2 pF, the switches balanced."""
-    body = SUPPLY + "rrf rf 0 50\n" + f"""
+    body = SUPPLY + nodesets(point) + "rrf rf 0 50\n" + f"""
 vlop lo_p_src 0 dc 0 ac {LO_EMF}
 vlon lo_n_src 0 dc 0 ac {LO_EMF} 180
 rlop lo_p_src lo_p 50
@@ -340,7 +373,7 @@ rlon lo_n_src lo_n 50
 
 def steering(env, folder, point, amplitude):
     """Switch currents at frozen LO states: DC steering and RF transadmittance from the EMF."""
-    body = SUPPLY + LO_QUIET + fill(HELD, point) + "vrf rf_src 0 dc 0 ac 1\nrrf rf_src rf 50\n"
+    body = SUPPLY + LO_QUIET + fill(HELD, point) + nodesets(point) + "vrf rf_src 0 dc 0 ac 1\nrrf rf_src rf 50\n"
     loop = []
     for current in gate_currents(amplitude, STATES):
         loop.append(state_lines(current) + f"""op
@@ -379,12 +412,12 @@ def transconductor_two_tone(env, folder, point):
     commutation; their sum at RF carries M1's alone.
     """
     emf = measure.rf_emf(TWO_TONE_DBM)
-    body = SUPPLY + LO_RUNNING + fill(HELD, point) + f"""
+    body = SUPPLY + LO_RUNNING + fill(HELD, point) + nodesets(point) + f"""
 vrf1 rf_src rf_mid sin(0 {emf:.6g} {F_RF:g})
 vrf2 rf_mid 0 sin(0 {emf:.6g} {F_RF2:g})
 rrf rf_src rf 50
 """
-    control = (f"save i(vhp) i(vhn)\ntran 5p {FRONT_WINDOW[1] * 1e9:g}n 0 10p\nlet isum = -i(vhp) - i(vhn)\nlet idiff = -i(vhp) + i(vhn)\n"
+    control = (f"save i(vhp) i(vhn)\ntran 5p {FRONT_WINDOW[1] * 1e9:g}n 0 {FRONT_STEP * 1e12:g}p\nlet isum = -i(vhp) - i(vhn)\nlet idiff = -i(vhp) + i(vhn)\n"
                + wrdata("two_tone.dat", ["isum", "idiff"]))
     run("two_tone", deck("Model block: transconductor and switches, two tones", env, body, control), folder)
     table = measure.load_table(str(folder / "two_tone.dat"))
@@ -409,10 +442,10 @@ def switch_currents(params, emf, f_rf):
     return "\n".join(lines)
 
 
-def load_two_tone(env, folder, params):
+def load_two_tone(env, folder, point, params):
     """Loads and buffer with the LO running, fed the switches' signal currents for two RF tones."""
     emf = measure.rf_emf(TWO_TONE_DBM)
-    body = (SUPPLY + LO_RUNNING + "rrf rf 0 50\n" + switch_currents(params, emf, F_RF) + "\n"
+    body = (SUPPLY + LO_RUNNING + nodesets(point) + "rrf rf 0 50\n" + switch_currents(params, emf, F_RF) + "\n"
             + switch_currents(params, emf, F_RF2) + "\n")
     control = (f"save v(out_p) v(out_n) v(if_p) v(if_n)\ntran 5p {LOAD_WINDOW[1] * 1e9:g}n 0 10p\n"
                "let vload = v(out_p) - v(out_n)\nlet vif = v(if_p) - v(if_n)\n"
@@ -427,7 +460,7 @@ def load_two_tone(env, folder, params):
 
 def rf_noise(env, folder, point):
     """Noise current into the switches near each LO harmonic, the switches balanced."""
-    body = SUPPLY + LO_QUIET + fill(HELD, point) + """
+    body = SUPPLY + LO_QUIET + fill(HELD, point) + nodesets(point) + """
 vrf rf_src 0 dc 0 ac 1
 rrf rf_src rf 50
 hsp sense_p 0 vhp 1
@@ -457,7 +490,7 @@ destroy all""")
 
 def if_noise(env, folder, point, amplitude, devices, outside):
     """IF noise at frozen LO states, split by the part of the mixer that makes it."""
-    body = SUPPLY + LO_QUIET + fill(CHOKED, point) + "rrf rf 0 50\n"
+    body = SUPPLY + LO_QUIET + fill(CHOKED, point) + nodesets(point) + "rrf rf 0 50\n"
     loop = []
     for current in gate_currents(amplitude, NOISE_STATES, both_signs=False):
         loop.append(state_lines(current) + f"""op
@@ -610,10 +643,13 @@ def conv_run(env, folder):
     cell = "\n".join(line for line in cell.splitlines() if not line.lower().startswith(".include"))
     # the header comes last, so that its parameters win over the deck's defaults
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M | re.I)
+    body, runs = re.subn(r"^(tran\s+\S+\s+)\S+", rf"\g<1>{COMPARE_WINDOW[1] * 1e9:g}n", body, flags=re.M | re.I)
+    if runs != 1:
+        raise BenchError(f"benches/conv.sp: {runs} tran lines, one expected")
     text = (f"Model comparison: conv\n{cell}\n{body}\n"
             f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n.end\n")
     run("conv", text, folder)
-    return measure.conv_gain_db(measure.load_table(str(folder / "conv.dat")), -40.0, *measure.CONV_WINDOW)
+    return measure.conv_gain_db(measure.load_table(str(folder / "conv.dat")), -40.0, *COMPARE_WINDOW)
 
 
 # ---------------------------------------------------------------- parameters
@@ -622,7 +658,7 @@ def parameters(env, folder):
     devices = core_devices(env["SIGNOFF_NETLIST"])
     bleeds = bleed_devices(env["SIGNOFF_NETLIST"])
     point = operating_point(env, folder, bleeds)
-    swing = lo_swing(env, folder)
+    swing = lo_swing(env, folder, point)
     steer = steering(env, folder, point, abs(swing))
     params = {
         "temperature": float(env.get("SIGNOFF_TEMP", "nan")) + 273.15,
@@ -649,7 +685,7 @@ def parameters(env, folder):
                   m1_tone_1=tt["rf"][F_RF], m1_tone_2=tt["rf"][F_RF2],
                   m1_im3_low=tt["rf"][2.42e9], m1_im3_high=tt["rf"][2.48e9])
 
-    load = load_two_tone(env, folder, params)
+    load = load_two_tone(env, folder, point, params)
     params.update(if_emf=load["emf"],
                   if_load=[load["load"][F_IF], load["load"][F_IF2]],
                   if_out=[load["out"][F_IF], load["out"][F_IF2]],

@@ -38,7 +38,7 @@ The RF port always sees 50 ohm, the LO ports 50 ohm each, and the IF the benches
      - each switch's DC current and RF transadmittance against the gate voltage
    * - front-end two-tone
      - M1 with C_rf and M2 in place, the LO running, load nodes held; two tones of
-       -25 dBm at 2.44 and 2.46 GHz, 75 ns transient (10 ps step) read over 25 to
+       -25 dBm at 2.44 and 2.46 GHz, 75 ns transient (12.5 ps step) read over 25 to
        75 ns
      - third-order term of the switches' IF current (M1 and the commutation),
        and of their summed RF current (M1 alone, kept in model.json for reference)
@@ -131,7 +131,9 @@ Agreement with the transistors
 The model runs of ``make model_check`` on 2026-12-25 at 11:16 UTC (``signoff sim
 signoff/sylmix.toml model`` at every corner, both ranges, the same bench and netlists
 that the rows judge) gave the model's rows as below. gain_error_db is the model's gain
-less the bench's own conv run on the same netlists.
+less the bench's own conv run on the same netlists. That run was then 100 ns long and
+read over 50 to 100 ns. It now stops at 60 ns and is read over 10 to 60 ns, which moved
+gain_tran_db by at most 0.016 dB at the five corners in both ranges.
 
 .. list-table::
    :header-rows: 1
