@@ -718,6 +718,49 @@ signoff/sylmix.toml model`` at typical and fast_cold in both ranges it gave IIP3
 within 0.04 dB and P1dB within 0.03 dB of the 100 ns, 5 ps run.
 ``make test`` now runs the two configurations side by side.
 
+On a slower machine the CI of commit 00b2503 took 23.1 minutes, because the LO bias
+fault reruns the model's ten runs one after another behind the rows (review E1).
+The model bench's decks were then timed one by one at the ten corner and range
+points, clean and with the fault in place. Three changes took the ten runs from
+666 to 471 CPU-seconds clean and from 632 to 475 under the fault, decks run one at
+a time, with every figure within 0.027 of its unit of the run before (IIP3 0.026
+dB, P1dB 0.021 dB, gain_tran_db 0.015 dB). The evidence is beside each constant in
+benches/model.py.
+
+- Every block after the operating point gets the operating point's node voltages
+  as nodesets. Its ops had each started from zero with gmin stepping, and the
+  steering block fell from 80 to 16 CPU-seconds over the ten runs, the IF noise
+  block from 27 to 8.
+- The front-end two-tone runs at a 12.5 ps largest step (FRONT_STEP).
+- The model's own conv run stops at 60 ns and reads 10 to 60 ns (COMPARE_WINDOW).
+
+The load block, about 19 CPU-seconds a run, keeps its 100 ns and 10 ps, because
+its third-order tones still drift at 50 ns. A 45 to 95 ns window moved IIP3 by up
+to 0.50 dB, and a 15 ps step by up to 0.88 dB. Under the fault the pair doesn't
+commutate and the model's conv doesn't settle by 60 ns, so gain_tran_db moves by up
+to 4 dB there, but gain_error_db still reads 7.85 dB or more at every point.
+
+One run of each of the longest benches, rerun alone from its run folder on an idle
+machine (ngspice 45, one thread, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-seconds
+     - Commit
+   * - conv, typical, LP (100 ns)
+     - 20.3
+     - ae63f4d
+   * - model, slow_hot, HL (``signoff sim``, extraction included)
+     - 52.6
+     - ae63f4d
+   * - wake, slow_hot, HL (static, bias-alone and wake runs)
+     - 62.9
+     - ae63f4d
+
+@@CI_TIME@@
+
 Results across corners
 ----------------------
 

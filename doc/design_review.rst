@@ -245,9 +245,12 @@ built with that part.
      - CI had little margin: 23.1 minutes on one machine, because the model-row
        fault reran the model's ten runs one after another behind the rows.
      - high
-     - The model bench's transients were timed block by block and shortened
-       where their figures settle, with the evidence beside each constant. No
-       fault, row, corner or sample was dropped.
+     - The model bench's decks were timed block by block. The blocks after the
+       operating point start from its node voltages, the front-end two-tone runs
+       at 12.5 ps and the model's conv run stops at 60 ns, with every figure within
+       0.027 of its unit and the evidence beside each constant. The ten runs under
+       the fault went from 632 to 475 CPU-seconds. No fault, row, corner or sample
+       was dropped.
      - CPU-seconds of one conv, model and wake run and the CI wall time in the
        design notes ("Simulation time").
    * - E2
