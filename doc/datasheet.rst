@@ -118,7 +118,7 @@ corner.
 Rows at every corner
 --------------------
 
-The table comes from the CI run of commit 5c891aa on 2026-12-25 (``signoff run
+The table comes from the CI run of commit 26e6127 on 2026-12-25 (``signoff run
 signoff/sylmix.toml`` on a clean clone: every corner, both ranges where the row
 asks, 30 mismatch samples at slow_cold and slow_hot). It is written by
 tools/datasheet_tables.py from that run's values.csv. A dash marks a corner where

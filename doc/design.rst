@@ -758,13 +758,28 @@ machine (ngspice 45, one thread, extracted core):
    * - wake, slow_hot, HL (static, bias-alone and wake runs)
      - 62.9
      - ae63f4d
+   * - off, typical, LP (an .op)
+     - 0.5
+     - ae63f4d
 
-@@CI_TIME@@
+The whole CI of commit 26e6127 (.ci/run on a clean clone with an empty HOME, 8
+cores) took 18.9 minutes of wall time (1136 s) and 100 CPU-minutes (5,972 s of
+user time). ``signoff run signoff/sylmix.toml`` spent 590 s on the 28 rows and
+516 s on the eight faults, with ``signoff run signoff/sylmix_core.toml`` beside it.
+The rows are CPU-bound: their runs add up to 4,572 s, 572 s on 8 cores, and conv's
+110 runs make 63 % of that, so conv is the next place to cut. The wake runs, 64 to
+68 s each under that load, are queued with the first of the project's rows, beside
+the mismatch samples. The run of commit ae63f4d, with the power-down rows queued
+last, took 1162 s. The faults run side by side. The LO bias fault reran the model's
+ten runs about two at a time, 58 to 114 s each while the other faults shared the
+cores, for 513 s, and the follower sinks aimed at iip3_hl took 270 s. On a machine
+about 40 % slower, as the 23.1 against 16.3 minutes of commit 00b2503 suggest, this
+CI would take about 27 minutes.
 
 Results across corners
 ----------------------
 
-The CI run of commit 5c891aa on 2026-12-25 (.ci/run on a clean clone with an empty
+The CI run of commit 26e6127 on 2026-12-25 (.ci/run on a clean clone with an empty
 HOME) judged every row at every corner with the extracted sylmix_core and the bias,
 coupling, common-mode amplifier and bleed schematics. The datasheet's row table is
 written from it. Every row is met. The least margins are the following.
@@ -781,7 +796,7 @@ written from it. Every row is met. The least margins are the following.
      - fast_cold
      - at least 8 dB
    * - gain_lp_lo
-     - 9.92 dB
+     - 9.93 dB
      - fast_hot, -12 dBm LO
      - at least 8 dB
    * - gain_hl_lo
@@ -797,7 +812,7 @@ written from it. Every row is met. The least margins are the following.
      - typical
      - at most 1.5 mW
    * - mismatch_gain_lp
-     - 11.29 dB
+     - 11.41 dB
      - slow_hot
      - at least 7 dB
    * - iip3_hl (model)
@@ -812,6 +827,18 @@ written from it. Every row is met. The least margins are the following.
      - 0.454 V
      - slow_cold, HL
      - 0.4 to 0.85 V
+   * - off_current
+     - 0.051 uA
+     - typical, HL
+     - at most 1 uA
+   * - wake_gain_lp
+     - +0.16 dB
+     - slow_hot
+     - within 0.5 dB
+
+With the power-down devices the netlist holds more devices, and the same seeds
+gave other mismatch samples: mismatch_gain_lp's least sample is 11.41 dB (11.29 dB
+in the run of commit 5c891aa) and the largest offset 3.17 mV (2.99 mV).
 
 The aims for this work were LP gain of 10 dB or more and S11 of -10 dB or better
 at every corner on the extracted core, and power_lp at most 1.4 mW. LP gain is
@@ -819,18 +846,12 @@ at every corner on the extracted core, and power_lp at most 1.4 mW. LP gain is
 0.10 dB at slow_hot in LP (-9.90 dB, against -9.85 dB before the loop), where M1's
 gm/ID falls with temperature; the two ways to close it (a wider M1, or more
 current, which the power aim no longer allows) were tried before and rejected (see
-"Design failures"). The locked row (-8 dB) keeps 1.9 dB.
+"Design failures"). The locked row (-8 dB) keeps 1.9 dB. The power-down's aim of
+a 1 us wake time is not met: vb_cg takes 2.4 to 3.7 us to come within 5 mV, over
+the five corners (see "Wake-up").
 
 HL gain is lowest at the fast corners, where rsil is 14 % low, the HL load is
 halved as well and the loop is idle.
-
-The whole CI took 16.3 minutes of wall time (977 s) on 8 cores and 76 CPU-minutes
-(4,531 s of user time). ``signoff run signoff/sylmix.toml`` spent 432 s on the 25
-rows and 522 s on the seven faults, with ``signoff run signoff/sylmix_core.toml``
-beside it. The faults run side by side, one core each, so the longest sets their
-time: the LO bias fault, whose row reruns the model at ten corners and ranges, took
-518 s, and the follower sinks aimed at iip3_hl 273 s. They are the first place to
-look when the next rows land.
 
 Design failures
 ---------------
