@@ -85,7 +85,7 @@ off_state: layout
 	test "$$(grep -c '^off .* off_current_ua=' build/off_state.log)" = $(words $(CORNERS) $(CORNERS))
 
 # the wake bench as in CI, and again with the RF and LO running from en's edge at the conv step
-# of 10 ps, outside CI. The second kind runs about 15 CPU-minutes, so its four runs go side by side.
+# of 10 ps, outside CI. The second kind runs about 11 CPU-minutes, so its four runs go side by side.
 WAKE_POINTS := slow_cold/0 slow_cold/1 slow_hot/0 slow_hot/1
 wake_reference: layout
 	@status=0; pids=""; for point in $(WAKE_POINTS); do \

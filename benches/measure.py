@@ -12,6 +12,9 @@ the figures that the architecture's bench table defines:
   compress  gain_change_db  gain at -26 dBm less gain at -40 dBm (each as conv's gain_db)
   s11       s11_db        worst over 2.40, 2.44 and 2.48 GHz of 20 log10 |(V - 50 I)/(V + 50 I)|,
                           from the Fourier terms of v(rf) and the port current, 50-100 ns
+  wake      gain_change_db  gain over 2.00-2.05 us after en rises less the static gain
+            wake_time_us  time for vb_cg to stay within 5 mV of its static value
+  off       rest_off_ua   off current less the iref pin and the strings, from the deck's log
 
 Every figure is printed as "name = number".  A table that is missing, short,
 unevenly sampled or holds anything but numbers stops the script with a

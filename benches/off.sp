@@ -12,7 +12,8 @@ ren en_src en 1k
 vrange range_src 0 {range_hl*vdd}
 rrange range_src range_hl 1k
 
-* reference from a PMOS mirror on vdd, its diode on a supply of its own
+* reference from a PMOS mirror on vdd, its diode on a supply of its own; L=2u for a
+* current within 1.1 % of iref at the pin's 0.34 to 0.51 V
 * With en low its output leaves saturation and the pin rises to vdd, as on a chip.
 vref_supply vref 0 {vdd}
 iref_set mref 0 {iref}

@@ -18,8 +18,8 @@ Sylmix wake-up: gain, vb_cg and the RF node 2 us after en rises from the off sta
 .csparam wake_step={wake_step}
 .csparam lo_from_start={lo_from_start}
 
-* The first runs hold en high and start the signals at 0. The control block then sets
-* en_low and signal_delay for the wake run.
+* The static run holds en high and starts the signals at 0. The control block then sets
+* en_low and signal_delay for the bias-alone and wake runs.
 .param en_low={vdd}
 .param signal_delay=0
 
@@ -31,7 +31,8 @@ ren en_src en 1k
 vrange range_src 0 {range_hl*vdd}
 rrange range_src range_hl 1k
 
-* reference from a PMOS mirror on vdd, its diode on a supply of its own
+* reference from a PMOS mirror on vdd, its diode on a supply of its own; L=2u for a
+* current within 1.1 % of iref at the pin's 0.34 to 0.51 V
 vref_supply vref 0 {vdd}
 iref_set mref 0 {iref}
 xmr_d mref mref vref vref sg13_lv_pmos w=10u l=2u ng=1

@@ -1,7 +1,7 @@
 * sylmix_bias: iref mirrors, vb_cg and vb_lo leg, vb_sink replica, range and power-down decode
 
 .subckt sylmix_bias vdd vss iref en range_hl range_b vb_ref vb_cg vb_lo vb_sink
-* power-down decode
+* power-down decode, sized as the range decode
 xen_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xen_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -10,7 +10,8 @@ xen_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * source's compliance takes the pin to vdd and this switch carries only its leakage (0.6 nA
 * at typical, 37 nA at fast_hot), which a longer channel would raise, because its Vth is lower.
 xsw_ref iref en vb_ref vss sg13_lv_nmos w=10u l=0.13u ng=1
-* off state: the diode's gate to vss and the PMOS mirror's gates to vdd, so every leg stops
+* off state: the diode's gate to vss and the PMOS mirror's gates to vdd, so every leg stops;
+* minimum size, since they carry leakage only
 xpd_ref vb_ref en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpu_pd pd en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 

@@ -42,6 +42,7 @@ xmd vb_bleed da vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xc_comp vb_bleed vdd cap_cmim w=18u l=18u
 xw_bleed vb_bleed vss cparasitic c=10f
 
-* off state: bleeds held off, so they start from off when en rises
+* off state: bleeds held off, so they start from off when en rises; minimum size, as it
+* only charges the compensation capacitor
 xpu_bleed vb_bleed en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends sylmix_cmfb
