@@ -774,7 +774,16 @@ last, took 1162 s. The faults run side by side. The LO bias fault reran the mode
 ten runs about two at a time, 58 to 114 s each while the other faults shared the
 cores, for 513 s, and the follower sinks aimed at iip3_hl took 270 s. On a machine
 about 40 % slower, as the 23.1 against 16.3 minutes of commit 00b2503 suggest, this
-CI would take about 27 minutes.
+CI would take about 27 minutes. The CI of commit 6aca726, which changed only
+comments in the circuits and benches, took 19.9 minutes (1193 s, 608 s of rows and
+553 s of faults), so two runs of the same circuit differ by about 5 %.
+
+The margin under 20 minutes is small, and the next cut is conv. Read from the
+conv.dat tables of that run's 110 conv runs, the gain over 25 to 75 ns lay 0.005 to
+0.027 dB below the gain over 50 to 100 ns, the IF offset within 0.099 mV and the
+supply power within 2.2e-5 of itself, and compress's gain change moved by 0.009 to
+0.017 dB. A 75 ns conv and compress read over 25 to 75 ns would therefore hold every
+figure within 0.03 dB and save about a quarter of the rows' CPU time.
 
 Results across corners
 ----------------------
