@@ -783,7 +783,8 @@ conv.dat tables of that run's 110 conv runs, the gain over 25 to 75 ns lay 0.005
 0.027 dB below the gain over 50 to 100 ns, the IF offset within 0.099 mV and the
 supply power within 2.2e-5 of itself, and compress's gain change moved by 0.009 to
 0.017 dB. A 75 ns conv and compress read over 25 to 75 ns would therefore hold every
-figure within 0.03 dB and save about a quarter of the rows' CPU time.
+figure within 0.03 dB and save a quarter of conv's and compress's CPU time, about
+800 of the rows' 4,572 CPU-seconds in the run of commit 26e6127.
 
 Results across corners
 ----------------------
