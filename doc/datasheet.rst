@@ -241,7 +241,8 @@ typical (row off_current).
      - 1.21 V
 
 The IP needs no start-up sequence: en may rise with the supply up and the LO
-running. Its wake time is the time from en's rising edge for vb_cg, which sets the
+running, as in the runs of ``make wake_reference`` whose LO starts with en. Its
+wake time is the time from en's rising edge for vb_cg, which sets the
 transconductor's bias, to come within 5 mV of its static value from a long off
 time. The gain settles sooner: 2 us after en rises it is within 0.5 dB of its
 static value at slow_cold and slow_hot in both ranges (rows wake_gain_lp and

@@ -465,10 +465,11 @@ With en high the series switch drops 38 mV at 22 uA at slow_cold, so the iref pi
 sits that much above the diode: 0.34 to 0.51 V over the corners and the 18 to
 22 uA range, 0.41 V at typical. The footers are 160 to 220 ohm. Against footers a
 thousand times wider they move the loop's target by 0.09 to 0.21 mV (an .op at
-slow_cold, typical, slow_hot and fast_hot in both ranges). conv, s11, ranges,
-cmfb_loop and cmfb_start at typical, and ranges and the loop benches at slow_cold
-and fast_hot, gave the figures of the CI run of commit 5c891aa to the digits they
-print, LP gain at typical 11.779 dB and LP power 1.3945 mW among them.
+slow_cold, typical, slow_hot and fast_hot in both ranges). Between the CI runs of
+commits 5c891aa and 26e6127 (row tables of the README), the rows without mismatch
+samples on transistors moved by 0.004 dB of gain or less, 0.03 mV of headroom,
+0.02 mV of range_if_cm and 0.4 uV of cmfb_startup, and LP power stayed at
+1.394 mW.
 
 benches/off.sp solves the off state. It feeds iref from a PMOS mirror output on
 vdd, 10/2 um, whose diode sits on a bench supply of its own, so that the pin
