@@ -10,6 +10,7 @@ CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 TAIL_SAMPLES := 200
 TAIL_SEED := 7
 GDS := build/gds/sylmix_core.gds
+LAYOUTS := $(sort $(wildcard layout/sylmix*.py))
 comma := ,
 space := $(empty) $(empty)
 export PDK_ROOT ?= /opt/pdk
@@ -38,8 +39,9 @@ gmid: build/gmid/sg13_lv_nmos.csv
 build/gmid/sg13_lv_nmos.csv: tools/gmid_sweep.py | deps
 	$(PYTHON) tools/gmid_sweep.py
 
+# one script a drawn cell, each writing build/gds/CELL.gds
 layout: deps
-	$(PYTHON) tools/layout_core.py
+	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
 # LU.b and wide-metal margins of the drawn core, for the datasheet
 margins: layout

@@ -6,8 +6,8 @@ Sylmix output common-mode loop: loop gain and phase margin, loop broken in a cop
 * The top cell's wiring, with the amplifier's output (vb_amp) parted from the bleeds' gates
 * (vb_gate). A second bleed pair on the amplifier side keeps its load, with its drains held at
 * the loop's target. The inductor closes the loop at DC and the capacitor injects above 1 kHz.
-xcore vdd 0 rfn lo_gp lo_gn vb_cg vb_sink vb_ref range_b out_p out_n if_p if_n sylmix_core
-xbias vdd 0 iref vdd range_hl range_b vb_ref vb_cg vb_lo vb_sink sylmix_bias
+xcore vdd 0 rfn lo_gp lo_gn vb_cg vb_lo vb_sink rrf vb_ref range_b out_p out_n if_p if_n sylmix_core
+xbias vdd 0 iref vdd range_hl range_b vb_ref vb_cg vb_lo vb_sink rrf sylmix_bias
 xcpl 0 rf rfn lo_p lo_n lo_gp lo_gn vb_lo vb_cg vb_sink out_p out_n sylmix_coupling
 xcmfb vdd 0 out_p out_n vb_ref vdd vb_amp sylmix_cmfb
 xbleed vdd out_p out_n vb_gate 0 sylmix_bleed

@@ -164,10 +164,13 @@ def role(nets, model):
     drain, gate, source = nets[:3]
     if gate in ("lo_gp", "lo_gn"):
         return "switch"
-    # The switch array's end dummies (gate and outer side on vss) are no switch fingers. They
-    # stay in every block run, where their junction loads the common node.
-    if gate == "vss" and "com" in (drain, source):
+    # The row-end dummies (gate on vss) are no fingers of their rows. They stay in every block
+    # run, where their junctions load the common and RF nodes.
+    if gate == "vss":
         return "dummy"
+    # the replica fingers at the row ends, known by their gate or by the rrf net
+    if gate == "vb_lo" or "rrf" in (drain, source) or "vb_sink" in (drain, source):
+        return "replica"
     if gate == "range_b":
         return "load"
     if gate in ("out_p", "out_n"):
@@ -538,7 +541,7 @@ def noise_part(name, devices, outside):
             raise BenchError(f"if_noise: {name} is no device of the core netlist")
         part = role(device[0], device[1])
         return {"switch": "switch", "load": "load", "follower": "buffer", "sink": "buffer",
-                "rf": None, "dummy": None, "other": "other"}[part]
+                "rf": None, "dummy": None, "replica": None, "other": "other"}[part]
     if re.fullmatch(r"n\.xcpl\.xr_lo[pn]\.\w+|r\.xcpl\.xr_lo[pn]\w*", name) or re.fullmatch(r"rlo[pn]", name):
         return "gate"
     if outside_path(name) in outside:

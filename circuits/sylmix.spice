@@ -7,8 +7,8 @@
 .include sylmix_bleed.spice
 
 .subckt sylmix vdd vss rf lo_p lo_n iref range_hl en if_p if_n
-xcore vdd vss rfn lo_gp lo_gn vb_cg vb_sink vb_ref range_b out_p out_n if_p if_n sylmix_core
-xbias vdd vss iref en range_hl range_b vb_ref vb_cg vb_lo vb_sink sylmix_bias
+xcore vdd vss rfn lo_gp lo_gn vb_cg vb_lo vb_sink rrf vb_ref range_b out_p out_n if_p if_n sylmix_core
+xbias vdd vss iref en range_hl range_b vb_ref vb_cg vb_lo vb_sink rrf sylmix_bias
 xcpl vss rf rfn lo_p lo_n lo_gp lo_gn vb_lo vb_cg vb_sink out_p out_n sylmix_coupling
 xcmfb vdd vss out_p out_n vb_ref en vb_bleed sylmix_cmfb
 xbleed vdd out_p out_n vb_bleed vss sylmix_bleed

@@ -6,7 +6,8 @@
 * and the LO gates, and cost more gain than the steering gains.
 xm3 out_n lo_gp com vss sg13_lv_nmos w=160u l=0.25u ng=16
 xm4 out_p lo_gn com vss sg13_lv_nmos w=160u l=0.25u ng=16
-* the array's end dummies as drawn: one 10u finger at each end, off, gate and outer side on vss;
-* they add a finger's junction to the common node and no current
-xdum com vss vss vss sg13_lv_nmos w=20u l=0.25u ng=2
+* the array's left end dummy as drawn, off, gate and outer side on vss; it adds a finger's
+* junction to the common node and no current. The right one borders the replica switch
+* (sylmix_replica).
+xdum com vss vss vss sg13_lv_nmos w=10u l=0.25u ng=1
 .ends sylmix_switch

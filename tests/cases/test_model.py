@@ -414,6 +414,14 @@ def core_netlist(path, dummies=True, lo_gn_fingers=16):
     return path
 
 
+def test_the_replica_fingers_and_their_dummies_belong_to_no_row():
+    assert bench.role(["vb_cg", "vb_lo", "a_12_34#", "vss"], "sg13_lv_nmos") == "replica"
+    assert bench.role(["a_12_34#", "vb_cg", "rrf", "vss"], "sg13_lv_nmos") == "replica"
+    assert bench.role(["vb_sink", "vb_cg", "a_56_78#", "vss"], "sg13_lv_nmos") == "replica"
+    assert bench.role(["rfn", "vss", "rrf", "vss"], "sg13_lv_nmos") == "dummy"
+    assert bench.role(["com", "vb_cg", "rfn", "vss"], "sg13_lv_nmos") == "rf"
+
+
 def test_the_switch_array_dummies_are_no_switch_fingers(tmp_path):
     devices = bench.core_devices(core_netlist(tmp_path / "cells.spice"))
     assert bench.role(["com", "vss", "vss", "vss"], "sg13_lv_nmos") == "dummy"

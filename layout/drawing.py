@@ -1,0 +1,280 @@
+"""Drawing steps shared by the layout scripts: the kit's rules, shapes, MOS rows, resistor strips, ties."""
+import datetime
+import pathlib
+
+import gdstk
+
+# layers (sg13g2.lyp)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+PSD = (14, 0)
+SALBLOCK = (28, 0)
+NWELL = (31, 0)
+POLYRES = (128, 0)
+RES = (24, 0)
+EXTBLOCK = (111, 0)
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# rules in nm (main_rules.md, and the kit's PCell code for enclosures)
+GRID = 5
+CONT_SIZE = 160                 # Cnt.a
+CONT_SPACE = 180                # Cnt.b
+ACTIV_OVER_CONT = 70            # Cnt.c
+POLY_OVER_CONT = 70             # Cnt.d
+POLY_TO_CONT = 110              # Cnt.f, gate to diffusion contact
+POLY_SPACE = 180                # Gat.b
+POLY_ENDCAP = 180               # Gat.c, gate past the active
+METAL1_SPACE = 180              # M1.b
+METAL1_ENDCAP = 50              # M1.c1
+VIA_SIZE = 190                  # V1.a, Vn.a
+VIA_SPACE = 220                 # V1.b, Vn.b
+VIA_SIDE = 10                   # V1.c
+VIA_ENDCAP = 50                 # V1.c1, Vn.c1
+PSD_OVER_PACTIV = 300           # pSD.c and pSD_i, as pmos_code.py draws it
+NWELL_OVER_PACTIV = 310         # NW.c
+NWELL_OVER_NTAP = 240           # NW.e
+RSIL_HEAD = 120 + CONT_SIZE + POLY_OVER_CONT    # Rsil.b, contact, Cnt.d
+RSIL_EXTBLOCK = 180             # Rsil.e
+RSIL_METAL_OVER_CONT = 50       # rsil_met_over_cont, raised to M1.c1
+
+# floorplan choices in nm
+STRIP = CONT_SIZE + 2 * ACTIV_OVER_CONT         # contacted diffusion strip
+BAR_GAP = 250                   # active to gate bar
+BAR = CONT_SIZE + 2 * POLY_OVER_CONT
+TRACK = 400                     # signal track on Metal2
+POWER_TRACK = 800
+TRACK_SPACE = 300
+RING = 800                      # substrate tie ring, as wide as a ptap1 at its minimum
+RING_PSD = 100
+RING_GAP = 1500                 # ring to anything inside
+COLUMN_GAP = 1500
+RES_PITCH = 2000
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def nm(um):
+    return snap(um * 1000)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        number, kind = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x) / 1000, snap(y) / 1000), layer=number, texttype=kind))
+
+    def contacts(self, x0, y0, x1, y1, over):
+        """A row or column of contacts centred in a box, each `over` inside it."""
+        pitch = CONT_SIZE + CONT_SPACE
+        across = max(1, int((x1 - x0 - 2 * over + CONT_SPACE) // pitch))
+        along = max(1, int((y1 - y0 - 2 * over + CONT_SPACE) // pitch))
+        left = snap(x0 + (x1 - x0 - across * pitch + CONT_SPACE) / 2)
+        bottom = snap(y0 + (y1 - y0 - along * pitch + CONT_SPACE) / 2)
+        for i in range(across):
+            for j in range(along):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.rect(CONT, x, y, x + CONT_SIZE, y + CONT_SIZE)
+        return left, bottom, left + across * pitch - CONT_SPACE, bottom + along * pitch - CONT_SPACE
+
+    def via(self, cut, x, y, count=1):
+        """Vias in a row along x, centred at (x, y), with their metal below and above."""
+        below, above = {VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3)}[cut]
+        span = count * VIA_SIZE + (count - 1) * VIA_SPACE
+        left = x - span / 2
+        for i in range(count):
+            start = left + i * (VIA_SIZE + VIA_SPACE)
+            self.rect(cut, start, y - VIA_SIZE / 2, start + VIA_SIZE, y + VIA_SIZE / 2)
+        self.rect(below, left - VIA_SIDE, y - VIA_SIZE / 2 - VIA_ENDCAP, left + span + VIA_SIDE, y + VIA_SIZE / 2 + VIA_ENDCAP)
+        self.rect(above, left - VIA_ENDCAP, y - VIA_SIZE / 2 - VIA_SIDE, left + span + VIA_ENDCAP, y + VIA_SIZE / 2 + VIA_SIDE)
+
+    def write(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell)
+        path = pathlib.Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        # a fixed date in the header, so the same script always writes the same bytes
+        library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
+
+
+class Stub:
+    """A vertical Metal1 lead from a device terminal to its track."""
+
+    def __init__(self, net, x, y, up):
+        self.net, self.x, self.y, self.up = net, x, y, up
+
+
+def row_width(count, length):
+    """Width of a row of `count` fingers of one length, with a contacted strip at each end."""
+    return count * (length + 2 * POLY_TO_CONT + CONT_SIZE) + STRIP
+
+
+def mos_row(draw, x0, y0, finger, length, gates, strips, up_nets, bar_up, pmos=False):
+    """Fingers sharing one diffusion. gates holds a net per finger and strips a net per contacted strip.
+    Strips whose net is in up_nets leave upwards, the others downwards. The gate bar lies on the side
+    bar_up names, and it is contacted over each strip that leaves the other way."""
+    pitch = length + 2 * POLY_TO_CONT + CONT_SIZE
+    width = len(gates) * pitch + STRIP
+    top = y0 + finger
+    stubs = []
+    draw.rect(ACTIV, x0, y0, x0 + width, top)
+    if pmos:
+        draw.rect(PSD, x0 - PSD_OVER_PACTIV, y0 - PSD_OVER_PACTIV, x0 + width + PSD_OVER_PACTIV, top + PSD_OVER_PACTIV)
+
+    centres = [x0 + STRIP / 2 + i * pitch for i in range(len(strips))]
+    for x, net in zip(centres, strips):
+        draw.contacts(x - STRIP / 2, y0, x + STRIP / 2, top, ACTIV_OVER_CONT)
+        draw.rect(METAL1, x - CONT_SIZE / 2, y0, x + CONT_SIZE / 2, top)
+        stubs.append(Stub(net, x, top if net in up_nets else y0, net in up_nets))
+
+    bar_y = top + BAR_GAP if bar_up else y0 - BAR_GAP - BAR
+    poly_low = y0 - POLY_ENDCAP if bar_up else bar_y
+    poly_high = bar_y + BAR if bar_up else top + POLY_ENDCAP
+    for i in range(len(gates)):
+        left = centres[i] + CONT_SIZE / 2 + POLY_TO_CONT
+        draw.rect(GATPOLY, left, poly_low, left + length, poly_high)
+
+    # bar segments: runs of fingers on one gate net
+    start = 0
+    for i in range(1, len(gates) + 1):
+        if i < len(gates) and gates[i] == gates[start]:
+            continue
+        left = centres[start] + CONT_SIZE / 2 + POLY_TO_CONT
+        right = centres[i - 1] + CONT_SIZE / 2 + POLY_TO_CONT + length
+        draw.rect(GATPOLY, left, bar_y, right, bar_y + BAR)
+        for j in range(start + 1, i):
+            if (strips[j] in up_nets) != bar_up:
+                x = centres[j]
+                cont_y = bar_y + POLY_OVER_CONT
+                draw.rect(CONT, x - CONT_SIZE / 2, cont_y, x + CONT_SIZE / 2, cont_y + CONT_SIZE)
+                draw.rect(METAL1, x - CONT_SIZE / 2, cont_y - METAL1_ENDCAP, x + CONT_SIZE / 2, cont_y + CONT_SIZE + METAL1_ENDCAP)
+                stubs.append(Stub(gates[start], x, cont_y + CONT_SIZE / 2, bar_up))
+        start = i
+    return dict(stubs=stubs, left=x0, right=x0 + width, bottom=y0, top=top, centres=centres,
+                bar=(bar_y, bar_y + BAR), pitch=pitch)
+
+
+def rsil_strip(draw, x0, y0, width, length):
+    """One straight rsil segment as rsil_code.py draws it, body from y0 up. Returns its two head centres."""
+    top = y0 + length
+    draw.rect(POLYRES, x0, y0, x0 + width, top)
+    draw.rect(RES, x0, y0, x0 + width, top)
+    draw.rect(GATPOLY, x0, y0 - RSIL_HEAD, x0 + width, y0)
+    draw.rect(GATPOLY, x0, top, x0 + width, top + RSIL_HEAD)
+    draw.rect(EXTBLOCK, x0 - RSIL_EXTBLOCK, y0 - RSIL_HEAD - RSIL_EXTBLOCK, x0 + width + RSIL_EXTBLOCK, top + RSIL_HEAD + RSIL_EXTBLOCK)
+    heads = []
+    for cont_y in (y0 - 120 - CONT_SIZE, top + 120):
+        left, _, right, _ = draw.contacts(x0, cont_y, x0 + width, cont_y + CONT_SIZE, POLY_OVER_CONT)
+        draw.rect(METAL1, left - METAL1_ENDCAP, cont_y - RSIL_METAL_OVER_CONT, right + METAL1_ENDCAP, cont_y + CONT_SIZE + RSIL_METAL_OVER_CONT)
+        heads.append((x0 + width / 2, cont_y + CONT_SIZE / 2))
+    return heads
+
+
+def tie(draw, x0, y0, x1, y1, nwell=False):
+    """A contacted tap strip with Metal1 over it: ptap in the substrate, or ntap in an NWell."""
+    draw.rect(ACTIV, x0, y0, x1, y1)
+    if nwell:
+        draw.rect(NWELL, x0 - NWELL_OVER_NTAP, y0 - NWELL_OVER_NTAP, x1 + NWELL_OVER_NTAP, y1 + NWELL_OVER_NTAP)
+    else:
+        draw.rect(PSD, x0 - RING_PSD, y0 - RING_PSD, x1 + RING_PSD, y1 + RING_PSD)
+    left, bottom, right, top = draw.contacts(x0, y0, x1, y1, ACTIV_OVER_CONT)
+    draw.rect(METAL1, min(x0, left), min(y0, bottom - METAL1_ENDCAP), max(x1, right), max(y1, top + METAL1_ENDCAP))
+
+
+def ring(draw, width, height):
+    """The substrate tie ring around a cell of that outer size, its lower left corner at the origin."""
+    edge = RING_PSD
+    for x0, y0, x1, y1 in ((edge, edge, width - edge, edge + RING), (edge, height - edge - RING, width - edge, height - edge),
+                           (edge, edge + RING, edge + RING, height - edge - RING),
+                           (width - edge - RING, edge + RING, width - edge, height - edge - RING)):
+        tie(draw, x0, y0, x1, y1)
+
+
+class Channel:
+    """Horizontal tracks stacked from y upwards, in the order given: (name, width, layer). A net that both
+    neighbours use may take two tracks, "net/below" and "net/above", so that no lead crosses another."""
+
+    def __init__(self, y, tracks):
+        self.bottom = y
+        self.tracks = {}
+        for name, width, layer in tracks:
+            self.tracks[name] = [y, y + width, layer, None, None]
+            y += width + TRACK_SPACE
+        self.top = y - TRACK_SPACE
+
+    def centre(self, name):
+        low, high, *_ = self.tracks[name]
+        return (low + high) / 2
+
+    def reach(self, name, x):
+        track = self.tracks[name]
+        track[3] = x if track[3] is None else min(track[3], x)
+        track[4] = x if track[4] is None else max(track[4], x)
+
+    def land(self, draw, name, x, y):
+        low, high, layer, *_ = self.tracks[name]
+        centre = (low + high) / 2
+        if layer == METAL2:
+            draw.via(VIA1, x, centre)
+        draw.rect(METAL1, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, centre)
+        self.reach(name, x - VIA_SIZE / 2 - VIA_ENDCAP)
+        self.reach(name, x + VIA_SIZE / 2 + VIA_ENDCAP)
+
+    def connect(self, draw, stubs):
+        for stub in stubs:
+            below = stub.y < self.bottom
+            name = f"{stub.net}/{'below' if below else 'above'}"
+            name = name if name in self.tracks else stub.net
+            if name in self.tracks and stub.up == below:
+                self.land(draw, name, stub.x, stub.y)
+
+    def join(self, draw, net, x):
+        """Tie the two tracks of a split net together at x."""
+        self.land(draw, f"{net}/below", x, self.centre(f"{net}/above"))
+        self.land(draw, f"{net}/above", x, self.centre(f"{net}/below"))
+
+    def draw(self, draw):
+        for low, high, layer, left, right in self.tracks.values():
+            if left is not None:
+                draw.rect(layer, left, low, right, high)
+
+
+def port(draw, channel, name, x_edge):
+    """Carry a track out to the block edge on Metal2 and label it there."""
+    net = name.split("/")[0]
+    low, high, layer, left, right = channel.tracks[name]
+    y = (low + high) / 2
+    if layer == METAL1:
+        end = left + VIA_SIZE if x_edge < left else right - VIA_SIZE
+        draw.via(VIA1, end, y)
+        draw.rect(METAL2, x_edge, y - TRACK / 2, end, y + TRACK / 2)
+    else:
+        channel.reach(name, x_edge)
+    draw.label(METAL2, net, x_edge + (300 if x_edge < left else -300), y)
+
+
+def abba(units):
+    assert units % 4 == 0, "a common-centroid row needs an even number of units per device"
+    return ["ABBA"[k % 4] for k in range(units)]
+
+
+def fingers(device):
+    """Finger width and length in nm of a device given as total width, length and finger count in um."""
+    finger = device["w"] / device["nf"]
+    assert abs(finger * 100 - round(finger * 100)) < 1e-6, f"finger width {finger} um is off the 10 nm grid"
+    return nm(finger), nm(device["l"])
