@@ -119,52 +119,102 @@ class Stub:
         self.net, self.x, self.y, self.up = net, x, y, up
 
 
-def row_width(count, length):
+def replica_spread(length):
+    """How far a replica finger's strips stand out, so that a lead passes its gate contact's via."""
+    pitch = length + 2 * POLY_TO_CONT + CONT_SIZE
+    return max(0, METAL1_SPACE + CONT_SIZE / 2 + VIA_SIZE / 2 + VIA_SIDE - pitch / 2)
+
+
+def strip_centres(x0, count, length, replicas=()):
+    """Strip centres of a row of `count` fingers whose diffusion starts at x0."""
+    pitch = length + 2 * POLY_TO_CONT + CONT_SIZE
+    centres = [x0 + STRIP / 2]
+    for i in range(count):
+        centres.append(centres[-1] + pitch + (2 * replica_spread(length) if i in replicas else 0))
+    return centres
+
+
+def row_width(count, length, replicas=()):
     """Width of a row of `count` fingers of one length, with a contacted strip at each end."""
-    return count * (length + 2 * POLY_TO_CONT + CONT_SIZE) + STRIP
+    return strip_centres(0, count, length, replicas)[-1] + STRIP / 2
 
 
-def mos_row(draw, x0, y0, finger, length, gates, strips, up_nets, bar_up, pmos=False):
+def mos_row(draw, x0, y0, finger, length, gates, strips, up_nets, bar_up, pmos=False, straps=(), replicas=()):
     """Fingers sharing one diffusion. gates holds a net per finger and strips a net per contacted strip.
     Strips whose net is in up_nets leave upwards, the others downwards. The gate bar lies on the side
-    bar_up names, and it is contacted over each strip that leaves the other way."""
+    bar_up names, and it is contacted over each strip that leaves the other way.
+
+    Dummy fingers (gate "vss") inside a strap (first finger, last finger, strip) take their gates to a
+    poly strap on the far side of the row, contacted over that strip. A finger in replicas stands alone
+    on its gate net: its bar is contacted over the finger itself, and its two strips stand wider apart,
+    so that their leads can pass the contact on either side."""
     pitch = length + 2 * POLY_TO_CONT + CONT_SIZE
-    width = len(gates) * pitch + STRIP
+    centres = strip_centres(x0, len(gates), length, replicas)
+    assert len(centres) == len(strips), "a row has one strip more than it has fingers"
+    width = centres[-1] + STRIP / 2 - x0
     top = y0 + finger
     stubs = []
     draw.rect(ACTIV, x0, y0, x0 + width, top)
     if pmos:
         draw.rect(PSD, x0 - PSD_OVER_PACTIV, y0 - PSD_OVER_PACTIV, x0 + width + PSD_OVER_PACTIV, top + PSD_OVER_PACTIV)
 
-    centres = [x0 + STRIP / 2 + i * pitch for i in range(len(strips))]
     for x, net in zip(centres, strips):
         draw.contacts(x - STRIP / 2, y0, x + STRIP / 2, top, ACTIV_OVER_CONT)
         draw.rect(METAL1, x - CONT_SIZE / 2, y0, x + CONT_SIZE / 2, top)
         stubs.append(Stub(net, x, top if net in up_nets else y0, net in up_nets))
 
+    def gate_left(i):
+        return (centres[i] + centres[i + 1]) / 2 - length / 2
+
+    strapped = {i for first, last, _ in straps for i in range(first, last + 1) if gates[i] == "vss"}
     bar_y = top + BAR_GAP if bar_up else y0 - BAR_GAP - BAR
-    poly_low = y0 - POLY_ENDCAP if bar_up else bar_y
-    poly_high = bar_y + BAR if bar_up else top + POLY_ENDCAP
+    far_gap = POLY_ENDCAP + POLY_SPACE
+    strap_y = y0 - far_gap - BAR if bar_up else top + far_gap
     for i in range(len(gates)):
-        left = centres[i] + CONT_SIZE / 2 + POLY_TO_CONT
-        draw.rect(GATPOLY, left, poly_low, left + length, poly_high)
+        if i in strapped:
+            low, high = (strap_y, top + POLY_ENDCAP) if bar_up else (y0 - POLY_ENDCAP, strap_y + BAR)
+        else:
+            low = y0 - POLY_ENDCAP if bar_up else bar_y
+            high = bar_y + BAR if bar_up else top + POLY_ENDCAP
+        draw.rect(GATPOLY, gate_left(i), low, gate_left(i) + length, high)
+
+    def gate_contact(x, y):
+        draw.rect(CONT, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, y + CONT_SIZE)
+        draw.rect(METAL1, x - CONT_SIZE / 2, y - METAL1_ENDCAP, x + CONT_SIZE / 2, y + CONT_SIZE + METAL1_ENDCAP)
 
     # bar segments: runs of fingers on one gate net
     start = 0
     for i in range(1, len(gates) + 1):
-        if i < len(gates) and gates[i] == gates[start]:
+        if i < len(gates) and gates[i] == gates[start] and start not in strapped and i not in replicas and start not in replicas:
             continue
-        left = centres[start] + CONT_SIZE / 2 + POLY_TO_CONT
-        right = centres[i - 1] + CONT_SIZE / 2 + POLY_TO_CONT + length
+        if start in strapped:
+            start = i
+            continue
+        left = gate_left(start)
+        right = gate_left(i - 1) + length
+        cont_y = bar_y + POLY_OVER_CONT
+        if start in replicas:
+            middle = (left + right) / 2
+            left, right = min(left, middle - BAR / 2), max(right, middle + BAR / 2)
+            gate_contact(middle, cont_y)
+            stubs.append(Stub(gates[start], middle, cont_y + CONT_SIZE / 2, bar_up))
         draw.rect(GATPOLY, left, bar_y, right, bar_y + BAR)
         for j in range(start + 1, i):
             if (strips[j] in up_nets) != bar_up:
-                x = centres[j]
-                cont_y = bar_y + POLY_OVER_CONT
-                draw.rect(CONT, x - CONT_SIZE / 2, cont_y, x + CONT_SIZE / 2, cont_y + CONT_SIZE)
-                draw.rect(METAL1, x - CONT_SIZE / 2, cont_y - METAL1_ENDCAP, x + CONT_SIZE / 2, cont_y + CONT_SIZE + METAL1_ENDCAP)
-                stubs.append(Stub(gates[start], x, cont_y + CONT_SIZE / 2, bar_up))
+                gate_contact(centres[j], cont_y)
+                stubs.append(Stub(gates[start], centres[j], cont_y + CONT_SIZE / 2, bar_up))
         start = i
+
+    # far straps, contacted over their strip
+    for first, last, strip in straps:
+        x = centres[strip]
+        left = min(gate_left(first), x - BAR / 2)
+        right = max(gate_left(last) + length, x + BAR / 2)
+        draw.rect(GATPOLY, left, strap_y, right, strap_y + BAR)
+        cont_y = strap_y + POLY_OVER_CONT
+        gate_contact(x, cont_y)
+        edge = y0 if bar_up else top
+        draw.rect(METAL1, x - CONT_SIZE / 2, edge, x + CONT_SIZE / 2, cont_y + (0 if bar_up else CONT_SIZE))
     return dict(stubs=stubs, left=x0, right=x0 + width, bottom=y0, top=top, centres=centres,
                 bar=(bar_y, bar_y + BAR), pitch=pitch)
 
