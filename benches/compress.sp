@@ -35,14 +35,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
-tran 5p 100n 0 10p
+tran 5p 75n 0 10p
 linearize
 wrdata compress_m40.dat v(if_p) v(if_n)
 destroy all
 alterparam prf_dbm=-26
 reset
 save v(if_p) v(if_n) v(rf_src)
-tran 5p 100n 0 10p
+tran 5p 75n 0 10p
 linearize
 let rf_emf_m26_mv = 1e3*vecmax(v(rf_src))
 print rf_emf_m26_mv

@@ -49,7 +49,7 @@ let op_supply_ma = -i(vdd)*1e3
 print rfn_v com_v out_p_v out_n_v if_p_v if_n_v if_cm_v vb_cg_v vb_lo_v vb_sink_v op_supply_ma
 
 save v(if_p) v(if_n) i(vdd)
-tran 5p 100n 0 10p
+tran 5p 75n 0 10p
 set wr_singlescale
 set wr_vecnames
 linearize

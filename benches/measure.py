@@ -5,10 +5,10 @@ Each deck writes its waveforms with ngspice's wrdata (one shared time column,
 vector names on the first line, after linearize).  This script turns them into
 the figures that the architecture's bench table defines:
 
-  conv      gain_db       20 log10(|IF differential at 60 MHz| / (RF EMF / 2)), 50-100 ns
-            gain_early_db the same over 25-75 ns, to show settling
-            offset_mv     mean of if_p - if_n over 50-100 ns
-            power_mw      vdd times the mean supply current over 50-100 ns
+  conv      gain_db       20 log10(|IF differential at 60 MHz| / (RF EMF / 2)), 25-75 ns
+            gain_early_db the same over 10-60 ns, to show settling
+            offset_mv     mean of if_p - if_n over 25-75 ns
+            power_mw      vdd times the mean supply current over 25-75 ns
   compress  gain_change_db  gain at -26 dBm less gain at -40 dBm (each as conv's gain_db)
   s11       s11_db        worst over 2.40, 2.44 and 2.48 GHz of 20 log10 |(V - 50 I)/(V + 50 I)|,
                           from the Fourier terms of v(rf) and the port current, 50-100 ns
@@ -30,11 +30,11 @@ import numpy as np
 F_IF = 60e6                     # IF tone: 2.44 GHz RF less 2.38 GHz LO
 F_S11 = (2.40e9, 2.44e9, 2.48e9)
 R_PORT = 50.0                   # the RF source resistance
-# The conv and compress decks run 100 ns. Over the 110 conv runs of the CI run of commit
-# 1992f17 (then 150 ns long), gain over 50-100 ns lay within 0.011 dB of gain over 100-150 ns,
-# and within 0.03 dB of gain over 25-75 ns; each window holds three IF periods.
-CONV_WINDOW = (50e-9, 100e-9)
-EARLY_WINDOW = (25e-9, 75e-9)
+# The conv and compress decks run 75 ns. Over the 110 conv runs of the CI run of commit
+# 26e6127 (then 100 ns long), gain over 25-75 ns lay 0.005 to 0.027 dB below gain over
+# 50-100 ns. Each window holds three IF periods (50 ns at 60 MHz).
+CONV_WINDOW = (25e-9, 75e-9)
+EARLY_WINDOW = (10e-9, 60e-9)
 # the wake bench's window, 2 us after en rises (t_wake in benches/wake.sp)
 WAKE_WINDOW = (2.0e-6, 2.05e-6)
 WAKE_BAND = 5e-3                # vb_cg within 5 mV of its static value

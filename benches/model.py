@@ -41,7 +41,7 @@ FRONT_STEP = 12.5e-12
 # 50-100 ns and 10 ps.
 LOAD_WINDOW = (50e-9, 100e-9)
 # The model's own conv run stops at 60 ns and is read over 10-60 ns. In the same runs its gain lay
-# within 0.016 dB of the 100 ns run read over measure.CONV_WINDOW, and the run took about 35 %
+# within 0.016 dB of the 100 ns conv run read over 50-100 ns, and the run took about 35 %
 # less CPU time. With the LO bias fault the pair does not commutate and the IF does not settle
 # there, but the gain error still read 7.8 dB or more.
 COMPARE_WINDOW = (10e-9, 60e-9)

@@ -62,7 +62,7 @@ print vb_cg_static rfn_static iref_pin_v
 
 * static gain, as conv
 save v(if_p) v(if_n)
-tran 5p 100n 0 10p
+tran 5p 75n 0 10p
 linearize
 wrdata wake_static.dat v(if_p) v(if_n)
 
@@ -77,7 +77,7 @@ linearize cg_error
 wrdata wake_bias.dat cg_error
 
 * The wake run. Before the signals start nothing needs a short step, so the step is left to
-* the truncation error throughout, at trtol=1: over conv's 100 ns at slow_hot in HL that gave
+* the truncation error throughout, at trtol=1: over a 100 ns conv at slow_hot in HL that gave
 * the gain within 0.001 dB of the 10 ps step, where the default trtol of 7 gave 0.055 dB more.
 * A reset drops options set before it, so the option follows the reset.
 let delay = (1 - lo_from_start)*(t_wake - t_lead)

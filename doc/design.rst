@@ -710,7 +710,7 @@ s, the sum of their own times in that run). Shortening conv and compress from 20
 150 ns, and then to 100 ns, paid for the new rows (see "Design failures", "CI over
 30 minutes"). Over the 110 conv runs of the CI run of commit 1992f17, which then ran
 150 ns, the gain over 50 to 100 ns lay within 0.011 dB of the gain over 100 to 150
-ns, and within 0.03 dB of the gain over 25 to 75 ns, which conv now reports as
+ns, and within 0.03 dB of the gain over 25 to 75 ns, which conv then reported as
 gain_early_db. Read from the same runs' waveforms, the IF offset moved by at most
 0.083 mV between the 50 to 100 ns and 100 to 150 ns windows, the supply power by
 2e-5 of itself, and compress's gain change by at most 0.0106 dB. The model's
@@ -779,13 +779,89 @@ CI would take about 27 minutes. The CI of commit 6aca726, which changed only
 comments in the circuits and benches, took 19.9 minutes (1193 s, 608 s of rows and
 553 s of faults), so two runs of the same circuit differ by about 5 %.
 
-The margin under 20 minutes is small, and the next cut is conv. Read from the
-conv.dat tables of that run's 110 conv runs, the gain over 25 to 75 ns lay 0.005 to
-0.027 dB below the gain over 50 to 100 ns, the IF offset within 0.099 mV and the
-supply power within 2.2e-5 of itself, and compress's gain change moved by 0.009 to
-0.017 dB. A 75 ns conv and compress read over 25 to 75 ns would therefore hold every
-figure within 0.03 dB and save a quarter of conv's and compress's CPU time, about
-800 of the rows' 4,572 CPU-seconds in the run of commit 26e6127.
+The margin under 20 minutes was small, so conv and compress were cut next. Read
+from the conv.dat tables of that run's 110 conv runs, the gain over 25 to 75 ns lay
+0.005 to 0.027 dB below the gain over 50 to 100 ns, the IF offset within 0.099 mV
+and the supply power within 2.2e-5 of itself, and compress's gain change moved by
+0.009 to 0.017 dB. Both decks now stop at 75 ns with the same 10 ps largest step,
+and benches/measure.py reads gain, offset and power over 25 to 75 ns
+(CONV_WINDOW). The settling check gain_early_db is read over 10 to 60 ns
+(EARLY_WINDOW), which holds three periods of the 60 MHz IF, as the main window
+does. The wake bench's static reference is the same 75 ns run read over the same
+window, so the static gain is read as conv reads its gain.
+
+The new decks were checked against those of commit 443dbcf on the same circuits
+and extracted core, with ``signoff sim signoff/sylmix.toml conv --corner
+typical,slow_hot --at range_hl=0,1 --samples 0`` and the same command for compress
+at slow_hot. Up to 75 ns the old and new runs are the same, so only the window
+moves the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - conv run
+     - Gain, 100 ns deck
+     - Gain, 75 ns deck
+     - IF offset, 100 ns deck
+     - IF offset, 75 ns deck
+     - Supply power, both
+   * - typical, LP
+     - 11.779 dB
+     - 11.761 dB
+     - -0.497 mV
+     - -0.570 mV
+     - 1.3945 mW
+   * - typical, HL
+     - 8.314 dB
+     - 8.299 dB
+     - -0.193 mV
+     - -0.255 mV
+     - 2.2352 mW
+   * - slow_hot, LP
+     - 11.695 dB
+     - 11.677 dB
+     - -0.580 mV
+     - -0.647 mV
+     - 1.1767 mW
+   * - slow_hot, HL
+     - 8.666 dB
+     - 8.657 dB
+     - -0.231 mV
+     - -0.288 mV
+     - 1.8807 mW
+
+Over all 20 conv runs of those two commands, which include the ends of the iref
+and LO ranges, the gain moved by -0.005 to -0.023 dB, the IF offset by -0.055 to
+-0.086 mV and the supply power by at most 6e-5 of itself. compress's gain change
+at slow_hot went from -0.187 to -0.173 dB in LP and from -0.108 to -0.094 dB in
+HL, and moved by +0.014 to +0.017 dB over its four runs. The wake bench at
+slow_hot in HL gave a static gain of 8.658 dB against 8.667 dB, so gain_change_db
+rose from +0.069 to +0.078 dB, while the wake run's own figures did not change.
+The datasheet's gain (``signoff sim tools/datasheet.toml conv_power`` at typical,
+-9 dBm LO and -20 and -10 dBm RF in both ranges) moved by -0.002 to +0.019 dB,
+against the same run folders rerun at 100 ns. With
+tests/faults/eighth_follower_sink.patch in place, conv at typical in LP still
+read 3.83 dB against gain_lp's 8 dB.
+
+The run folders of the typical LP conv run and the slow_hot LP compress run above
+were rerun alone with ngspice on an idle machine, conv twice and compress once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-seconds, 100 ns deck
+     - CPU-seconds, 75 ns deck
+   * - conv, typical, LP
+     - 20.9
+     - 15.5
+   * - compress, slow_hot, LP
+     - 45.3
+     - 30.2
+
+conv takes 26 % less CPU time and compress 33 % less. In the run of commit
+26e6127 conv's 110 runs took about 2,880 of the rows' 4,572 CPU-seconds, so the
+shorter conv alone should save about 740.
 
 Results across corners
 ----------------------
@@ -1005,11 +1081,11 @@ CI over 30 minutes
   the rows and 1138 s on the faults. A fault reruns its row at every corner, one run
   after another on one core, and the LO bias fault, aimed at model_gain_agreement,
   ran the model's ten runs that way, each with its front-end two-tone at 100 ns and
-  a 5 ps step, while the rows' conv and compress ran 150 ns. conv and compress now
-  run 100 ns and read 50 to 100 ns, and the front-end two-tone runs 75 ns with a 10
-  ps step and reads 25 to 75 ns; the evidence that the figures hold is under
-  "Simulation time". The CI run of commit 5c891aa then took 977 s, 432 s on the rows
-  and 522 s on the faults.
+  a 5 ps step, while the rows' conv and compress ran 150 ns. conv and compress were
+  cut to 100 ns, read over 50 to 100 ns, and the front-end two-tone to 75 ns with a
+  10 ps step, read over 25 to 75 ns. conv and compress have since been cut to 75 ns.
+  The evidence that the figures hold is under "Simulation time". The CI run of
+  commit 5c891aa then took 977 s, 432 s on the rows and 522 s on the faults.
 
 Operating point table with the RF pad open
   tools/op_table.py leaves the rf port open to read the RF node's capacitance.

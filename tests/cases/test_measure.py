@@ -15,7 +15,7 @@ import measure  # noqa: E402
 STEP = 5e-12
 
 
-def write_table(path, columns, stop=100e-9, step=STEP, start=0.0):
+def write_table(path, columns, stop=75e-9, step=STEP, start=0.0):
     t = np.arange(start, stop + step / 2, step)
     names = ["time"] + list(columns)
     with open(path, "w") as handle:
@@ -127,13 +127,13 @@ def test_short_run_fails(tmp_path):
 
 def test_uneven_steps_fail(tmp_path):
     path = tmp_path / "conv.dat"
-    t = np.sort(np.concatenate([np.arange(0, 200e-9, 5e-12), [75.0001e-9]]))
+    t = np.sort(np.concatenate([np.arange(0, 200e-9, 5e-12), [50.0001e-9]]))
     with open(path, "w") as handle:
         handle.write("time v(if_p) v(if_n) i(vdd)\n")
         for x in t:
             handle.write(f"{x:.12e} 0.5 0.5 -1e-3\n")
     table = measure.load_table(path)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="uneven"):
         measure.conv_figures(table, vdd=1.2)
 
 
