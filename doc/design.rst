@@ -80,14 +80,20 @@ The sizing works down the stack from the match, then up from the headroom at 1.0
      - 30/1 um, 4
      - 7.5 times the iref diode, about 0.18 mA each.
    * - Bias
-     - see sylmix_bias
+     - see sylmix_bias and sylmix_replica
      - Replica devices use the core's finger widths, so that their thresholds
-       match. PMOS mirror fingers are all 27 um wide, since the lv_pmos model's
-       current density moves by about 15 % per micron of finger width there.
-       Ratios are set by finger count.
+       match, and stand at the ends of the rows that they copy. PMOS mirror
+       fingers are all 27 um wide, since the lv_pmos model's current density
+       moves by about 15 % per micron of finger width there. Ratios are set by
+       finger count, in pairs of fingers on a shared drain.
+   * - Replica resistors
+     - rppd 1/9.05 um units, four and 13
+     - xr_lo (9.7 kohm) and xr_rf (31.5 kohm) are units of one size in one
+       interleaved array, so their ratio holds. Each unit carries its own
+       contact heads (about 70 ohm), which the unit length allows for.
 
 The bias generator has two legs below the PMOS mirror. The first (11 uA) runs
-from vb_lo through a 9.6 kohm rppd to vb_cg, then through one switch finger and one
+from vb_lo through a 9.7 kohm rppd to vb_cg, then through one switch finger and one
 M1 finger into a 31.5 kohm rppd. The RF node then sits at that fixed I*R less a small
 VGS step, near 0.27 V in LP and 0.24 V in HL at every corner, and M1 keeps about
 0.2 V across it. The
@@ -96,6 +102,14 @@ vb_sink replica, one M1 finger on one M2 finger, with M2's gate on the M1 drain.
 Its M2 then sits within a few mV of the RF node's voltage (review R7), and the
 core's M2 carries 16 times its current. The range pin adds only the second
 vb_sink copy, so vb_cg and vb_lo do not move between ranges.
+
+The replica fingers (sylmix_replica) are drawn in the core, at the ends of the
+rows that they copy (review D2): the replica M2 is the last finger of the M2 row,
+the two replica M1 fingers stand at the two ends of the M1 row, and the replica
+switch at the right end of the switch array. A gradient or a stress difference
+across the core then moves a replica with the fingers that it sets. The PMOS
+mirror, the iref diode and the two rppd strings stay in sylmix_bias, with the
+net rrf between the two cells.
 
 Operating point
 ---------------
@@ -337,39 +351,58 @@ lengths at the kit's Metal1 and Metal2 capacitance (rfn 40 fF, com 40 fF,
 out_p and out_n 30 fF each, lo_gp and lo_gn 25 fF each) and carried in the
 schematic while the corners were closed. They left with the drawn core.
 
-tools/layout_core.py draws sylmix_core with gdstk from the kit's rules written as
-named constants (``make layout`` writes build/gds/sylmix_core.gds). The stack on
-the left holds M2, M1 and the switch pair, bottom to top, each row one diffusion
-with its strips shared between fingers, and the channels between them carry
-vb_sink, rfn, vb_cg, com and the LO gates. M1 and M2 face each other across the
-rfn track rather than share one diffusion, because their fingers differ in width
-(12.5 um and 6 um); each row shares its own strips. M3 and M4 are an ABBA array of
-two-finger units with an off dummy at each end. The follower sinks and the
-followers, each an ABBA pair, stand in a column on the right, with a substrate tie
-strip between the two columns. Above them the rsil loads are 22 straight 26.2 um
-segments, five in series for each of RL and RL2 on each side, interleaved so that
-each p and n pair shares a centroid, with a dummy segment at each end. The range
-switches sit over the supply end of the loads in their own NWell, and a Metal3
-strap brings the supply down to the followers. A substrate ring closes the core.
+Each drawn cell has its own script under layout/ (``make layout`` runs them all and
+writes build/gds/). The scripts share layout/drawing.py, which holds the kit's rules
+as named constants and the drawing steps (rectangles, contacts and vias, a MOS row,
+an rsil or rppd strip, a tie, the substrate ring, routing channels and ports).
+layout/sylmix_core.py draws sylmix_core with gdstk, as a short list of placement
+steps. The stack on the left holds M2, M1 and the switch pair, bottom to top, each
+row one diffusion with its strips shared between fingers, and the channels between
+them carry vb_sink, rsink, rfn, rrf, vb_cg, rcom, com, vb_lo and the LO gates. M1
+and M2 face each other across the rfn track rather than share one diffusion,
+because their fingers differ in width (12.5 um and 6 um); each row shares its own
+strips. M3 and M4 are an ABBA array of two-finger units with an off dummy at the
+left end. The follower sinks and the followers, each an ABBA pair, stand in a
+column on the right, with a substrate tie strip between the two columns. Above them
+the rsil loads are 22 straight 26.2 um segments, five in series for each of RL and
+RL2 on each side, interleaved so that each p and n pair shares a centroid, with a
+dummy segment at each end. The range switches sit over the supply end of the loads
+in their own NWell, and a Metal3 strap brings the supply down to the followers. A
+substrate ring closes the core.
+
+The replica fingers continue the rows that they copy. The replica M2 is the 17th
+finger of the M2 row, followed by an off dummy. The replica M1 of the vb_cg leg
+stands at the left end of the M1 row and the one of the vb_sink leg at its right
+end, each between two off dummies, and the replica switch sits at the right end of
+the switch array, also between two dummies. A dummy's gate goes to a poly strap on
+the far side of the row, which is contacted over the row's end strip on vss. A
+replica finger is alone on its gate net, so its gate is contacted over the finger
+itself and its two strips stand 0.11 um (M1) and 0.05 um (switch) further out, so
+that the leads beside it clear the contact's via. The dummies between a replica and
+its row sit between nets within 0.1 V of each other (rfn and rrf or rsink, com and
+rcom), so they leak nanoamps. The M1 row stands 0.6 um right of centre, so that the
+replica's rsink and vb_sink leads pass the M2 row's end strip.
 
 .. image:: layout.png
    :width: 60%
 
 The picture is made from the GDS by ``tools/layout_png.py`` (``make views``).
 
-``signoff run signoff/sylmix_core.toml`` passes DRC (the kit's KLayout deck),
-LVS (14 devices and 13 ports) and extraction on that GDS: 4887 um2, and 344 fF of
-wiring capacitance. By node, summed over every coupling, the wiring is 61 fF on
-com, 43 fF and 40 fF on out_p and out_n, 34 fF on rfn and 17 fF and 15 fF on
-the LO gates, against the estimates above. The configuration's one row is LP
-conversion gain with the extracted core (10.20 dB worst, slow_hot), and its fault,
-the switch drains exchanged in the layout script, fails LVS.
+``signoff run signoff/sylmix_core.toml`` (commit f86d40e) passes DRC (the kit's
+KLayout decks), LVS (26 devices and 15 ports) and extraction on that GDS:
+5164.5 um2, and 371 fF of wiring capacitance. By node, summed over every coupling,
+the wiring is 63 fF on com, 43 fF and 41 fF on out_p and out_n, 37 fF on rfn,
+19 fF and 15 fF on the LO gates, 15 fF on vb_cg, 13 fF on vb_sink, 7 fF on vb_lo
+and 4 fF on rrf. Before the replicas moved in, the core was 4887 um2 with 344 fF,
+and rfn had 34 fF. The configuration's one row is LP conversion gain with the
+extracted core (10.93 dB worst, fast_cold, in that run), and its fault, the switch
+drains exchanged in the layout script, fails LVS.
 
 ``tools/layout_margins.py`` reads the GDS for the datasheet's layout figures (it
 gates nothing, since the DRC deck judges those rules). On the drawn core the
-farthest N+ active outside NWell is 12.4 um from a substrate tie (LU.b allows
+farthest N+ active outside NWell is 13.1 um from a substrate tie (LU.b allows
 20 um), the smallest space beside a wide Metal1 line is 1.305 um (0.22 um
-required) and beside a wide Metal2 line 0.300 um over a 43.5 um run (0.24 um
+required) and beside a wide Metal2 line 0.300 um over a 44.9 um run (0.24 um
 required).
 
 Every transistor row below is judged on the extracted core. Against the
@@ -538,8 +571,8 @@ benches/wake.sp raises en through 1 kohm at t = 0 from the off state's operating
 point, which is where every node sits after a long off time, with the bias nodes
 discharged and the loads at vdd. The deck runs three transients:
 
-1. the static reference, en high from the start, as conv (100 ns at a 10 ps step,
-   read over 50 to 100 ns);
+1. the static reference, en high from the start, as conv (75 ns at a 10 ps step,
+   read over 25 to 75 ns);
 2. the bias alone, en rising with no RF or LO for 8 us, from which the wake time
    is the last time that vb_cg is 5 mV or more from its static value;
 3. the wake run, en rising and the RF and LO started 50 ns before the window at
@@ -972,6 +1005,19 @@ Mirror finger width
   about 15 % per micron of finger width there. A half-width copy of the iref
   diode also ran about 14 % low at slow_cold. Every mirror finger now keeps one
   width, and ratios are set by finger count.
+
+Mirror fingers in pairs
+  A common-centroid mirror needs its fingers in pairs on a shared drain, and the
+  old counts (6, 3, 11 and 11 fingers) were odd. Halving the fingers to 13.5 um at
+  twice the count kept the area, but the diode's VGS fell by 0.1 V, and the legs
+  ran 1.4 % high through the larger VDS difference between the diode and its legs
+  (an .op of the mirror alone at typical, with the legs at the core's voltages).
+  On the schematic M1 then carried 704 uA against 677 uA, and HL gain fell by up to
+  0.19 dB. At 27 um and twice the count the legs are within 0.6 % of the old ones,
+  M1 carries 680 uA, and every row figure of ``signoff sim signoff/sylmix.toml
+  ranges conv --schematic`` at typical, slow_cold and fast_hot stayed within
+  0.08 dB of gain, 2.2 mV of headroom and 0.02 mW of power of the odd-count
+  mirror, the row-end dummies of the replicas included. The mirror's area doubled.
 
 Switch dummies on the common node
   The first drawn switch array ended in dummies with their gate and both sides on

@@ -169,9 +169,10 @@ def collect(sweep, folder):
 
 
 def circuit_digest():
-    """A short digest of the schematics and the drawn core, which tells runs of different circuits apart."""
+    """A short digest of the schematics and the drawn cells, which tells runs of different circuits apart."""
     digest = hashlib.sha256()
-    for path in sorted((ROOT / "circuits").glob("*.spice")) + [ROOT / "build" / "gds" / "sylmix_core.gds"]:
+    drawn = [ROOT / "build" / "gds" / f"{script.stem}.gds" for script in sorted((ROOT / "layout").glob("sylmix*.py"))]
+    for path in sorted((ROOT / "circuits").glob("*.spice")) + drawn:
         digest.update(path.name.encode() + b"\0" + (path.read_bytes() if path.is_file() else b"missing") + b"\0")
     return digest.hexdigest()[:16]
 

@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-CORE_CELLS = ("sylmix_cg", "sylmix_switch", "sylmix_load", "sylmix_buffer")
+CORE_CELLS = ("sylmix_cg", "sylmix_switch", "sylmix_load", "sylmix_buffer", "sylmix_replica")
 
 
 def unfold(text):
