@@ -1116,9 +1116,9 @@ Circuit faults aimed at the model
 
 Run digests and the drawn core's date
   ``make model_check`` refuses to compare runs of different circuits, by a digest
-  of the schematics and the core's GDS. Its first run failed on P1dB, because gdstk
+  of the schematics and the drawn cells' GDS. Its first run failed on P1dB, because gdstk
   writes the time of writing into the GDS header and every ``make layout`` changed
-  the digest. tools/layout_core.py now writes a fixed date, so the same script
+  the digest. The layout scripts now write a fixed date, so the same script
   always writes the same bytes, and the sweeps were rerun.
 
 CI over 30 minutes

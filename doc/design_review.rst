@@ -116,7 +116,7 @@ built with that part.
        gain_lp and s11 are decided.
      - high
      - The core was floorplanned and carried as wire loads, then drawn
-       (tools/layout_core.py). Every transistor row is judged on the extracted
+       (layout/sylmix_core.py). Every transistor row is judged on the extracted
        core. The extraction first showed a switch dummy counted with the whole
        common node's junction, which cost 0.9 dB; the dummies are now off
        devices on vss (design notes, "Design failures").
@@ -151,10 +151,15 @@ built with that part.
        the cells and the bias replicas far from the rows they copy are not in
        any extracted run.
      - high
-     - For a later part: the power-down pin, then the bias, the coupling and the
-       common-mode loop drawn and the macro assembled.
-     - Not covered yet. signoff's values.csv marks every row "schematic" for
-       that reason.
+     - The power-down pin first. Then the replica fingers moved into the core
+       (sylmix_replica), at the ends of the M2, M1 and switch rows that they copy,
+       with dummies, and the bias was drawn with a common-centroid PMOS mirror and
+       interleaved replica resistors. The coupling, the common-mode loop and the
+       macro come next.
+     - The replica ratio: signoff/sylmix_core.toml (DRC, LVS, pex, core_gain_lp)
+       and signoff/sylmix_bias.toml (DRC, LVS, pex, its bias row), and every row of
+       signoff/sylmix.toml with the core and the bias extracted. The coupling, the
+       amplifier and the bleeds are still simulated from their schematics.
    * - D3
      - No planted circuit fault moves a figure of the model out of its row.
      - medium
