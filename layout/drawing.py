@@ -43,6 +43,10 @@ NWELL_OVER_NTAP = 240           # NW.e
 RSIL_HEAD = 120 + CONT_SIZE + POLY_OVER_CONT    # Rsil.b, contact, Cnt.d
 RSIL_EXTBLOCK = 180             # Rsil.e
 RSIL_METAL_OVER_CONT = 50       # rsil_met_over_cont, raised to M1.c1
+RPPD_PSD = 180                  # Rppd.b, and the EXTBlock over the heads
+RPPD_SALBLOCK = 200             # Sal.c, and the EXTBlock over the body
+RPPD_CONT_GAP = 200             # Rppd.c, body to head contact
+RPPD_METAL_OVER_CONT = 70       # rppd_met_over_cont
 
 # floorplan choices in nm
 STRIP = CONT_SIZE + 2 * ACTIV_OVER_CONT         # contacted diffusion strip
@@ -56,6 +60,7 @@ RING_PSD = 100
 RING_GAP = 1500                 # ring to anything inside
 COLUMN_GAP = 1500
 RES_PITCH = 2000
+END_CONTACT = 400               # gate contact past a row's end strip, clear of that strip's via pads
 
 
 def snap(value):
@@ -278,3 +283,134 @@ def fingers(device):
     finger = device["w"] / device["nf"]
     assert abs(finger * 100 - round(finger * 100)) < 1e-6, f"finger width {finger} um is off the 10 nm grid"
     return nm(finger), nm(device["l"])
+
+
+def rppd_strip(draw, x0, y0, width, length):
+    """One straight rppd segment as rppd_code.py draws it, body from y0 up, with the EXTBlock that Magic
+    leaves out. Returns its two head centres."""
+    top = y0 + length
+    head = RPPD_CONT_GAP + CONT_SIZE + POLY_OVER_CONT
+    draw.rect(POLYRES, x0, y0, x0 + width, top)
+    draw.rect(SALBLOCK, x0 - RPPD_SALBLOCK, y0, x0 + width + RPPD_SALBLOCK, top)
+    draw.rect(EXTBLOCK, x0 - RPPD_SALBLOCK, y0, x0 + width + RPPD_SALBLOCK, top)
+    draw.rect(PSD, x0 - RPPD_PSD, y0 - head - RPPD_PSD, x0 + width + RPPD_PSD, top + head + RPPD_PSD)
+    # The PCell puts one contact bar in each head; single contacts carry the same current here
+    # and keep the head clear of the contact bar rules.
+    heads = []
+    for low, high, cont_y in ((y0 - head, y0, y0 - RPPD_CONT_GAP - CONT_SIZE), (top, top + head, top + RPPD_CONT_GAP)):
+        draw.rect(GATPOLY, x0, low, x0 + width, high)
+        draw.rect(EXTBLOCK, x0 - RPPD_PSD, min(low - RPPD_PSD, y0), x0 + width + RPPD_PSD, max(high + RPPD_PSD, top))
+        draw.contacts(x0, cont_y, x0 + width, cont_y + CONT_SIZE, POLY_OVER_CONT)
+        draw.rect(METAL1, x0 + POLY_OVER_CONT - METAL1_ENDCAP, cont_y - RPPD_METAL_OVER_CONT,
+                  x0 + width - POLY_OVER_CONT + METAL1_ENDCAP, cont_y + CONT_SIZE + RPPD_METAL_OVER_CONT)
+        heads.append((x0 + width / 2, cont_y + CONT_SIZE / 2))
+    return heads
+
+
+def series_links(chains):
+    """Plan the links that join resistor strips in series, alternating ends. chains holds each string's
+    strips in order and the end (0 below, 1 above) at which it starts. Returns the links as
+    {side: [(a, b, track)]}, packed onto as few link tracks as they need, and each string's free ends
+    as ((strip, side), (strip, side))."""
+    spans = {0: [], 1: []}
+    ends = []
+    for places, side in chains:
+        start = (places[0], side)
+        for a, b in zip(places, places[1:]):
+            side = 1 - side
+            spans[side].append(tuple(sorted((a, b))))
+        ends.append((start, (places[-1], 1 - side)))
+    links = {}
+    for side, pairs in spans.items():
+        last, links[side] = [], []
+        for a, b in sorted(pairs):
+            track = next(t for t in range(len(last) + 1) if t == len(last) or last[t] < a)
+            last[track:track + 1] = [b]
+            links[side].append((a, b, track))
+    return links, ends
+
+
+def link_tracks(links, side):
+    return [(f"link{k}", TRACK, METAL2) for k in range(1 + max((track for *_, track in links[side]), default=-1))]
+
+
+def draw_links(draw, heads, links, channels):
+    """Draw planned links on the link tracks of the channels below and above the strips."""
+    for side, channel in enumerate(channels):
+        for a, b, track in links[side]:
+            low, high, *_ = channel.tracks[f"link{track}"]
+            for k in (a, b):
+                x, y = heads[k][side]
+                draw.via(VIA1, x, (low + high) / 2)
+                draw.rect(METAL1, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, (low + high) / 2)
+            draw.rect(METAL2, heads[a][side][0] - VIA_SIZE, low, heads[b][side][0] + VIA_SIZE, high)
+
+
+def gate_contact(draw, row, finger, x, net):
+    """Contact one finger's gate bar at x, over a strip of that finger which leaves away from the bar or
+    past the row's end beside it, and return the lead's stub."""
+    low, high = row["bar"]
+    length = row["pitch"] - 2 * POLY_TO_CONT - CONT_SIZE
+    left = row["centres"][finger] + CONT_SIZE / 2 + POLY_TO_CONT
+    pad = CONT_SIZE / 2 + POLY_OVER_CONT
+    draw.rect(GATPOLY, min(left, x - pad), low, max(left + length, x + pad), high)
+    cont_y = low + POLY_OVER_CONT
+    draw.rect(CONT, x - CONT_SIZE / 2, cont_y, x + CONT_SIZE / 2, cont_y + CONT_SIZE)
+    draw.rect(METAL1, x - CONT_SIZE / 2, cont_y - METAL1_ENDCAP, x + CONT_SIZE / 2, cont_y + CONT_SIZE + METAL1_ENDCAP)
+    return Stub(net, x, cont_y + CONT_SIZE / 2, low > row["top"])
+
+
+def dummy(draw, row, finger, strip):
+    """Tie an end finger's gate to its outer strip. With both of its strips on one net, LVS drops it as
+    shorted, so the schematic needs no dummy. The outer strip must leave away from the bar."""
+    x = row["centres"][strip]
+    stub = gate_contact(draw, row, finger, x, None)
+    edge = row["top"] if stub.up else row["bottom"]
+    draw.rect(METAL1, x - CONT_SIZE / 2, min(edge, stub.y), x + CONT_SIZE / 2, max(edge, stub.y))
+
+
+def riser(draw, lower, upper, net, x):
+    """Join a net's tracks in two channels with a Metal1 riser at x."""
+    lower.land(draw, net, x, upper.centre(net))
+    upper.land(draw, net, x, lower.centre(net))
+
+
+def centroid_order(counts):
+    """An order of units, given as {device: count}, in which every device's centroid is the row's centre.
+    Depth-first, trying first the device whose next unit is due soonest in an even spread, so the devices
+    stay interleaved. Odd counts need no mirror symmetry this way."""
+    total = sum(counts.values())
+    # A device's position sum must be count * (total - 1) / 2, so an odd count in an even row has none.
+    assert all(count * (total - 1) % 2 == 0 for count in counts.values()), f"no common-centroid order for {counts}"
+    left = dict(counts)
+    moment = dict.fromkeys(counts, 0)
+    order = []
+    steps = [0]
+
+    def reachable(start):
+        # twice each device's first moment, against what its remaining units can still add
+        for name, count in left.items():
+            need = counts[name] * (total - 1) - 2 * moment[name]
+            if not count * (2 * start + count - 1) <= need <= count * (2 * total - count - 1):
+                return False
+        return True
+
+    def place(position):
+        if position == total:
+            return True
+        steps[0] += 1
+        assert steps[0] < 100000, f"no common-centroid order for {counts} in 100000 steps"
+        due = sorted((name for name in left if left[name]), key=lambda name: ((counts[name] - left[name] + 0.5) / counts[name], name))
+        for name in due:
+            left[name] -= 1
+            moment[name] += position
+            order.append(name)
+            if reachable(position + 1) and place(position + 1):
+                return True
+            left[name] += 1
+            moment[name] -= position
+            order.pop()
+        return False
+
+    assert place(0), f"no common-centroid order for {counts}"
+    return order
