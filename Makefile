@@ -49,6 +49,7 @@ margins: layout
 
 views: layout
 	$(PYTHON) tools/layout_png.py $(GDS) -o doc/layout.png
+	$(PYTHON) tools/layout_png.py build/gds/sylmix_bias.gds -o doc/layout_bias.png
 
 # one run per bench at the typical corner
 typical: layout
