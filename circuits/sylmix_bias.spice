@@ -29,16 +29,16 @@ xmn_p pd vb_ref vss vss sg13_lv_nmos w=4u l=1u ng=1
 * PMOS mirror
 * Every finger in this mirror must stay 27u wide. The lv_pmos model changes its current
 * density by about 15 % per micron of finger width here, so ratios are set by finger count.
-* Fingers come in pairs on a shared drain, so that the array can be common-centroid; at
-* 13.5u the diode's VGS fell by 0.1 V and the legs ran 1.4 % high.
-* diode: twelve fingers at 22 uA, gm/ID near 26, so each leg works down to 0.1 V across it
-xmp_d pd pd vdd vdd sg13_lv_pmos w=324u l=0.5u ng=12
-* vb_lo leg: six fingers, 11 uA
-xmp_cg vb_lo pd vdd vdd sg13_lv_pmos w=162u l=0.5u ng=6
-* vb_sink leg: 22 fingers, 42 uA, so the 1/16 replica sets M1 near 0.68 mA
-xmp_sink vb_sink pd vdd vdd sg13_lv_pmos w=594u l=0.5u ng=22
+* Fingers share drain strips in pairs. An odd count leaves one finger whose drain strip ends a
+* diffusion, so the common-centroid row has two breaks, with those fingers beside them.
+* diode: six fingers at 22 uA, gm/ID near 24, so each leg works down to 0.1 V across it
+xmp_d pd pd vdd vdd sg13_lv_pmos w=162u l=0.5u ng=6
+* vb_lo leg: three fingers, 11 uA
+xmp_cg vb_lo pd vdd vdd sg13_lv_pmos w=81u l=0.5u ng=3
+* vb_sink leg: eleven fingers, 42 uA, so the 1/16 replica sets M1 near 0.68 mA
+xmp_sink vb_sink pd vdd vdd sg13_lv_pmos w=297u l=0.5u ng=11
 * high-linearity copy of the vb_sink leg, 42 uA more
-xmp_sink2 sh pd vdd vdd sg13_lv_pmos w=594u l=0.5u ng=22
+xmp_sink2 sh pd vdd vdd sg13_lv_pmos w=297u l=0.5u ng=11
 * The switch sits in the drain so that both copies keep the same gate and source.
 * Its drop of 60 to 100 mV only costs headroom, and this leg has more than 0.3 V spare.
 xsw_sink vb_sink range_b sh vdd sg13_lv_pmos w=40u l=0.13u ng=4

@@ -85,7 +85,7 @@ The sizing works down the stack from the match, then up from the headroom at 1.0
        match, and stand at the ends of the rows that they copy. PMOS mirror
        fingers are all 27 um wide, since the lv_pmos model's current density
        moves by about 15 % per micron of finger width there. Ratios are set by
-       finger count, in pairs of fingers on a shared drain.
+       finger count (6, 3, 11 and 11), in one common-centroid row.
    * - Replica resistors
      - rppd 1/9.05 um units, four and 13
      - xr_lo (9.7 kohm) and xr_rf (31.5 kohm) are units of one size in one
@@ -1018,6 +1018,31 @@ Mirror fingers in pairs
   ranges conv --schematic`` at typical, slow_cold and fast_hot stayed within
   0.08 dB of gain, 2.2 mV of headroom and 0.02 mW of power of the odd-count
   mirror, the row-end dummies of the replicas included. The mirror's area doubled.
+
+Mirror back to odd counts
+  Once the bias was extracted, every finger became a device of its own, and one
+  conv run at typical in LP took 25.9 CPU-s against 16.1 s with the schematic
+  bias. The mirror is back at 6, 3, 11 and 11 fingers of 27 um. Fingers still
+  share drain strips in pairs, so each odd device has one finger whose drain strip
+  ends a diffusion. The row therefore has two breaks, with those single fingers
+  beside them and a dummy at each end of the row:
+
+  .. code-block:: text
+
+     x ss hh dd hh h | s cc ss dd ss hh ss hh c | dd ss hh x
+
+  Here d is xmp_d, c xmp_cg, s xmp_sink, h xmp_sink2 and x a dummy. With breaks of
+  whole finger pitches the diode's three pairs cannot share a centroid with the odd
+  devices, so the second break is half a pitch wider (strip to strip 1.32 um against
+  0.88 um). All four centroids then fall on one point, 0.22 um west of the row's
+  middle. The same conv run takes 23.0 CPU-s. Of the 6.9 s that remain over the
+  schematic bias, 3.5 s go to loading the matrix (33 finger devices against four)
+  and 2.7 s to factoring it, because the bias's coupling capacitances raise the
+  circuit's fill-in from 1307 to 3253 entries. The LP gain is 11.74 dB and the
+  power 1.394 mW, against 11.75 dB and 1.399 mW with the paired mirror. The
+  sink-to-lo ratio of the bias row is 3.79 to 3.96 over the five corners, M1
+  carries 677 uA at typical, and the bias cell is 61.9 by 69.7 um (4309 um2
+  against 4664 um2).
 
 Switch dummies on the common node
   The first drawn switch array ended in dummies with their gate and both sides on

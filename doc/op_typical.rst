@@ -3,71 +3,71 @@ Operating point at typical, written by tools/op_table.py. VDS and VDSsat are mag
 ===================== =========== ========== ======== ====== ========= ========== ======== ====== =========
 Device                W/L/ng (um) LP ID (uA) LP gm/ID LP VDS LP VDSsat HL ID (uA) HL gm/ID HL VDS HL VDSsat
 ===================== =========== ========== ======== ====== ========= ========== ======== ====== =========
-xcore.xcg.xm1         200/0.13/16 680.2      18.1     0.207  0.141     1342.2     15.1     0.211  0.155    
-xcore.xcg.xm2         96/0.2/16   680.2      14.1     0.290  0.151     1342.2     11.1     0.253  0.177    
-xcore.xsw.xm3         160/0.25/16 340.1      19.7     0.473  0.125     671.1      16.0     0.503  0.134    
-xcore.xsw.xm4         160/0.25/16 340.1      19.7     0.473  0.125     671.1      16.0     0.503  0.134    
-xcore.xsw.xdum        10/0.25/1   0.0        off      0.497  0.114     0.0        off      0.464  0.114    
-xcore.xld.xsw_p       20/0.13/2   0.0        off      0.230  0.122     230.4      1.0      0.024  0.603    
-xcore.xld.xsw_n       20/0.13/2   0.0        off      0.230  0.122     230.4      1.0      0.024  0.603    
-xcore.xbuf.xmf_p      120/0.5/12  184.7      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
-xcore.xbuf.xmf_n      120/0.5/12  184.7      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
-xcore.xbuf.xms_p      30/1/4      184.7      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
-xcore.xbuf.xms_n      30/1/4      184.7      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
-xcore.xrep.xrsw       10/0.25/1   11.1       22.9     0.261  0.122     11.1       22.9     0.261  0.122    
-xcore.xrep.xrm1       12.5/0.13/1 11.1       23.7     0.166  0.129     11.1       23.7     0.166  0.129    
-xcore.xrep.xrm1s      12.5/0.13/1 42.3       18.1     0.160  0.142     84.1       15.1     0.247  0.153    
-xcore.xrep.xrm2       6/0.2/1     42.3       14.2     0.286  0.151     84.1       11.1     0.256  0.177    
+xcore.xcg.xm1         200/0.13/16 676.9      18.1     0.206  0.141     1334.1     15.1     0.210  0.154    
+xcore.xcg.xm2         96/0.2/16   676.9      14.2     0.285  0.151     1334.1     11.1     0.248  0.177    
+xcore.xsw.xm3         160/0.25/16 338.4      19.7     0.479  0.124     667.0      16.0     0.509  0.134    
+xcore.xsw.xm4         160/0.25/16 338.4      19.7     0.479  0.124     667.0      16.0     0.509  0.134    
+xcore.xsw.xdum        10/0.25/1   0.0        off      0.491  0.114     0.0        off      0.458  0.114    
+xcore.xld.xsw_p       20/0.13/2   0.0        off      0.230  0.122     230.3      1.0      0.024  0.603    
+xcore.xld.xsw_n       20/0.13/2   0.0        off      0.230  0.122     230.3      1.0      0.024  0.603    
+xcore.xbuf.xmf_p      120/0.5/12  184.8      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
+xcore.xbuf.xmf_n      120/0.5/12  184.8      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
+xcore.xbuf.xms_p      30/1/4      184.8      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
+xcore.xbuf.xms_n      30/1/4      184.8      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
+xcore.xrep.xrsw       10/0.25/1   10.9       23.0     0.262  0.121     10.9       23.0     0.262  0.121    
+xcore.xrep.xrm1       12.5/0.13/1 10.9       23.7     0.165  0.129     10.9       23.7     0.165  0.129    
+xcore.xrep.xrm1s      12.5/0.13/1 42.1       18.1     0.164  0.142     83.6       15.1     0.251  0.153    
+xcore.xrep.xrm2       6/0.2/1     42.1       14.2     0.282  0.151     83.6       11.1     0.252  0.177    
 xcore.xrep.xd_sw_com  10/0.25/1   0.0        off      0.014  0.114     0.0        off      0.048  0.114    
-xcore.xrep.xd_sw_end  10/0.25/1   0.0        off      0.773  0.114     0.0        off      0.773  0.114    
+xcore.xrep.xd_sw_end  10/0.25/1   0.0        off      0.767  0.114     0.0        off      0.767  0.114    
 xcore.xrep.xd_m1_rfn  12.5/0.13/1 0.0        off      0.055  0.124     0.0        off      0.092  0.124    
-xcore.xrep.xd_m1_end  12.5/0.13/1 0.0        off      0.511  0.124     0.0        off      0.511  0.124    
+xcore.xrep.xd_m1_end  12.5/0.13/1 0.0        off      0.506  0.124     0.0        off      0.506  0.124    
 xcore.xrep.xd_m1s_rfn 12.5/0.13/1 0.0        off      0.004  0.124     0.0        off      0.003  0.124    
 xcore.xrep.xd_m1s_end 12.5/0.13/1 0.0        off      0.445  0.124     0.0        off      0.502  0.124    
-xcore.xrep.xd_m2_end  6/0.2/1     0.0        off      0.286  0.116     0.0        off      0.256  0.116    
+xcore.xrep.xd_m2_end  6/0.2/1     0.0        off      0.282  0.116     0.0        off      0.252  0.116    
 xbias.xen_n           1/0.13/1    0.0        off      0.000  0.504     0.0        off      0.000  0.504    
 xbias.xen_p           2/0.13/1    0.0        off      1.200  0.124     0.0        off      1.200  0.124    
 xbias.xsw_ref         10/0.13/1   20.0       3.9      0.003  0.288     20.0       3.9      0.003  0.288    
 xbias.xpd_ref         1/0.13/1    0.0        off      0.409  0.125     0.0        off      0.409  0.125    
-xbias.xpu_pd          1/0.13/1    0.0        off      0.426  0.127     0.0        off      0.426  0.127    
+xbias.xpu_pd          1/0.13/1    0.0        off      0.454  0.127     0.0        off      0.454  0.127    
 xbias.xinv_n          1/0.13/1    0.0        off      1.200  0.125     0.0        off      0.000  0.504    
 xbias.xinv_p          2/0.13/1    0.0        off      0.000  0.604     0.0        off      1.200  0.124    
 xbias.xmref           4/1/1       20.0       10.2     0.409  0.184     20.0       10.2     0.409  0.184    
-xbias.xmn_p           4/1/1       22.4       9.8      0.774  0.184     22.4       9.8      0.774  0.184    
-xbias.xmp_d           324/0.5/12  22.4       26.4     0.426  0.109     22.4       26.4     0.426  0.109    
-xbias.xmp_cg          162/0.5/6   11.1       26.3     0.321  0.109     11.1       26.3     0.321  0.109    
-xbias.xmp_sink        594/0.5/22  42.3       26.7     0.755  0.109     42.1       26.6     0.698  0.109    
-xbias.xmp_sink2       594/0.5/22  0.0        off      0.000  0.109     42.0       26.6     0.643  0.109    
-xbias.xsw_sink        40/0.13/4   0.0        off      0.755  0.122     42.0       15.9     0.054  0.144    
+xbias.xmn_p           4/1/1       22.3       9.8      0.746  0.184     22.3       9.8      0.746  0.184    
+xbias.xmp_d           162/0.5/6   22.3       23.8     0.454  0.113     22.3       23.8     0.454  0.113    
+xbias.xmp_cg          81/0.5/3    10.9       23.7     0.328  0.113     10.9       23.7     0.328  0.113    
+xbias.xmp_sink        297/0.5/11  42.1       24.0     0.755  0.113     41.9       24.0     0.698  0.113    
+xbias.xmp_sink2       297/0.5/11  0.0        off      0.000  0.113     41.7       23.9     0.643  0.113    
+xbias.xsw_sink        40/0.13/4   0.0        off      0.755  0.122     41.7       15.9     0.054  0.143    
 xcmfb.xfoot_s         4/0.13/1    4.1        1.1      0.001  0.514     4.1        1.1      0.001  0.514    
 xcmfb.xfoot_r         4/0.13/1    4.1        1.1      0.001  0.514     4.1        1.1      0.001  0.514    
 xcmfb.xmt             2/1/1       8.9        10.7     0.380  0.179     8.8        10.7     0.378  0.179    
 xcmfb.xma             4/1/1       4.5        17.5     0.248  0.134     4.4        17.5     0.250  0.133    
-xcmfb.xmb             4/1/1       4.4        17.5     0.397  0.131     4.4        17.5     0.351  0.132    
+xcmfb.xmb             4/1/1       4.4        17.5     0.398  0.131     4.4        17.5     0.352  0.132    
 xcmfb.xmc             2/1/1       4.5        8.2      0.572  0.215     4.4        8.2      0.572  0.215    
-xcmfb.xmd             2/1/1       4.4        8.2      0.423  0.215     4.4        8.2      0.472  0.215    
-xcmfb.xpu_bleed       1/0.13/1    0.0        off      0.423  0.127     0.0        off      0.472  0.127    
-xbleed.xmb_p          160/0.5/16  89.0       17.2     0.230  0.132     186.0      13.3     0.233  0.154    
-xbleed.xmb_n          160/0.5/16  89.0       17.2     0.230  0.132     186.0      13.3     0.233  0.154    
+xcmfb.xmd             2/1/1       4.4        8.2      0.422  0.215     4.4        8.2      0.470  0.215    
+xcmfb.xpu_bleed       1/0.13/1    0.0        off      0.422  0.127     0.0        off      0.470  0.127    
+xbleed.xmb_p          160/0.5/16  87.4       17.3     0.230  0.132     182.2      13.4     0.233  0.153    
+xbleed.xmb_n          160/0.5/16  87.4       17.3     0.230  0.132     182.2      13.4     0.233  0.153    
 ===================== =========== ========== ======== ====== ========= ========== ======== ====== =========
 
 ======================================================================== ======= =======
 Node                                                                     LP      HL
 ======================================================================== ======= =======
-RF node (V)                                                              0.290   0.253  
-common node (V)                                                          0.497   0.464  
+RF node (V)                                                              0.285   0.248  
+common node (V)                                                          0.491   0.458  
 load common mode (V)                                                     0.970   0.967  
 IF output (V)                                                            0.623   0.620  
-vb_cg (V)                                                                0.773   0.773  
-vb_lo (V)                                                                0.879   0.879  
+vb_cg (V)                                                                0.767   0.767  
+vb_lo (V)                                                                0.872   0.872  
 vb_sink (V)                                                              0.445   0.502  
-vb_bleed (V)                                                             0.777   0.728  
+vb_bleed (V)                                                             0.778   0.730  
 common-mode sense tap (V)                                                0.728   0.725  
 common-mode reference (V)                                                0.720   0.720  
-supply current (mA)                                                      1.163   1.866  
-load node capacitance, differential, at 60 MHz (fF, xc_if counted twice) 639.926 643.491
-load node capacitance, differential, at 60 MHz, without xc_if (fF)       435.582 439.147
-RF node capacitance at 2.44 GHz (fF)                                     317.866 340.219
+supply current (mA)                                                      1.159   1.857  
+load node capacitance, differential, at 60 MHz (fF, xc_if counted twice) 639.681 643.012
+load node capacitance, differential, at 60 MHz, without xc_if (fF)       435.337 438.668
+RF node capacitance at 2.44 GHz (fF)                                     317.810 340.224
 ======================================================================== ======= =======
 
 sylmix_core holds 22 transistors with 112 fingers in all.

@@ -464,3 +464,37 @@ def centroid_order(counts):
 
     assert place(0), f"no common-centroid order for {counts}"
     return order
+
+
+def mirror_nets(devices, drains, gate, source):
+    """Gate and strip nets of one diffusion of a current mirror, from a device per finger (None for a
+    dummy, whose gate and strips go to source). A run of one device's fingers shares its drain strips in
+    pairs. A run of odd length must end the diffusion, where its single finger has its drain strip."""
+    gates = [source if device is None else gate for device in devices]
+    strips = [source] * (len(devices) + 1)
+    start = 0
+    while start < len(devices):
+        end = start
+        while end < len(devices) and devices[end] == devices[start]:
+            end += 1
+        device = devices[start]
+        if device is not None:
+            odd = (end - start) % 2 == 1
+            assert not odd or start == 0 or end == len(devices), f"a single {device} finger inside the diffusion"
+            first = start if odd and start == 0 else start + 1
+            for strip in range(first, end + 1, 2):
+                strips[strip] = drains[device]
+        start = end
+    return gates, strips
+
+
+def finger_centroids(rows, owners):
+    """Each device's mean finger position in x, over rows drawn by mos_row, from a device (or None) per
+    finger of each row."""
+    sums, counts = {}, {}
+    for row, devices in zip(rows, owners):
+        for i, device in enumerate(devices):
+            if device is not None:
+                sums[device] = sums.get(device, 0) + (row["centres"][i] + row["centres"][i + 1]) / 2
+                counts[device] = counts.get(device, 0) + 1
+    return {device: sums[device] / counts[device] for device in sums}

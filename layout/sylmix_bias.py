@@ -4,10 +4,17 @@ import pathlib
 
 from drawing import *  # noqa: F403
 
-# PMOS mirror: fingers of 27u x 0.5u on gate pd, in pairs that share a drain strip
+# PMOS mirror: fingers of 27u x 0.5u on gate pd
 MIRROR = dict(w=27.0, l=0.5, nf=1)
-MIRROR_FINGERS = dict(xmp_d=12, xmp_cg=6, xmp_sink=22, xmp_sink2=22)
+MIRROR_FINGERS = dict(xmp_d=6, xmp_cg=3, xmp_sink=11, xmp_sink2=11)
 MIRROR_DRAINS = dict(xmp_d="pd", xmp_cg="vb_lo", xmp_sink="vb_sink", xmp_sink2="sh")
+MIRROR_LETTERS = dict(d="xmp_d", c="xmp_cg", s="xmp_sink", h="xmp_sink2")
+# One row of three diffusions from west to east, a letter a finger and x a dummy. The odd devices
+# have their single fingers at the breaks, where a drain strip can end a diffusion.
+MIRROR_ROW = ["xsshhddhhh", "sccssddsshhsshhc", "ddsshhx"]
+# Strip to strip across each break, in finger pitches. With whole pitches the diode's three pairs
+# cannot share a centroid with the odd devices, so the second break is half a pitch wider.
+MIRROR_BREAKS = [1.0, 1.5]
 
 # the other devices: total width (um), length (um), fingers
 SINK_SWITCH = dict(w=40.0, l=0.13, nf=4)    # xsw_sink
@@ -128,15 +135,27 @@ def pmos_row(draw, x, channel, clear):
 
 
 def mirror_row(draw, x, y):
-    """The four mirror devices in one common-centroid row, a dummy finger at each end."""
-    units = centroid_order({name: count // 2 for name, count in MIRROR_FINGERS.items()})
+    """The four mirror devices common-centroid in one row of diffusions, a dummy finger at each end."""
     finger, length = fingers(MIRROR)
-    gates = ["vdd"] + ["pd"] * (2 * len(units)) + ["vdd"]
-    strips = ["vdd", "vdd"] + [net for unit in units for net in (MIRROR_DRAINS[unit], "vdd")] + ["vdd"]
-    row = mos_row(draw, x, y, finger, length, gates, strips, set(MIRROR_DRAINS.values()), bar_up=True, pmos=True)
-    dummy(draw, row, 0, 0)
-    dummy(draw, row, len(gates) - 1, len(strips) - 1)
-    return row
+    diffusions, owners = [], []
+    for k, letters in enumerate(MIRROR_ROW):
+        devices = [MIRROR_LETTERS.get(letter) for letter in letters]
+        gates, strips = mirror_nets(devices, MIRROR_DRAINS, "pd", "vdd")
+        row = mos_row(draw, x, y, finger, length, gates, strips, set(MIRROR_DRAINS.values()), bar_up=True, pmos=True)
+        diffusions.append(row)
+        owners.append(devices)
+        if k < len(MIRROR_BREAKS):
+            x = row["centres"][-1] + MIRROR_BREAKS[k] * row["pitch"] - STRIP / 2
+    first, last = diffusions[0], diffusions[-1]
+    dummy(draw, first, 0, 0)
+    dummy(draw, last, len(owners[-1]) - 1, len(owners[-1]))
+
+    counts = {name: sum(devices.count(name) for devices in owners) for name in MIRROR_FINGERS}
+    assert counts == MIRROR_FINGERS, f"mirror row holds {counts}"
+    centroids = finger_centroids(diffusions, owners)
+    assert max(centroids.values()) - min(centroids.values()) < 1, f"mirror centroids apart: {centroids}"
+    return dict(stubs=[stub for row in diffusions for stub in row["stubs"]], left=first["left"], right=last["right"],
+                bar=first["bar"])
 
 
 def mirror_block(draw, x, pmos):
