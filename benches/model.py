@@ -714,11 +714,13 @@ def main():
     try:
         params = parameters(env, folder)
         (folder / "model.json").write_text(json.dumps(sm.to_json(params), indent=1))
-        figures = sm.figures(params)
+        figures, undefined = sm.figures(params)
         gain_tran = conv_run(env, folder)
     except (BenchError, measure.MeasureError, sm.ModelError, OSError) as err:
         print(f"model.py: {err}", file=sys.stderr)
         return 1
+    for name, reason in undefined.items():
+        print(f"model.py: {name} is left out: {reason}", file=sys.stderr)
     figures["gain_tran_db"] = gain_tran
     figures["gain_error_db"] = figures["gain_model_db"] - gain_tran
     for name, value in figures.items():

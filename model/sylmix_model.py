@@ -19,6 +19,10 @@ class ModelError(Exception):
     """A parameter that is missing or out of range, or a figure the equations can't give."""
 
 
+class UndefinedFigure(ModelError):
+    """A figure that these parameters do not define, such as a P1dB that is never reached."""
+
+
 def need(params, *names):
     """The named parameters; a missing one, or a number that is nan or infinite, is an error."""
     missing = [n for n in names if n not in params]
@@ -181,7 +185,7 @@ def p1db_dbm(params):
     grid = np.arange(low, high + 1e-9, 0.1)
     below = [p for p in grid if compression_db(params, p) <= -1.0]
     if not below:
-        raise ModelError(f"the cascade's third-order terms take no 1 dB off the gain below {high:+.0f} dBm")
+        raise UndefinedFigure(f"the cascade's third-order terms take no 1 dB off the gain below {high:+.0f} dBm")
     top = below[0]
     if top == grid[0]:
         raise ModelError(f"the gain is already 1 dB down at {low:.0f} dBm")
@@ -320,13 +324,22 @@ def nf_dsb_db(params):
 # bench interface
 
 def figures(params):
-    return {
+    """The model's figures, and the reason for each one that is not defined for these parameters.
+
+    P1dB is undefined where the cubics never take 1 dB off the gain (a pair that does not
+    commutate can do that). It is then left out, so that a row on it gets no value."""
+    found = {
         "gain_model_db": gain_db(params),
         "iip3_dbm": iip3_dbm(params),
-        "p1db_dbm": p1db_dbm(params),
         "offset_sigma_mv": offset_sigma_mv(params),
         "nf_dsb_db": nf_dsb_db(params),
     }
+    undefined = {}
+    try:
+        found["p1db_dbm"] = p1db_dbm(params)
+    except UndefinedFigure as err:
+        undefined["p1db_dbm"] = str(err)
+    return found, undefined
 
 
 def to_json(params):

@@ -362,7 +362,15 @@ def test_an_lo_swing_past_the_frozen_states_is_an_error():
 def test_parameters_survive_json():
     params = hard_switched()
     back = sm.from_json(json.loads(json.dumps(sm.to_json(params))))
-    assert sm.figures(back) == pytest.approx(sm.figures(params), rel=1e-12)
+    assert sm.figures(back)[0] == pytest.approx(sm.figures(params)[0], rel=1e-12)
+
+
+def test_a_p1db_never_reached_is_left_out_with_its_reason(monkeypatch):
+    params = hard_switched()
+    monkeypatch.setattr(sm, "compression_db", lambda params, prf_dbm: 0.0)
+    found, undefined = sm.figures(params)
+    assert "p1db_dbm" not in found and "gain_model_db" in found
+    assert "no 1 dB off" in undefined["p1db_dbm"]
 
 
 # the bench's reading of ngspice output
