@@ -17,7 +17,7 @@ vcg vb_cg 0 0.77
 * vcg takes is fed into rrf again.
 frf 0 rrf vcg 1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 op

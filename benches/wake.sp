@@ -49,7 +49,7 @@ rlon lo_n_src lo_n 50
 rif if_p if_n 2k
 cif if_p if_n 0.5p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale
