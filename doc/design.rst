@@ -414,6 +414,72 @@ rose 0.31 dB at fast_cold (10.15 to 10.46 dB), where HL gain rose 0.93 dB (4.25 
 schematic transistors with its pre-layout estimate of overlap capacitance and the
 extracted fingers without it, which is why the fast corners gained.
 
+The drawn bias (review D2)
+-------------------------
+
+layout/sylmix_bias.py draws sylmix_bias with the same module. The four mirror
+devices share gate pd and source vdd, so their 31 fingers of 27/0.5 um stand in
+one row. Fingers share drain strips in pairs, and an odd device needs one finger
+whose drain strip ends a diffusion, so the row is three diffusions:
+
+.. code-block:: text
+
+   x ss hh dd hh h | s cc ss dd ss hh ss hh c | dd ss hh x
+
+Here d is xmp_d, c xmp_cg, s xmp_sink, h xmp_sink2 and x a dummy with its gate and
+both strips on vdd. The order was found by a small search so that every device's
+centroid falls on one point, and the script asserts it. The second break is half a
+pitch wider than the first, because with whole pitches the diode's three pairs
+can't share that point (see "Design failures", "Mirror back to odd counts"). The
+mirror has an ntap row above and below it, because a 27 um finger would
+otherwise reach more than 20 um from its well tie (LU.a).
+
+The 17 rppd units of xr_lo and xr_rf are straight strips in one array, with a
+dummy at each end whose heads are tied to vss. The four xr_lo units sit at strips
+3, 7, 11 and 15 of 0 to 18, so both strings are centred on the array and their
+ratio holds under a linear gradient. The units are joined on Metal2 link tracks
+above and below the array, and EXTBlock is drawn over each strip because Magic
+leaves it out of rppd. The NMOS stand beside the array, with the iref diode and its
+copy side by side on one source strip between dummies, and the small PMOS sit over
+the main channel in the mirror's NWell. Every port leaves on Metal2 at the west
+edge.
+
+.. image:: layout_bias.png
+   :width: 60%
+
+``signoff run signoff/sylmix_bias.toml`` (commit c3418a6) passes DRC (both kit
+decks), LVS (31 devices and 11 ports) and extraction: 4308.5 um2 and 290.7 fF of
+wiring. The farthest N+ active is 11.1 um from a substrate tie (LU.b allows 20 um).
+The configuration's one row is on the bias alone. benches/bias.sp holds vb_sink at
+0.5 V and vb_cg at 0.77 V, feeds the current that vb_cg takes back into rrf, as the
+replica M1 would, and prints the vb_sink leg's current over the vb_lo leg's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limits
+     - Drawn, five corners
+     - xmp_sink at 10 fingers
+   * - bias_sink_to_lo_lp
+     - 3.65 to 4.0
+     - 3.79 to 3.96
+     - 3.44 to 3.60
+
+Both legs hang from one PMOS gate, so their ratio follows the finger counts
+(11 to 3) at every corner. The vb_sink leg over iref would not do, because the
+xmn_p copy of iref moves by 1.04 to 1.19 times with vdd, and one finger more or
+less in xmp_sink hides in that spread. The configuration's fault,
+tests/faults/short_sink_mirror.patch, takes one finger out of xmp_sink in the
+schematic and the layout alike (its drain strip goes to vdd, so the array stays
+common-centroid and LVS passes) and fails the row at all five corners.
+
+With the core and the bias extracted, every row of signoff/sylmix.toml is judged
+on both, and only the coupling, the amplifier and the bleeds are still simulated
+from their schematics. Faults that change the bias now patch its layout script
+too, with ``build = "make layout"``, because a schematic change alone no longer
+reaches the simulated netlist.
+
 Bias loops (review C4)
 ----------------------
 
@@ -1043,6 +1109,15 @@ Mirror back to odd counts
   sink-to-lo ratio of the bias row is 3.79 to 3.96 over the five corners, M1
   carries 677 uA at typical, and the bias cell is 61.9 by 69.7 um (4309 um2
   against 4664 um2).
+
+P1dB under the LO bias fault
+  The first CI run with the bias extracted (commit 1b0e967) lost the LO bias
+  fault: under it, the model at typical in LP found no input power below +10 dBm
+  at which its cubics took 1 dB off the gain, and the bench stopped, so
+  model_gain_agreement had no value there and signoff could not count the fault as
+  caught. A P1dB that is never reached is now left out of the model's figures with
+  its reason on stderr, and the other figures are printed. No row reads P1dB, and at
+  every clean point it is found as before.
 
 Switch dummies on the common node
   The first drawn switch array ended in dummies with their gate and both sides on
