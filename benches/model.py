@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,7 @@ NOISE_STATES = 11               # frozen LO states for IF noise, one sign
 HARMONICS = (1, 3, 5)           # LO harmonics that fold RF-side noise
 GATE_BIAS_OHM = 8e3             # least LO bias resistance expected; sets the gate current range
 MISMATCH_COPIES = 64            # copies of each finger in the mismatch block
+BLOCK_WORKERS = 4               # block runs side by side in one model run
 BLEED_CELL = "sylmix_bleed"
 CMFB_CELL = "sylmix_cmfb"
 RESISTORS = ("rsil", "rppd", "rhigh")
@@ -657,11 +659,15 @@ def conv_run(env, folder):
 
 # ---------------------------------------------------------------- parameters
 
-def parameters(env, folder):
+def parameters(env, folder, pool):
     devices = core_devices(env["SIGNOFF_NETLIST"])
     bleeds = bleed_devices(env["SIGNOFF_NETLIST"])
     point = operating_point(env, folder, bleeds)
+    two_tone = pool.submit(transconductor_two_tone, env, folder, point)
+    noise = pool.submit(rf_noise, env, folder, point)
+    spread = pool.submit(mismatch, env, folder, point, devices, bleeds)
     swing = lo_swing(env, folder, point)
+    quiet = pool.submit(if_noise, env, folder, point, abs(swing), devices, noise_sources(env["SIGNOFF_NETLIST"]))
     steer = steering(env, folder, point, abs(swing))
     params = {
         "temperature": float(env.get("SIGNOFF_TEMP", "nan")) + 273.15,
@@ -682,25 +688,23 @@ def parameters(env, folder):
         raise BenchError(f"SIGNOFF_RANGE_HL is {env.get('SIGNOFF_RANGE_HL')!r}, not 0 or 1")
     params["range_hl"] = int(params["range_hl"])
 
-    tt = transconductor_two_tone(env, folder, point)
-    params.update(two_tone_emf=tt["emf"], tone_1=tt["if"][F_IF], tone_2=tt["if"][F_IF2],
-                  im3_low=tt["if"][40e6], im3_high=tt["if"][100e6],
-                  m1_tone_1=tt["rf"][F_RF], m1_tone_2=tt["rf"][F_RF2],
-                  m1_im3_low=tt["rf"][2.42e9], m1_im3_high=tt["rf"][2.48e9])
-
     load = load_two_tone(env, folder, point, params)
     params.update(if_emf=load["emf"],
                   if_load=[load["load"][F_IF], load["load"][F_IF2]],
                   if_out=[load["out"][F_IF], load["out"][F_IF2]],
                   if_im3_low=load["out"][40e6], if_im3_high=load["out"][100e6])
 
-    noise = rf_noise(env, folder, point)
-    params.update(rf_noise_freq=noise["freq"], rf_noise_out=noise["onoise"], rf_noise_in=noise["inoise"])
-    quiet = if_noise(env, folder, point, abs(swing), devices, noise_sources(env["SIGNOFF_NETLIST"]))
-    params.update(if_noise_vd=quiet["vd"], if_noise_parts=quiet["parts"])
+    tt = two_tone.result()
+    params.update(two_tone_emf=tt["emf"], tone_1=tt["if"][F_IF], tone_2=tt["if"][F_IF2],
+                  im3_low=tt["if"][40e6], im3_high=tt["if"][100e6],
+                  m1_tone_1=tt["rf"][F_RF], m1_tone_2=tt["rf"][F_RF2],
+                  m1_im3_low=tt["rf"][2.42e9], m1_im3_high=tt["rf"][2.48e9])
 
-    spread = mismatch(env, folder, point, devices, bleeds)
-    params.update(mismatch=spread)
+    noise = noise.result()
+    params.update(rf_noise_freq=noise["freq"], rf_noise_out=noise["onoise"], rf_noise_in=noise["inoise"])
+    quiet = quiet.result()
+    params.update(if_noise_vd=quiet["vd"], if_noise_parts=quiet["parts"])
+    params.update(mismatch=spread.result())
     return params
 
 
@@ -712,10 +716,15 @@ def main():
             return 2
     folder = Path(env["SIGNOFF_DIR"])
     try:
-        params = parameters(env, folder)
+        # Blocks that don't wait on each other's results run side by side, so that a model run
+        # with the machine to itself, as under a fault, takes the time of its longest chain
+        # (operating point, LO swing, steering, load block) rather than of all its blocks.
+        with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+            comparison = pool.submit(conv_run, env, folder)
+            params = parameters(env, folder, pool)
+            gain_tran = comparison.result()
         (folder / "model.json").write_text(json.dumps(sm.to_json(params), indent=1))
         figures, undefined = sm.figures(params)
-        gain_tran = conv_run(env, folder)
     except (BenchError, measure.MeasureError, sm.ModelError, OSError) as err:
         print(f"model.py: {err}", file=sys.stderr)
         return 1

@@ -12,11 +12,16 @@ gain drops by about 3.5 dB. A common-mode loop holds the loads at 0.8 vdd with
 PMOS bleeds, so the gain holds over the reference current's and the LO's ranges
 and over mismatch.
 
-The core (M1, its sink M2, the switching pair, the loads and the followers) is drawn
-and occupies 4887 um2. The bias generator, the LO coupling network and the
-common-mode loop (amplifier and bleeds) are schematic cells that sit beside it.
+The core (M1, its sink M2, the switching pair, the loads, the followers and the
+bias replicas at the ends of their rows) is drawn and occupies 5165 um2. The bias
+generator (PMOS mirror, iref diode, decode and replica resistors) is drawn beside
+it and occupies 4309 um2. The LO coupling network and the common-mode loop
+(amplifier and bleeds) are still schematic cells.
 
 .. image:: layout.png
+   :width: 500
+
+.. image:: layout_bias.png
    :width: 500
 
 Ports
@@ -110,8 +115,9 @@ extracted core.
 Every figure below is simulated in ngspice 45 with the kit's models. The corners are
 typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C, passives
 at their worst-case sheet resistance) and fast_cold and fast_hot (ff, 1.32 V, -40 and
-85 C, passives at their best case). Transistor figures use the extracted core with
-the bias and coupling schematics. Model figures come from the model (see the model
+85 C, passives at their best case). Transistor figures in the table of rows use the
+extracted core and bias with the coupling and loop schematics; older sections name
+the netlists of their own runs. Model figures come from the model (see the model
 notes), whose parameters are block simulations of the same netlists at the same
 corner.
 
@@ -126,7 +132,7 @@ the row is not judged.
 
 .. include:: datasheet_rows.rst
 
-Conversion gain is taken at -40 dBm RF over 50 to 100 ns of the conv transient.
+Conversion gain is taken at -40 dBm RF over 25 to 75 ns of the conv transient.
 Where a row has 30 mismatch samples, the cell gives the sample nearest the limit.
 The noise figure is an estimate from .noise, since ngspice has no periodic noise
 analysis: the switches are taken at frozen LO states and averaged over the LO
