@@ -124,7 +124,7 @@ corner.
 Rows at every corner
 --------------------
 
-The table comes from the CI run of commit 26e6127 on 2026-12-25 (``signoff run
+The table comes from the CI run of commit c950784 on 2026-12-25 (``signoff run
 signoff/sylmix.toml`` on a clean clone: every corner, both ranges where the row
 asks, 30 mismatch samples at slow_cold and slow_hot). It is written by
 tools/datasheet_tables.py from that run's values.csv. A dash marks a corner where
@@ -215,7 +215,7 @@ With en low the iref pin is cut inside the IP, every bias leg, the common-mode
 loop and the follower sinks stop, and the IF outputs are left undriven at the
 followers' leakage level. The off current is the supply current with the current
 into the iref pin, fed from a PMOS mirror output on vdd (``make off_state`` on
-commit 1b4ce09, schematic bias and loop, extracted core). It is at most 1 uA at
+commit c950784, extracted core and bias, schematic loop). It is at most 1 uA at
 typical (row off_current).
 
 .. list-table::
@@ -226,24 +226,24 @@ typical (row off_current).
      - Off current, HL
      - IF outputs with en low
    * - typical
-     - 0.049 uA
-     - 0.051 uA
+     - 0.045 uA
+     - 0.046 uA
      - 1.09 V
    * - slow_cold
-     - 0.5 nA
+     - 0.4 nA
      - 0.6 nA
      - 0.97 V
    * - slow_hot
-     - 0.137 uA
-     - 0.137 uA
+     - 0.127 uA
+     - 0.128 uA
      - 0.98 V
    * - fast_cold
+     - 0.013 uA
      - 0.017 uA
-     - 0.021 uA
      - 1.21 V
    * - fast_hot
-     - 1.69 uA
-     - 1.72 uA
+     - 1.59 uA
+     - 1.62 uA
      - 1.21 V
 
 The IP needs no start-up sequence: en may rise with the supply up and the LO
@@ -252,7 +252,7 @@ wake time is the time from en's rising edge for vb_cg, which sets the
 transconductor's bias, to come within 5 mV of its static value from a long off
 time. The gain settles sooner: 2 us after en rises it is within 0.5 dB of its
 static value at slow_cold and slow_hot in both ranges (rows wake_gain_lp and
-wake_gain_hl), and within 0.16 dB in the runs below.
+wake_gain_hl), and within 0.19 dB in the runs below.
 
 .. list-table::
    :header-rows: 1
@@ -261,26 +261,24 @@ wake_gain_hl), and within 0.16 dB in the runs below.
      - Wake time
      - Gain 2 us after en rises, less the static gain, LP / HL
    * - typical
-     - 3.11 us
-     - +0.08 dB / -
+     - 3.14 us
+     - +0.10 dB / -0.02 dB
    * - slow_cold
-     - 3.33 us
-     - +0.08 dB / +0.02 dB
+     - 3.34 us
+     - +0.10 dB / +0.03 dB
    * - slow_hot
-     - 3.67 us
-     - +0.16 dB / +0.07 dB
+     - 3.71 us
+     - +0.18 dB / +0.08 dB
    * - fast_cold
-     - 2.42 us
-     - +0.02 dB / -
+     - 2.45 us
+     - +0.03 dB / +0.01 dB
    * - fast_hot
-     - 2.60 us
-     - +0.04 dB / -
+     - 2.61 us
+     - +0.07 dB / +0.05 dB
 
-The slow corners come from ``make wake_reference`` and the others from ``signoff sim
-signoff/sylmix.toml wake --at range_hl=0`` at each corner, both on the circuits and
-benches of commit 1b4ce09 with the extracted core. A dash marks a range not run
-there. The wake time is the same in both ranges, because the range pin does not
-touch the vb_cg leg.
+The figures come from ``signoff sim signoff/sylmix.toml wake --at range_hl=0,1`` at
+each corner on commit c950784, with the core and the bias extracted. The wake time
+is the same in both ranges, because the range pin does not touch the vb_cg leg.
 
 Supply power
 ------------

@@ -415,7 +415,7 @@ schematic transistors with its pre-layout estimate of overlap capacitance and th
 extracted fingers without it, which is why the fast corners gained.
 
 The drawn bias (review D2)
--------------------------
+--------------------------
 
 layout/sylmix_bias.py draws sylmix_bias with the same module. The four mirror
 devices share gate pd and source vdd, so their 31 fingers of 27/0.5 um stand in
@@ -476,7 +476,15 @@ common-centroid and LVS passes) and fails the row at all five corners.
 
 With the core and the bias extracted, every row of signoff/sylmix.toml is judged
 on both, and only the coupling, the amplifier and the bleeds are still simulated
-from their schematics. Faults that change the bias now patch its layout script
+from their schematics. Against the CI run of commit 26e6127 (extracted core,
+schematic bias, 100 ns conv), the CI run of commit c950784 moved LP gain by -0.04
+dB, S11 by at most +0.24 dB (-9.77 dB worst, slow_hot LP) and the wake rows by at
+most +0.023 dB, and left power unchanged. The least headroom
+(headroom_fast_hot_low_supply, M2 in HL at fast_hot and 1.08 V) fell from 15.1 to
+11.1 mV, because the RF node sits 3.9 mV lower there with the replicas drawn in the
+core (0.2124 V, against 0.2162 V from ``signoff sim signoff/sylmix.toml ranges
+--schematic`` on commit 443dbcf, whose schematic gave the same 15.1 mV). The bias
+alone gives the same rrf voltage extracted and on its schematic. Faults that change the bias now patch its layout script
 too, with ``build = "make layout"``, because a schematic change alone no longer
 reaches the simulated netlist.
 
@@ -961,6 +969,73 @@ were rerun alone with ngspice on an idle machine, conv twice and compress once.
 conv takes 26 % less CPU time and compress 33 % less. In the run of commit
 26e6127 conv's 110 runs took about 2,880 of the rows' 4,572 CPU-seconds, so the
 shorter conv alone should save about 740.
+
+With the bias drawn, its extraction (40 PMOS and 17 rppd of one finger or strip
+each, with 291 fF of coupling capacitance) made every run larger. One conv run at
+typical in LP took 23.0 CPU-seconds with the 31-finger mirror against 16.1 with the
+bias schematic (see "Design failures", "Mirror back to odd counts"). Three changes
+paid for it.
+
+- The transient and operating-point decks (conv, compress, wake, off, cmfb_start,
+  bias_step, two_tone, bias) use ngspice's KLU solver. The same conv run took
+  21.9 CPU-seconds against 25.9 with the default solver on the paired mirror.
+  Over ``signoff sim signoff/sylmix.toml conv compress s11 ranges cmfb_loop
+  cmfb_start off wake --corner typical`` and over conv, compress, wake, off and
+  cmfb_start at slow_hot and fast_cold, every figure stayed within 0.005 dB of the
+  default solver's (wake's free steps), and most were equal to the digit. KLU stays out of the .ac and .noise decks,
+  because it breaks .noise and ran out of memory in one of the model's .ac blocks,
+  and out of the model's blocks, which start from nodesets that KLU refuses on the
+  amplifier's resistor-only nodes.
+- The model bench runs its blocks side by side where they don't wait on each
+  other, four at most (BLOCK_WORKERS). A fault runs its row's points one after
+  another, so the LO bias fault's ten model runs had set the faults phase: 72 s
+  each, 733 s in all, in the CI run of commit e23b327. A model run at slow_hot in
+  HL now takes 37 s of wall time and 69 CPU-seconds, extraction included, and its
+  figures are unchanged to the digit at typical in both ranges.
+- conv and compress stop at 75 ns, as above.
+
+One run of each of the longest benches, rerun alone from its run folder of the CI
+run of commit c950784 on an idle machine (ngspice 45, one thread, core and bias
+extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-seconds
+   * - conv, typical, LP (75 ns, KLU)
+     - 18.6
+   * - model, slow_hot, HL (``signoff sim``, extraction included)
+     - 69.1 (36.6 s of wall time)
+   * - wake, slow_hot, HL (static, bias-alone and wake runs)
+     - 71.4
+   * - off, typical, LP (an .op)
+     - 0.6
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run (.ci/run on a clean clone, empty HOME, 8 cores)
+     - Wall time
+     - Rows
+     - Faults
+   * - 1b0e967, paired mirror, 75 ns conv, with another worker's runs beside it
+     - 1608 s
+     - 736 s
+     - 845 s
+   * - e23b327, 31-finger mirror, KLU
+     - 1296 s
+     - 537 s
+     - 733 s
+   * - c950784, model blocks side by side
+     - 951 s (15.8 min)
+     - 536 s
+     - 388 s
+
+The run of commit 1b0e967 also lost the LO bias fault (see "Design failures",
+"P1dB under the LO bias fault"). In the run of commit c950784 the faults phase ran
+388 s and the rows are CPU-bound again (5,855 CPU-seconds of user time for the
+whole CI).
 
 Results across corners
 ----------------------
