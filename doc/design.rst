@@ -380,7 +380,7 @@ replica finger is alone on its gate net, so its gate is contacted over the finge
 itself and its two strips stand 0.11 um (M1) and 0.05 um (switch) further out, so
 that the leads beside it clear the contact's via. The dummies between a replica and
 its row sit between nets within 0.1 V of each other (rfn and rrf or rsink, com and
-rcom), so they leak nanoamps. The M1 row stands 0.6 um right of centre, so that the
+rcom), so they leak nanoamps. The M1 row stands 1.0 um right of centre, so that the
 replica's rsink and vb_sink leads pass the M2 row's end strip.
 
 .. image:: layout.png
@@ -1184,6 +1184,14 @@ Mirror back to odd counts
   sink-to-lo ratio of the bias row is 3.79 to 3.96 over the five corners, M1
   carries 677 uA at typical, and the bias cell is 61.9 by 69.7 um (4309 um2
   against 4664 um2).
+
+Replica leads at the M2 row's end
+  The first drawn core with the replicas placed the replica M1 of the vb_sink leg
+  only one via pitch from the M2 row's rsink strip, and LVS found rsink shorted to
+  vss: the via pad of its lead on the rsink track overlapped the contact of the M2
+  row's end dummy strap, which sits on the row's outer vss strip. The M1 row now
+  stands so that both replica leads pass that strip by at least 0.4 um, pad
+  included (LEAD_CLEARANCE in layout/sylmix_core.py).
 
 P1dB under the LO bias fault
   The first CI run with the bias extracted (commit 1b0e967) lost the LO bias
