@@ -1031,6 +1031,10 @@ extracted):
      - 951 s (15.8 min)
      - 536 s
      - 388 s
+   * - 3726717, documents only after c950784
+     - 958 s (16.0 min)
+     - 543 s
+     - 390 s
 
 The run of commit 1b0e967 also lost the LO bias fault (see "Design failures",
 "P1dB under the LO bias fault"). In the run of commit c950784 the faults phase ran
