@@ -5,8 +5,8 @@ import pathlib
 from drawing import (BAR, BAR_GAP, COLUMN_GAP, CONT_SIZE, GATPOLY, METAL1, METAL1_ENDCAP, METAL2, METAL3, NWELL,
                      NWELL_OVER_NTAP, NWELL_OVER_PACTIV, POLY_OVER_CONT, POLY_TO_CONT, POWER_TRACK, PSD_OVER_PACTIV,
                      RES_PITCH, RING, RING_GAP, RING_PSD, RSIL_METAL_OVER_CONT, STRIP, TRACK, TRACK_SPACE, VIA1, VIA2,
-                     VIA_SIZE, Channel, Drawing, Stub, abba, fingers, mos_row, nm, port, ring, row_width, rsil_strip,
-                     strip_centres, tie)
+                     Channel, Drawing, Stub, abba, draw_links, fingers, mos_row, nm, port, ring, row_width,
+                     rsil_strip, series_links, strip_centres, tie)
 
 # device sizes: total width (um), length (um), fingers
 M1 = dict(w=200.0, l=0.13, nf=16)           # common-gate transconductor
@@ -179,25 +179,14 @@ class Core:
 
     def link_loads(self):
         """Series links, alternating bottom and top; out at the left, supply side at the right."""
-        links = {0: [], 1: []}
+        chains = []
         for name, (supply, out) in LOADS.items():
             places = sorted((k + 1 for k, one in enumerate(self.order) if one == name), reverse=True)
             self.top_channel.connect(self.draw, [Stub(supply, *self.heads[places[0]][1], True)])
             self.out_channel.connect(self.draw, [Stub(out, *self.heads[places[-1]][0], False)])
-            for n, (a, b) in enumerate(zip(places, places[1:])):
-                links[n % 2].append((b, a))
-        for side, spans in links.items():
-            channel = self.out_channel if side == 0 else self.top_channel
-            ends = []
-            for a, b in sorted(spans):
-                track = next(t for t in range(len(ends) + 1) if t == len(ends) or ends[t] < a)
-                ends[track:track + 1] = [b]
-                low, high, *_ = channel.tracks[f"link{track}"]
-                for k in (a, b):
-                    x, y = self.heads[k][side]
-                    self.draw.via(VIA1, x, (low + high) / 2)
-                    self.draw.rect(METAL1, x - CONT_SIZE / 2, y, x + CONT_SIZE / 2, (low + high) / 2)
-                self.draw.rect(METAL2, self.heads[a][side][0] - VIA_SIZE, low, self.heads[b][side][0] + VIA_SIZE, high)
+            chains.append((places, 1))
+        links, _ = series_links(chains)
+        draw_links(self.draw, self.heads, links, (self.out_channel, self.top_channel))
 
         # dummy segments: both heads on the ring
         for k in (0, len(self.order) + 1):
