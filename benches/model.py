@@ -54,6 +54,7 @@ MISMATCH_COPIES = 64            # copies of each finger in the mismatch block
 BLOCK_WORKERS = 4               # block runs side by side in one model run
 BLEED_CELL = "sylmix_bleed"
 CMFB_CELL = "sylmix_cmfb"
+COUPLING_CELL = "sylmix_coupling"
 RESISTORS = ("rsil", "rppd", "rhigh")
 SUPPLIES = ("vdd", "vss")
 
@@ -132,20 +133,31 @@ def bleed_devices(path):
     return sides
 
 
-def sense_string(path):
-    """The common-mode amplifier's resistors that hang from the load nodes, down to the supplies."""
-    ends = {name: set(d[0][:2]) for name, d in cell_devices(path, CMFB_CELL).items() if d[1] in RESISTORS}
-    reached, string = {"out_p", "out_n"}, set()
+def resistor_string(path, cell, starts, stops=()):
+    """A cell's resistors reached from the start nets through resistors alone, balanced between them."""
+    ends = {name: set(d[0][:2]) for name, d in cell_devices(path, cell).items() if d[1] in RESISTORS}
+    reached, string = set(starts), set()
     while True:
         more = {name for name in ends if name not in string and ends[name] & reached}
         if not more:
             break
         string |= more
-        reached |= {net for name in more for net in ends[name] if net not in SUPPLIES}
-    sides = [sum(1 for name in string if net in ends[name]) for net in ("out_p", "out_n")]
-    if sides[0] != sides[1] or not sides[0]:
-        raise BenchError(f"sense string: {sides[0]} on out_p and {sides[1]} on out_n, a balanced pair expected")
+        reached |= {net for name in more for net in ends[name] if net not in SUPPLIES + tuple(stops)}
+    sides = [sum(1 for name in string if net in ends[name]) for net in starts]
+    if len(set(sides)) != 1 or not sides[0]:
+        counts = " and ".join(f"{side} on {net}" for side, net in zip(sides, starts))
+        raise BenchError(f"{cell}: resistors {counts}, a balanced pair expected")
     return sorted(string)
+
+
+def sense_string(path):
+    """The common-mode amplifier's resistors that hang from the load nodes, down to the supplies."""
+    return resistor_string(path, CMFB_CELL, ("out_p", "out_n"))
+
+
+def lo_bias_string(path):
+    """The coupling cell's resistors from the switch gates to vb_lo, in units or whole."""
+    return resistor_string(path, COUPLING_CELL, ("lo_gp", "lo_gn"), stops=("vb_lo",))
 
 
 def noise_sources(path):
@@ -156,6 +168,8 @@ def noise_sources(path):
     for side in bleed_devices(path).values():
         sources.update({f"{bleed}.{device}": "bleed" for device in side})
     sources.update({f"{cmfb}.{resistor}": "sense" for resistor in sense_string(path)})
+    coupling = instance_of(COUPLING_CELL)
+    sources.update({f"{coupling}.{resistor}": "gate" for resistor in lo_bias_string(path)})
     return sources
 
 
@@ -544,7 +558,7 @@ def noise_part(name, devices, outside):
         part = role(device[0], device[1])
         return {"switch": "switch", "load": "load", "follower": "buffer", "sink": "buffer",
                 "rf": None, "dummy": None, "replica": None, "other": "other"}[part]
-    if re.fullmatch(r"n\.xcpl\.xr_lo[pn]\.\w+|r\.xcpl\.xr_lo[pn]\w*", name) or re.fullmatch(r"rlo[pn]", name):
+    if re.fullmatch(r"rlo[pn]", name):
         return "gate"
     if outside_path(name) in outside:
         return outside[outside_path(name)]
