@@ -30,9 +30,10 @@ xfoot_r foot_r en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * so a rising common mode raises vb_bleed and turns the bleeds down.
 * tail: half the iref diode's width, 10 uA
 xmt tail vb_ref vss vss sg13_lv_nmos w=2u l=1u ng=1
-* pair: weak inversion at 5 uA; L=1u for offset and a lower VGS, which keeps the tail out of triode when cold
-xma da cm tail vss sg13_lv_nmos w=4u l=1u ng=1
-xmb vb_bleed ref tail vss sg13_lv_nmos w=4u l=1u ng=1
+* pair: weak inversion at 5 uA; L=1u for offset and a lower VGS, which keeps the tail out of triode when cold.
+* Two fingers of 2u each, so that the pair is drawn common-centroid (ABBA) on one diffusion.
+xma da cm tail vss sg13_lv_nmos w=4u l=1u ng=2
+xmb vb_bleed ref tail vss sg13_lv_nmos w=4u l=1u ng=2
 xmc da da vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xmd vb_bleed da vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
@@ -40,7 +41,6 @@ xmd vb_bleed da vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 * dominant pole at vb_bleed, referred to vdd like the bleeds' sources; 0.49 pF puts the unity
 * gain at 5 to 9 MHz with 80 degrees of margin or more
 xc_comp vb_bleed vdd cap_cmim w=18u l=18u
-xw_bleed vb_bleed vss cparasitic c=10f
 
 * off state: bleeds held off, so they start from off when en rises; minimum size, as it
 * only charges the compensation capacitor

@@ -498,3 +498,14 @@ def finger_centroids(rows, owners):
                 sums[device] = sums.get(device, 0) + (row["centres"][i] + row["centres"][i + 1]) / 2
                 counts[device] = counts.get(device, 0) + 1
     return {device: sums[device] / counts[device] for device in sums}
+
+
+def rhigh_strip(draw, x0, y0, width, length):
+    """One straight rhigh segment as rhigh_code.py draws it, body from y0 up. Returns its two head centres.
+
+    rhigh is an rppd strip under nSD as well as pSD: its rules (Rhi.c, Rhi.d) equal rppd's (Rppd.b,
+    Rppd.c), and Magic tells the two apart by the nSD."""
+    heads = rppd_strip(draw, x0, y0, width, length)
+    head = RPPD_CONT_GAP + CONT_SIZE + POLY_OVER_CONT
+    draw.rect(NSD, x0 - RPPD_PSD, y0 - head - RPPD_PSD, x0 + width + RPPD_PSD, y0 + length + head + RPPD_PSD)
+    return heads

@@ -1,4 +1,4 @@
-"""Known-answer tests of the mirror helpers in layout/drawing.py."""
+"""Known-answer tests of the helpers in layout/drawing.py."""
 import os
 import sys
 
@@ -7,7 +7,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
-from drawing import finger_centroids, mirror_nets  # noqa: E402
+from drawing import NSD, PSD, Drawing, finger_centroids, mirror_nets, rhigh_strip, rppd_strip  # noqa: E402
 
 DRAINS = dict(a="na", b="nb")
 
@@ -37,3 +37,17 @@ def test_centroids_span_rows():
     rows = [dict(centres=[0, 10, 20, 30]), dict(centres=[100, 110])]
     owners = [["a", None, "b"], ["a"]]
     assert finger_centroids(rows, owners) == dict(a=55, b=25)
+
+
+def layer_boxes(draw, layer):
+    return sorted(tuple(map(tuple, polygon.bounding_box())) for polygon in draw.cell.polygons
+                  if (polygon.layer, polygon.datatype) == layer)
+
+
+def test_rhigh_is_rppd_under_nsd():
+    rppd, rhigh = Drawing("a"), Drawing("b")
+    heads = rppd_strip(rppd, 1000, 2000, 500, 18000)
+    assert rhigh_strip(rhigh, 1000, 2000, 500, 18000) == heads
+    assert heads == [(1250, 1720), (1250, 20280)]
+    assert len(rhigh.cell.polygons) == len(rppd.cell.polygons) + 1
+    assert layer_boxes(rhigh, NSD) == layer_boxes(rhigh, PSD) == [((0.82, 1.39), (1.68, 20.61))]
