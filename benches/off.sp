@@ -21,6 +21,12 @@ xmr_d mref mref vref vref sg13_lv_pmos w=10u l=2u ng=1
 xmr_o iref_out mref vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 vpin iref_out iref 0
 
+* one rhigh unit on a supply of its own reads a unit's resistance at the run's corner, so that
+* the strings' currents come from their taps, which the extracted amplifier keeps by name
+vunit_supply unit_top 0 {vdd}
+xrunit unit_top unit 0 rhigh w=0.5u l=18u
+vunit unit 0 0
+
 * ports at rest through 50 ohm
 rrf rf 0 50
 rlop lo_p 0 50
@@ -35,8 +41,9 @@ op
 * the mirror's output is on vdd, so the supply current holds the pin current too
 let off_current_ua = -i(vdd)*1e6
 let iref_pin_ua = i(vpin)*1e6
-let sense_string_ua = @n.xdut.xcmfb.xfoot_s.nsg13_lv_nmos[ids]*1e6
-let reference_string_ua = @n.xdut.xcmfb.xfoot_r.nsg13_lv_nmos[ids]*1e6
+let unit_ohm = v(unit_top)/i(vunit)
+let sense_string_ua = (v(xdut.xcmfb.cm) - v(xdut.xcmfb.foot_s))/(3*unit_ohm)*1e6
+let reference_string_ua = (v(xdut.xcmfb.ref) - v(xdut.xcmfb.foot_r))/(3*unit_ohm)*1e6
 let if_off_v = (v(if_p)+v(if_n))/2
 let load_off_v = (v(xdut.out_p)+v(xdut.out_n))/2
 let iref_pin_v = v(iref)
