@@ -136,18 +136,25 @@ def bleed_devices(path):
 def resistor_string(path, cell, starts, stops=()):
     """A cell's resistors reached from the start nets through resistors alone, balanced between them."""
     ends = {name: set(d[0][:2]) for name, d in cell_devices(path, cell).items() if d[1] in RESISTORS}
-    reached, string = set(starts), set()
-    while True:
-        more = {name for name in ends if name not in string and ends[name] & reached}
-        if not more:
-            break
-        string |= more
-        reached |= {net for name in more for net in ends[name] if net not in SUPPLIES + tuple(stops)}
-    sides = [sum(1 for name in string if net in ends[name]) for net in starts]
+
+    def walk(nets):
+        reached, string = set(nets), set()
+        while True:
+            more = {name for name in ends if name not in string and ends[name] & reached}
+            if not more:
+                return string
+            string |= more
+            reached |= {net for name in more for net in ends[name] if net not in SUPPLIES + tuple(stops)}
+
+    sides = [sum(1 for name in ends if net in ends[name]) for net in starts]
     if len(set(sides)) != 1 or not sides[0]:
         counts = " and ".join(f"{side} on {net}" for side, net in zip(sides, starts))
         raise BenchError(f"{cell}: resistors {counts}, a balanced pair expected")
-    return sorted(string)
+    lengths = [len(walk([net])) for net in starts]
+    if len(set(lengths)) != 1:
+        counts = " and ".join(f"{length} from {net}" for length, net in zip(lengths, starts))
+        raise BenchError(f"{cell}: resistors reached {counts}, a balanced pair expected")
+    return sorted(walk(starts))
 
 
 def sense_string(path):

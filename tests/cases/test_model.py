@@ -502,13 +502,35 @@ def test_noise_outside_the_core_is_read_by_part():
     assert bench.noise_part("n.xbleed.xmb_p.nsg13_lv_pmos_idid", {}, outside) is None
 
 
-def test_the_noise_sources_outside_the_core_are_the_bleeds_and_the_sense_string(tmp_path):
+def coupling_netlist(path, units_n=2):
+    """The coupling cell's LO bias resistors in series units, with a capacitor and a bypass."""
+    lines = [".subckt sylmix_coupling vss rf rfn lo_p lo_n lo_gp lo_gn vb_lo vb_cg vb_sink out_p out_n",
+             "X0 vb_lo np1 vss rppd w=0.5u l=9.5u", "X1 np1 lo_gp vss rppd w=0.5u l=9.5u"]
+    chain = ["vb_lo"] + [f"nn{k}" for k in range(1, units_n)] + ["lo_gn"]
+    lines += [f"X{2 + k} {a} {b} vss rppd w=0.5u l=9.5u" for k, (a, b) in enumerate(zip(chain, chain[1:]))]
+    lines += ["X9 lo_gp lo_p cap_cmim w=51.6u l=51.6u", "X10 vb_lo vss cap_cmim w=36.5u l=36.5u", ".ends sylmix_coupling"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_lo_bias_string_runs_from_the_gates_to_vb_lo(tmp_path):
+    assert bench.lo_bias_string(coupling_netlist(tmp_path / "cells.spice")) == ["x0", "x1", "x2", "x3"]
+
+
+def test_an_unbalanced_lo_bias_string_is_an_error(tmp_path):
+    with pytest.raises(bench.BenchError, match="reached 2 from lo_gp and 3 from lo_gn"):
+        bench.lo_bias_string(coupling_netlist(tmp_path / "cells.spice", units_n=3))
+
+
+def test_the_noise_sources_outside_the_core_are_the_bleeds_the_sense_string_and_the_lo_bias(tmp_path):
     netlist = tmp_path / "cells.spice"
-    text = bleed_netlist(tmp_path / "bleed.spice").read_text() + cmfb_netlist(tmp_path / "cmfb.spice").read_text()
+    text = (bleed_netlist(tmp_path / "bleed.spice").read_text() + cmfb_netlist(tmp_path / "cmfb.spice").read_text()
+            + coupling_netlist(tmp_path / "coupling.spice").read_text())
     netlist.write_text(text)
     sources = bench.noise_sources(netlist)
     assert {path for path, part in sources.items() if part == "bleed"} == {"xbleed.xmb_0", "xbleed.xmb_1"}
     assert len([part for part in sources.values() if part == "sense"]) == 6
+    assert {path for path, part in sources.items() if part == "gate"} == {f"xcpl.x{k}" for k in range(4)}
     assert "xcmfb.xma" not in sources and "xcmfb.xrr_t1" not in sources
 
 
