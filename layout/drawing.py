@@ -498,3 +498,27 @@ def finger_centroids(rows, owners):
                 sums[device] = sums.get(device, 0) + (row["centres"][i] + row["centres"][i + 1]) / 2
                 counts[device] = counts.get(device, 0) + 1
     return {device: sums[device] / counts[device] for device in sums}
+
+
+def matched_leads(draw, channel, stubs, nets):
+    """Land the leads of a matched set of nets (a differential pair) so that every net's wiring is alike.
+    Each lead runs to the farthest of the nets' tracks and has a via-sized Metal1 pad under each of
+    them, with the via only on its own, and the nets' tracks are given one common span."""
+    centres = {net: channel.centre(net) for net in nets}
+    pad_x = VIA_SIZE / 2 + VIA_SIDE
+    pad_y = VIA_SIZE / 2 + VIA_ENDCAP
+    for stub in stubs:
+        if stub.net not in centres:
+            continue
+        below = stub.y < channel.bottom
+        assert stub.up == below, f"a {stub.net} lead leaves away from its channel"
+        far = max(centres.values()) if below else min(centres.values())
+        channel.land(draw, stub.net, stub.x, stub.y)
+        draw.rect(METAL1, stub.x - CONT_SIZE / 2, stub.y, stub.x + CONT_SIZE / 2, far)
+        for net, y in centres.items():
+            if net != stub.net:
+                draw.rect(METAL1, stub.x - pad_x, y - pad_y, stub.x + pad_x, y + pad_y)
+    spans = [channel.tracks[net][3:5] for net in nets if channel.tracks[net][3] is not None]
+    for net in nets:
+        channel.reach(net, min(left for left, _ in spans))
+        channel.reach(net, max(right for _, right in spans))

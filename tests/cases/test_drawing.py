@@ -1,13 +1,14 @@
-"""Known-answer tests of the mirror helpers in layout/drawing.py."""
+"""Known-answer tests of the mirror and lead helpers in layout/drawing.py."""
 import os
 import sys
 
+import gdstk
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
-from drawing import finger_centroids, mirror_nets  # noqa: E402
+from drawing import METAL1, METAL2, TRACK, VIA1, Channel, Drawing, Stub, finger_centroids, matched_leads, mirror_nets  # noqa: E402
 
 DRAINS = dict(a="na", b="nb")
 
@@ -37,3 +38,32 @@ def test_centroids_span_rows():
     rows = [dict(centres=[0, 10, 20, 30]), dict(centres=[100, 110])]
     owners = [["a", None, "b"], ["a"]]
     assert finger_centroids(rows, owners) == dict(a=55, b=25)
+
+
+def shapes(draw, layer, x):
+    """A layer's merged outlines within 1 um of x, as points in nm relative to x."""
+    near = []
+    for polygon in draw.cell.polygons:
+        (x0, _), (x1, _) = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) == layer and abs((x0 + x1) / 2 * 1000 - x) < 1000:
+            near.append(polygon)
+    merged = gdstk.boolean(near, [], "or")
+    return sorted(sorted((round(px * 1000 - x), round(py * 1000)) for px, py in polygon.points) for polygon in merged)
+
+
+def test_matched_leads_are_alike():
+    draw = Drawing("pair")
+    channel = Channel(1000, [("a", TRACK, METAL2), ("b", TRACK, METAL2)])
+    matched_leads(draw, channel, [Stub("a", 0, 0, True), Stub("b", 5000, 0, True), Stub("c", 9000, 0, True)], ["a", "b"])
+    assert shapes(draw, METAL1, 0) == shapes(draw, METAL1, 5000)
+    assert shapes(draw, METAL1, 9000) == []
+    # the via only on its own track
+    assert [point[1] for point in shapes(draw, VIA1, 0)[0]] == [1105, 1295, 1105, 1295]
+    assert [point[1] for point in shapes(draw, VIA1, 5000)[0]] == [1805, 1995, 1805, 1995]
+    assert channel.tracks["a"][3:5] == channel.tracks["b"][3:5] == [-145, 5145]
+
+
+def test_matched_leads_refuse_a_lead_from_the_far_side():
+    channel = Channel(1000, [("a", TRACK, METAL2), ("b", TRACK, METAL2)])
+    with pytest.raises(AssertionError):
+        matched_leads(Drawing("pair"), channel, [Stub("a", 0, 0, False)], ["a", "b"])
