@@ -16,7 +16,7 @@ vn out_n 0 {0.8*vdd}
 * size over its size at every corner. The servo's error only moves the absolute current.
 * The tanh keeps the gate within 0.4 V of vdd-0.45 V. An unbounded servo of this gain settled
 * with the gate 15 V above vdd.
-xcopy copy vb_bleed vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+xcopy copy vb_bleed vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 vcopy copy 0 {0.8*vdd}
 bservo vb_bleed 0 v = {vdd} - 0.45 + 0.4*tanh(2.5e5*(i(vcopy) - {ibleed}))
 .nodeset v(vb_bleed)={vdd-0.45}

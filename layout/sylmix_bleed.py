@@ -5,7 +5,7 @@ import pathlib
 from drawing import *  # noqa: F403
 
 # xmb_p and xmb_n, each FINGERS fingers of FINGER_WIDTH x LENGTH (um) on vb_bleed
-FINGERS = 16
+FINGERS = 8
 FINGER_WIDTH = 10.0
 LENGTH = 0.5
 DRAINS = dict(xmb_p="out_p", xmb_n="out_n")
