@@ -12,6 +12,10 @@ xcpl 0 rf rfn lo_p lo_n lo_gp lo_gn vb_lo vb_cg vb_sink out_p out_n sylmix_coupl
 xcmfb vdd 0 out_p out_n vb_ref vdd vb_amp sylmix_cmfb
 xbleed vdd out_p out_n vb_gate 0 sylmix_bleed
 xbleed_load vdd hold hold vb_amp 0 sylmix_bleed
+* leads between the cells, as in the top cell
+xw_bleed_p out_p 0 cparasitic c=15f
+xw_bleed_n out_n 0 cparasitic c=15f
+xw_bleed vb_amp 0 cparasitic c=10f
 vhold hold 0 {0.8*vdd}
 lbreak vb_amp vb_gate 1e6
 cbreak vb_gate inject 1

@@ -12,4 +12,9 @@ xbias vdd vss iref en range_hl range_b vb_ref vb_cg vb_lo vb_sink rrf sylmix_bia
 xcpl vss rf rfn lo_p lo_n lo_gp lo_gn vb_lo vb_cg vb_sink out_p out_n sylmix_coupling
 xcmfb vdd vss out_p out_n vb_ref en vb_bleed sylmix_cmfb
 xbleed vdd out_p out_n vb_bleed vss sylmix_bleed
+
+* leads between the cells, estimated until the macro is drawn
+xw_bleed_p out_p vss cparasitic c=15f
+xw_bleed_n out_n vss cparasitic c=15f
+xw_bleed vb_bleed vss cparasitic c=10f
 .ends sylmix
