@@ -20,7 +20,15 @@ NWELL = (31, 0)
 POLYRES = (128, 0)
 RES = (24, 0)
 EXTBLOCK = (111, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
 
 # rules in nm (main_rules.md, and the kit's PCell code for enclosures)
 GRID = 5
@@ -47,6 +55,16 @@ RPPD_PSD = 180                  # Rppd.b, and the EXTBlock over the heads
 RPPD_SALBLOCK = 200             # Sal.c, and the EXTBlock over the body
 RPPD_CONT_GAP = 200             # Rppd.c, body to head contact
 RPPD_METAL_OVER_CONT = 70       # rppd_met_over_cont
+METAL5_OVER_MIM = 600           # MIM.c
+MIM_OVER_VIA = 360              # MIM.d
+TOPVIA_SIZE = 420               # TV1.a
+TOPVIA_PITCH = TOPVIA_SIZE + 840    # cmim_code.py's via pitch over the MIM
+TOPVIA_SPACE = 420              # TV1.b
+METAL5_OVER_TOPVIA = 100        # TV1.c
+TOPMETAL_OVER_TOPVIA = 420      # TV1.d
+TOPMETAL_WIDTH = 1640           # TM1.a
+TOPMETAL_SPACE = 1640           # TM1.b
+STACK_PAD = 480                 # Metal2 to Metal4 pads, over the Mn.d area
 
 # floorplan choices in nm
 STRIP = CONT_SIZE + 2 * ACTIV_OVER_CONT         # contacted diffusion strip
@@ -498,3 +516,50 @@ def finger_centroids(rows, owners):
                 sums[device] = sums.get(device, 0) + (row["centres"][i] + row["centres"][i + 1]) / 2
                 counts[device] = counts.get(device, 0) + 1
     return {device: sums[device] / counts[device] for device in sums}
+
+
+def mim_plate(draw, x0, y0, width, length):
+    """One cap_cmim as cmim_code.py draws it, its MIM from (x0, y0): the Metal5 bottom plate around it,
+    the Vmim array and the TopMetal1 top plate over the vias. Returns the boxes of the MIM, the
+    bottom plate and the top plate as (x0, y0, x1, y1)."""
+    def vias(size):
+        count = int((size - 2 * MIM_OVER_VIA + TOPVIA_PITCH - TOPVIA_SIZE) // TOPVIA_PITCH)
+        span = count * TOPVIA_PITCH - (TOPVIA_PITCH - TOPVIA_SIZE)
+        first = int((size - span - 2 * MIM_OVER_VIA) / 2 // GRID) * GRID + MIM_OVER_VIA
+        return [first + k * TOPVIA_PITCH for k in range(count)]
+
+    columns, rows = vias(width), vias(length)
+    assert columns and rows, f"a {width} x {length} nm MIM holds no via"
+    draw.rect(MIM, x0, y0, x0 + width, y0 + length)
+    bottom = (x0 - METAL5_OVER_MIM, y0 - METAL5_OVER_MIM, x0 + width + METAL5_OVER_MIM, y0 + length + METAL5_OVER_MIM)
+    draw.rect(METAL5, *bottom)
+    for x in columns:
+        for y in rows:
+            draw.rect(VMIM, x0 + x, y0 + y, x0 + x + TOPVIA_SIZE, y0 + y + TOPVIA_SIZE)
+    top = (x0 + columns[0] - TOPMETAL_OVER_TOPVIA, y0 + rows[0] - TOPMETAL_OVER_TOPVIA,
+           x0 + columns[-1] + TOPVIA_SIZE + TOPMETAL_OVER_TOPVIA, y0 + rows[-1] + TOPVIA_SIZE + TOPMETAL_OVER_TOPVIA)
+    draw.rect(TOPMETAL1, *top)
+    return dict(mim=(x0, y0, x0 + width, y0 + length), bottom=bottom, top=top)
+
+
+STACK = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
+STACK_CUTS = {METAL2: VIA1, METAL3: VIA2, METAL4: VIA3, METAL5: VIA4, TOPMETAL1: TOPVIA1}
+
+
+def via_stack(draw, x, y, low, high):
+    """A stack of single vias centred at (x, y), from metal low up to metal high, with a square pad on
+    each metal: STACK_PAD up to Metal4, and on Metal5 and TopMetal1 what TV1.c and TM1.a ask when
+    the stack reaches TopMetal1."""
+    levels = STACK[STACK.index(low):STACK.index(high) + 1]
+    for metal in levels:
+        if metal == TOPMETAL1:
+            half = TOPMETAL_WIDTH / 2
+        elif metal == METAL5 and high == TOPMETAL1:
+            half = TOPVIA_SIZE / 2 + METAL5_OVER_TOPVIA + GRID
+        else:
+            half = STACK_PAD / 2
+        draw.rect(metal, x - half, y - half, x + half, y + half)
+    for metal in levels[1:]:
+        cut = STACK_CUTS[metal]
+        half = (TOPVIA_SIZE if cut == TOPVIA1 else VIA_SIZE) / 2
+        draw.rect(cut, x - half, y - half, x + half, y + half)
