@@ -544,7 +544,7 @@ def noise_part(name, devices, outside):
         part = role(device[0], device[1])
         return {"switch": "switch", "load": "load", "follower": "buffer", "sink": "buffer",
                 "rf": None, "dummy": None, "replica": None, "other": "other"}[part]
-    if re.fullmatch(r"n\.xcpl\.xr_lo[pn]\.\w+|r\.xcpl\.xr_lo[pn]\w*", name) or re.fullmatch(r"rlo[pn]", name):
+    if re.fullmatch(r"n\.xcpl\.xr_lo[pn]\d*\.\w+|r\.xcpl\.xr_lo[pn]\w*", name) or re.fullmatch(r"rlo[pn]", name):
         return "gate"
     if outside_path(name) in outside:
         return outside[outside_path(name)]
