@@ -13,6 +13,7 @@ xcmfb vdd 0 out_p out_n vb_ref vdd vb_amp sylmix_cmfb
 xbleed vdd out_p out_n vb_gate 0 sylmix_bleed
 xbleed_load vdd hold hold vb_amp 0 sylmix_bleed
 * leads between the cells, as in the top cell
+xw_rf rf 0 cparasitic c=10f
 xw_bleed_p out_p 0 cparasitic c=15f
 xw_bleed_n out_n 0 cparasitic c=15f
 xw_bleed vb_amp 0 cparasitic c=10f

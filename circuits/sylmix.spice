@@ -13,7 +13,9 @@ xcpl vss rf rfn lo_p lo_n lo_gp lo_gn vb_lo vb_cg vb_sink out_p out_n sylmix_cou
 xcmfb vdd vss out_p out_n vb_ref en vb_bleed sylmix_cmfb
 xbleed vdd out_p out_n vb_bleed vss sylmix_bleed
 
-* leads between the cells, estimated until the macro is drawn
+* leads between the cells, estimated until the macro is drawn; the rf lead runs about 50 um
+* from the pad to C_rf's bottom plates, whose own load is in the drawn coupling
+xw_rf rf vss cparasitic c=10f
 xw_bleed_p out_p vss cparasitic c=15f
 xw_bleed_n out_n vss cparasitic c=15f
 xw_bleed vb_bleed vss cparasitic c=10f

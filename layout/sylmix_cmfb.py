@@ -4,25 +4,8 @@ import pathlib
 
 from drawing import *  # noqa: F403
 
-# upper metals and the MIM (sg13g2.lyp)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-MIM = (36, 0)
-VMIM = (129, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-
-# MIM rules in nm (main_rules.md, and cmim_code.py for the via array)
-MIM_METAL5 = 600                # MIM.c
-MIM_OVER_VIA = 360              # MIM.d
-TOPVIA = 420                    # TV1.a, TV1.b
-TOPVIA_PITCH = TOPVIA + 840     # cmim_code.py
-TOPMETAL_OVER_VIA = 420         # TV1.d
-METAL5_OVER_TOPVIA = 100        # TV1.c
-TOPMETAL_WIDTH = 1640           # TM1.a
-STACK = 1000                    # Metal2 to Metal5 landing pad
+# Metal2 to Metal5 landing pad
+LANDING = 1000
 
 # devices: total width (um), length (um), fingers
 PAIR = dict(w=4.0, l=1.0, nf=2)             # xma and xmb, each
@@ -68,25 +51,6 @@ def single(draw, x, y, device, drain, gate, source, pmos=False):
     return row
 
 
-def mim_plate(draw, x0, y0, width, length):
-    """One cap_cmim plate as cmim_code.py draws it, the MIM's lower left corner at (x0, y0): the
-    Metal5 bottom plate, the MIM, its via array and the TopMetal1 top plate over the vias."""
-    draw.rect(MIM, x0, y0, x0 + width, y0 + length)
-    draw.rect(METAL5, x0 - MIM_METAL5, y0 - MIM_METAL5, x0 + width + MIM_METAL5, y0 + length + MIM_METAL5)
-    space = TOPVIA_PITCH - TOPVIA
-    across = int((width - 2 * MIM_OVER_VIA + space) // TOPVIA_PITCH)
-    along = int((length - 2 * MIM_OVER_VIA + space) // TOPVIA_PITCH)
-    left = x0 + snap((width - across * TOPVIA_PITCH + space) / 2)
-    bottom = y0 + snap((length - along * TOPVIA_PITCH + space) / 2)
-    for i in range(across):
-        for j in range(along):
-            x, y = left + i * TOPVIA_PITCH, bottom + j * TOPVIA_PITCH
-            draw.rect(VMIM, x, y, x + TOPVIA, y + TOPVIA)
-    right = left + across * TOPVIA_PITCH - space
-    top = bottom + along * TOPVIA_PITCH - space
-    draw.rect(TOPMETAL1, left - TOPMETAL_OVER_VIA, bottom - TOPMETAL_OVER_VIA, right + TOPMETAL_OVER_VIA, top + TOPMETAL_OVER_VIA)
-
-
 def stack(draw, x, y):
     """Vias from Metal2 up to Metal5 at (x, y), two by two, each cut with its pads."""
     span = 2 * VIA_SIZE + VIA_SPACE
@@ -97,7 +61,7 @@ def stack(draw, x, y):
                 low = y - span / 2 + j * (VIA_SIZE + VIA_SPACE)
                 draw.rect(cut, left, low, left + VIA_SIZE, low + VIA_SIZE)
     for layer in (METAL2, METAL3, METAL4, METAL5):
-        draw.rect(layer, x - STACK / 2, y - STACK / 2, x + STACK / 2, y + STACK / 2)
+        draw.rect(layer, x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
 
 
 def array_order():
@@ -252,9 +216,9 @@ def capacitor(draw, x, vb_bleed_y, vdd_y):
     island, and its bottom plate (vdd) west on a Metal5 tab, each over a stack down to its Metal2
     track. Returns the stacks' x and the bottom plate's box."""
     width, length = nm(CAP["w"]), nm(CAP["l"])
-    island = 2 * TOPVIA + TOPVIA + 2 * TOPMETAL_OVER_VIA
+    island = 2 * TOPVIA_SIZE + TOPVIA_SIZE + 2 * TOPMETAL_OVER_TOPVIA
     stack_x = x + island / 2
-    plate_x = x + island + 1000 + MIM_METAL5
+    plate_x = x + island + 1000 + METAL5_OVER_MIM
     plate_y = vdd_y - length + 2000
     assert plate_y + 2000 <= vb_bleed_y, "the top plate's lead misses the MIM"
     mim_plate(draw, plate_x, plate_y, width, length)
@@ -264,15 +228,15 @@ def capacitor(draw, x, vb_bleed_y, vdd_y):
     draw.rect(METAL5, x, vb_bleed_y - island / 2, x + island, vb_bleed_y + island / 2)
     for i in range(2):
         for j in range(2):
-            left = x + TOPMETAL_OVER_VIA + i * 2 * TOPVIA
-            low = vb_bleed_y - island / 2 + TOPMETAL_OVER_VIA + j * 2 * TOPVIA
-            draw.rect(TOPVIA1, left, low, left + TOPVIA, low + TOPVIA)
+            left = x + TOPMETAL_OVER_TOPVIA + i * 2 * TOPVIA_SIZE
+            low = vb_bleed_y - island / 2 + TOPMETAL_OVER_TOPVIA + j * 2 * TOPVIA_SIZE
+            draw.rect(TOPVIA1, left, low, left + TOPVIA_SIZE, low + TOPVIA_SIZE)
     stack(draw, stack_x, vb_bleed_y)
 
     # bottom plate lead
-    draw.rect(METAL5, stack_x - STACK / 2, vdd_y - STACK / 2, plate_x, vdd_y + STACK / 2)
+    draw.rect(METAL5, stack_x - LANDING / 2, vdd_y - LANDING / 2, plate_x, vdd_y + LANDING / 2)
     stack(draw, stack_x, vdd_y)
-    return stack_x, (plate_x - MIM_METAL5, plate_y - MIM_METAL5, plate_x + width + MIM_METAL5, plate_y + length + MIM_METAL5)
+    return stack_x, (plate_x - METAL5_OVER_MIM, plate_y - METAL5_OVER_MIM, plate_x + width + METAL5_OVER_MIM, plate_y + length + METAL5_OVER_MIM)
 
 
 def floorplan():
