@@ -39,7 +39,7 @@ def limit_text(row):
 
 
 def source(row):
-    return "model" if row["figure"].split(".")[0] == MODEL_BENCH else "extracted core and bias"
+    return "model" if row["figure"].split(".")[0] == MODEL_BENCH else "every cell extracted"
 
 
 def setting(text):

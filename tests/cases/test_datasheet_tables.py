@@ -48,7 +48,7 @@ def test_limits_in_words():
 
 def test_source_follows_the_bench():
     assert dt.source(NOISE) == "model"
-    assert dt.source(GAIN) == "extracted core and bias"
+    assert dt.source(GAIN) == "every cell extracted"
 
 
 def test_worst_corner_and_samples(tmp_path):
@@ -65,7 +65,7 @@ def test_worst_corner_and_samples(tmp_path):
     assert lines[("gain_lp", "LP")]["slow_cold"] == "-"
     assert lines[("mismatch_offset_lp", "LP")]["slow_cold"] == "-3.1 (worst of 2)"
     table = dt.markdown([GAIN], values, "a run")
-    assert "| gain_lp (dB) | 11.3 | 10.2 (slow_hot) | - | - | at least 8 dB | extracted core and bias |" in table
+    assert "| gain_lp (dB) | 11.3 | 10.2 (slow_hot) | - | - | at least 8 dB | every cell extracted |" in table
     assert "a run" in table.splitlines()[0]
 
 
