@@ -414,6 +414,20 @@ def draw_links(draw, heads, links, channels):
             draw.rect(METAL2, heads[a][side][0] - VIA_SIZE, low, heads[b][side][0] + VIA_SIZE, high)
 
 
+def resistor_array(draw, x, bottom, count, unit, strip, links, low_tracks=(), high_tracks=()):
+    """A row of like resistor strips from x, between two channels whose link tracks join them in
+    series: the low channel from bottom up, the strips, then the high channel. Returns the strips'
+    heads and the two channels."""
+    low = Channel(bottom + TRACK_SPACE, list(low_tracks) + link_tracks(links, 0))
+    body = low.top + TRACK_SPACE + RPPD_METAL_OVER_CONT + CONT_SIZE + RPPD_CONT_GAP
+    width, length = nm(unit["w"]), nm(unit["l"])
+    heads = [strip(draw, x + k * RES_PITCH + (RES_PITCH - width) / 2, body, width, length) for k in range(count)]
+    head_top = heads[0][1][1] + CONT_SIZE / 2 + RPPD_METAL_OVER_CONT
+    high = Channel(head_top + TRACK_SPACE, link_tracks(links, 1) + list(high_tracks))
+    draw_links(draw, heads, links, (low, high))
+    return heads, low, high
+
+
 def gate_contact(draw, row, finger, x, net):
     """Contact one finger's gate bar at x, over a strip of that finger which leaves away from the bar or
     past the row's end beside it, and return the lead's stub."""

@@ -61,13 +61,8 @@ def resistors(draw, x, bottom):
     links, ((lo_start, lo_end), (rf_start, rf_end)) = series_links([(places["lo"], 1), (places["rf"], 1)])
     assert (lo_start[1], lo_end[1], rf_start[1], rf_end[1]) == (1, 1, 1, 0), "string ends on the wrong sides"
 
-    low_channel = Channel(bottom + TRACK_SPACE, link_tracks(links, 0))
-    body = low_channel.top + TRACK_SPACE + RPPD_METAL_OVER_CONT + CONT_SIZE + RPPD_CONT_GAP
-    width, length = nm(UNIT["w"]), nm(UNIT["l"])
-    heads = [rppd_strip(draw, x + k * RES_PITCH + (RES_PITCH - width) / 2, body, width, length) for k in range(len(kinds))]
-    head_top = heads[0][1][1] + CONT_SIZE / 2 + RPPD_METAL_OVER_CONT
-    channel = Channel(head_top + TRACK_SPACE, link_tracks(links, 1) + [(net, TRACK, METAL2) for net in SIGNALS])
-    draw_links(draw, heads, links, (low_channel, channel))
+    heads, low_channel, channel = resistor_array(draw, x, bottom, len(kinds), UNIT, rppd_strip, links,
+                                                 high_tracks=[(net, TRACK, METAL2) for net in SIGNALS])
     channel.connect(draw, [Stub(net, *heads[k][1], True) for net, k in
                            (("vb_lo", lo_start[0]), ("vb_cg", lo_end[0]), ("rrf", rf_start[0]))])
     vertical(draw, heads[rf_end[0]][0][0], RING_PSD, heads[rf_end[0]][0][1])

@@ -80,13 +80,9 @@ def resistors(draw, x, bottom):
     places = {kind: [k for k, one in enumerate(kinds) if one == kind] for kind in STRINGS}
     links, ends = series_links([(places[kind], 1) for kind in STRINGS])
 
-    low_channel = Channel(bottom + TRACK_SPACE, [(net, TRACK, METAL2) for net in FOOT_TRACKS] + link_tracks(links, 0))
-    body = low_channel.top + TRACK_SPACE + RPPD_METAL_OVER_CONT + CONT_SIZE + RPPD_CONT_GAP
-    width, length = nm(UNIT["w"]), nm(UNIT["l"])
-    heads = [rhigh_strip(draw, x + k * RES_PITCH + (RES_PITCH - width) / 2, body, width, length) for k in range(len(kinds))]
-    head_top = heads[0][1][1] + CONT_SIZE / 2 + RPPD_METAL_OVER_CONT
-    channel = Channel(head_top + TRACK_SPACE, link_tracks(links, 1) + [(net, TRACK, METAL2) for net in SIGNALS])
-    draw_links(draw, heads, links, (low_channel, channel))
+    heads, low_channel, channel = resistor_array(draw, x, bottom, len(kinds), UNIT, rhigh_strip, links,
+                                                 low_tracks=[(net, TRACK, METAL2) for net in FOOT_TRACKS],
+                                                 high_tracks=[(net, TRACK, METAL2) for net in SIGNALS])
 
     stubs = []
     for (first, last, _), (start, end) in zip(STRINGS.values(), ends):

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 from drawing import (METAL1, METAL2, METAL5, MIM, NSD, PSD, TOPMETAL1, TOPVIA1, TRACK, VIA1, VIA4, VMIM,  # noqa: E402
                      Channel, Drawing, Stub, finger_centroids, matched_leads, mim_plate, mirror_nets,
-                     rhigh_strip, rppd_strip, via_stack)
+                     resistor_array, rhigh_strip, rppd_strip, series_links, via_stack)
 
 DRAINS = dict(a="na", b="nb")
 
@@ -122,3 +122,15 @@ def test_via_stack_pads():
     via_stack(low, 0, 0, METAL1, METAL5)
     assert boxes(low, METAL5) == [(-240, -240, 240, 240)]
     assert len(boxes(low, VIA4)) == 1 and boxes(low, TOPVIA1) == []
+
+
+def test_resistor_array_joins_its_strips_between_two_channels():
+    draw = Drawing("array")
+    links, ends = series_links([([0, 1, 2], 0)])
+    heads, low, high = resistor_array(draw, 0, 0, 3, dict(w=1.0, l=9.05), rppd_strip, links,
+                                      low_tracks=[("foot", TRACK, METAL2)], high_tracks=[("top", TRACK, METAL2)])
+    assert len(heads) == 3
+    assert low.top < min(head[0][1] for head in heads)
+    assert high.bottom > max(head[1][1] for head in heads)
+    assert "foot" in low.tracks and "top" in high.tracks
+    assert ends == [((0, 0), (2, 1))]
