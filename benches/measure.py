@@ -35,6 +35,9 @@ R_PORT = 50.0                   # the RF source resistance
 # 50-100 ns. Each window holds three IF periods (50 ns at 60 MHz).
 CONV_WINDOW = (25e-9, 75e-9)
 EARLY_WINDOW = (10e-9, 60e-9)
+# The s11 deck runs 75 ns as well. At slow_hot and fast_cold in both ranges, on commit 97fa4fd, the
+# three tones' match over 25-75 ns lay within 0.011 dB of the 50-100 ns figures of the 100 ns deck.
+S11_WINDOW = (25e-9, 75e-9)
 # the wake bench's window, 2 us after en rises (t_wake in benches/wake.sp)
 WAKE_WINDOW = (2.0e-6, 2.05e-6)
 WAKE_BAND = 5e-3                # vb_cg within 5 mV of its static value
@@ -133,7 +136,7 @@ def s11_figures(table):
     t = column(table, "time")
     v = column(table, "v(rf)")
     i = (column(table, "v(rf_src)") - v) / R_PORT     # current into the mixer's rf port
-    sel = window(t, 50e-9, 100e-9)
+    sel = window(t, *S11_WINDOW)
     out = {}
     worst = -math.inf
     for freq in F_S11:

@@ -28,7 +28,7 @@ rlon lo_n_src lo_n 50
 rif if_p if_n 2k
 cif if_p if_n 0.5p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 * small-signal match at the operating point, LO at rest (switches balanced)
@@ -40,7 +40,7 @@ destroy all
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(rf_src)
-tran 5p 100n 0 10p
+tran 5p 75n 0 10p
 linearize
 wrdata s11.dat v(rf) v(rf_src)
 .endc
