@@ -15,8 +15,11 @@ and over mismatch.
 The core (M1, its sink M2, the switching pair, the loads, the followers and the
 bias replicas at the ends of their rows) is drawn and occupies 5165 um2. The bias
 generator (PMOS mirror, iref diode, decode and replica resistors) is drawn beside
-it and occupies 4309 um2. The LO coupling network and the common-mode loop
-(amplifier and bleeds) are still schematic cells.
+it and occupies 4309 um2. The coupling network (25,172 um2, most of it the MIM
+capacitors), the common-mode amplifier (3151 um2) and the bleeds (443 um2) are
+drawn too, and every figure of the table of rows is judged with every cell
+extracted. The cells are not yet assembled into one macro, so the leads between
+them are estimates.
 
 .. image:: layout.png
    :width: 500
@@ -102,21 +105,21 @@ conversion gain at typical is a transducer gain of -4.2 dB.
 LO port
 -------
 
-At -9 dBm each switch gate swings 141 mV peak about vb_lo at typical in LP
-(136 mV in HL), from an .ac of the LO path in the ranges bench (199 and 193 mV
+At -9 dBm each switch gate swings 140 mV peak about vb_lo at typical in LP
+(135 mV in HL), from an .ac of the LO path in the ranges bench (197 and 191 mV
 at -6 dBm, scaled by 3 dB). Seen differentially at 2.38 GHz the LO port is
-2.56 kohm in parallel with 124 fF in LP and 1.70 kohm with 143 fF in HL,
+2.47 kohm in parallel with 145 fF in LP and 1.65 kohm with 164 fF in HL,
 mostly the switches' gates behind the 4 pF coupling capacitors. The
-capacitors' bottom plates sit on the pins, so their plate parasitic (not in the
-schematic model) adds to the pin capacitance. The figures come from ``signoff
-sim signoff/sylmix.toml ranges --corner typical`` on 2026-12-25, with the
-extracted core.
+capacitors' bottom plates sit on the pins and add about 26 fF to each pin
+(31.7 fF of wiring on lo_p and on lo_n in the extracted coupling). The figures
+come from ``signoff sim signoff/sylmix.toml ranges --corner typical`` on commit
+97fa4fd, with every cell extracted.
 
 Every figure below is simulated in ngspice 45 with the kit's models. The corners are
 typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C, passives
 at their worst-case sheet resistance) and fast_cold and fast_hot (ff, 1.32 V, -40 and
 85 C, passives at their best case). Transistor figures in the table of rows use the
-extracted core and bias with the coupling and loop schematics; older sections name
+extracted cells; older sections name
 the netlists of their own runs. Model figures come from the model (see the model
 notes), whose parameters are block simulations of the same netlists at the same
 corner.
@@ -124,7 +127,7 @@ corner.
 Rows at every corner
 --------------------
 
-The table comes from the CI run of commit c950784 on 2026-12-25 (``signoff run
+The table comes from the CI run of commit 48b41ce on 2026-12-25 (``signoff run
 signoff/sylmix.toml`` on a clean clone: every corner, both ranges where the row
 asks, 30 mismatch samples at slow_cold and slow_hot). It is written by
 tools/datasheet_tables.py from that run's values.csv. A dash marks a corner where
@@ -215,7 +218,7 @@ With en low the iref pin is cut inside the IP, every bias leg, the common-mode
 loop and the follower sinks stop, and the IF outputs are left undriven at the
 followers' leakage level. The off current is the supply current with the current
 into the iref pin, fed from a PMOS mirror output on vdd (``make off_state`` on
-commit c950784, extracted core and bias, schematic loop). It is at most 1 uA at
+commit 48b41ce, every cell extracted). It is at most 1 uA at
 typical (row off_current).
 
 .. list-table::
@@ -252,7 +255,7 @@ wake time is the time from en's rising edge for vb_cg, which sets the
 transconductor's bias, to come within 5 mV of its static value from a long off
 time. The gain settles sooner: 2 us after en rises it is within 0.5 dB of its
 static value at slow_cold and slow_hot in both ranges (rows wake_gain_lp and
-wake_gain_hl), and within 0.19 dB in the runs below.
+wake_gain_hl), and within 0.20 dB in the runs below.
 
 .. list-table::
    :header-rows: 1
@@ -261,23 +264,23 @@ wake_gain_hl), and within 0.19 dB in the runs below.
      - Wake time
      - Gain 2 us after en rises, less the static gain, LP / HL
    * - typical
-     - 3.14 us
-     - +0.10 dB / -0.02 dB
+     - 3.16 us
+     - +0.10 dB / -0.01 dB
    * - slow_cold
-     - 3.34 us
+     - 3.36 us
      - +0.10 dB / +0.03 dB
    * - slow_hot
-     - 3.71 us
-     - +0.18 dB / +0.08 dB
+     - 3.72 us
+     - +0.19 dB / +0.09 dB
    * - fast_cold
-     - 2.45 us
-     - +0.03 dB / +0.01 dB
+     - 2.46 us
+     - +0.05 dB / -0.01 dB
    * - fast_hot
-     - 2.61 us
-     - +0.07 dB / +0.05 dB
+     - 2.62 us
+     - +0.07 dB / +0.06 dB
 
 The figures come from ``signoff sim signoff/sylmix.toml wake --at range_hl=0,1`` at
-each corner on commit c950784, with the core and the bias extracted. The wake time
+each corner on commit 48b41ce, with every cell extracted. The wake time
 is the same in both ranges, because the range pin does not touch the vb_cg leg.
 
 Supply power

@@ -343,6 +343,81 @@ shortened (see "Simulation time"): the deck then ran 150 ns and read its gain ov
 conv runs of the CI run of commit 1992f17, which read both windows, the gain over 50
 to 100 ns was within 0.011 dB of the gain over 100 to 150 ns.
 
+The bleeds' noise (review E2)
+-----------------------------
+
+A bleed is a PMOS current source on a load node, so its channel noise reaches the IF
+as the load's own does. With sixteen 10/0.5 um fingers a side each bleed ran at a
+gm/ID near 17 at typical in LP, and the pair made 21.7 % of the output noise in the
+model's split. We weighed three ways to cut it, each on worktrees of commit
+4f17785 with the core and the bias extracted (``signoff sim signoff/sylmix.toml
+model --corner typical --at range_hl=0 --samples 0``, the same at slow_hot, and the
+conv, ranges and cmfb_loop benches at the corners named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - DSB NF, typical / slow_hot (LP)
+     - What it costs
+   * - none (16 fingers a side)
+     - 12.02 / 13.71 dB
+     -
+   * - 10 fingers
+     - 11.83 / 13.49 dB
+     - loop gain 22.5 dB at worst; HL gain at slow_hot 8.34 dB (8.64)
+   * - 8 fingers (taken)
+     - 11.75 / 13.39 dB
+     - loop gain 21.5 dB at worst; HL gain at slow_hot 8.18 dB, LP 11.45 dB (11.66)
+   * - 6 fingers
+     - 11.63 dB / not run
+     - loop gain 20.1 dB at worst, against the row's 20 dB; HL gain at slow_hot 7.99 dB
+   * - loads 12 % shorter, 16 fingers
+     - 11.81 dB / not run
+     - 0.78 dB of LP gain at typical
+   * - LO bias resistors at 40 kohm, 8 fingers
+     - 11.71 dB / not run
+     - nothing, but nothing gained either
+
+A narrower bleed runs at a lower gm/ID, but its gm is also the loop's gain, and at
+slow_hot in HL (297 uA a side with 0.216 V across it) its VDS falls short of VDSsat,
+so its output resistance begins to load the IF. Eight fingers keep 1.5 dB over the
+loop-gain row and leave HL compression (-0.10 dB) and IIP3 (-7.25 dBm) at slow_hot
+as they were. A smaller share of current in the bleeds means shorter loads, which
+take more of the current themselves, and the figure moved by 0.21 dB for 0.78 dB of
+gain. That is a poor trade ahead of a next stage, so the loads stay. The LO network
+makes only 4 % of the noise. Holding the common mode another way (current bled into
+the switches' common node, where a PMOS would have 0.6 V across it) would be a new
+core and loop, for an estimated 0.5 dB.
+
+The goal of 11 dB (project row nf_dsb_lp_goal) is out of reach for the bleeds
+alone. With their noise left out the estimate is 10.94 dB, because the RF side (M1,
+M2 and their network, at the first, third and fifth LO harmonics) makes 44 % of the
+output noise. The three attempts are recorded in doc/attempts, and the row stands
+in signoff/pending with its best figure. The model's estimate with every cell
+extracted, from the CI run of commit 48b41ce:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LP
+     - DSB NF (model)
+   * - typical
+     - 11.77 dB
+   * - slow_cold
+     - 10.26 dB
+   * - slow_hot
+     - 13.41 dB
+   * - fast_cold
+     - 9.33 dB
+   * - fast_hot
+     - 12.89 dB
+
+The extracted coupling and amplifier add 0.02 to 0.03 dB against the 11.75 dB of
+the trade table, where they were still schematics. The hot corners are worst,
+because the circuit's own noise rises with temperature while the figure is referred
+to a 290 K source.
+
 The drawn core (review C3)
 --------------------------
 
@@ -474,9 +549,9 @@ tests/faults/short_sink_mirror.patch, takes one finger out of xmp_sink in the
 schematic and the layout alike (its drain strip goes to vdd, so the array stays
 common-centroid and LVS passes) and fails the row at all five corners.
 
-With the core and the bias extracted, every row of signoff/sylmix.toml is judged
-on both, and only the coupling, the amplifier and the bleeds are still simulated
-from their schematics. Against the CI run of commit 26e6127 (extracted core,
+With the core and the bias extracted, every row of signoff/sylmix.toml was judged
+on both, and only the coupling, the amplifier and the bleeds were still simulated
+from their schematics (they are drawn now, see the next section). Against the CI run of commit 26e6127 (extracted core,
 schematic bias, 100 ns conv), the CI run of commit c950784 moved LP gain by -0.04
 dB, S11 by at most +0.24 dB (-9.77 dB worst, slow_hot LP) and the wake rows by at
 most +0.023 dB, and left power unchanged. The least headroom
@@ -487,6 +562,95 @@ core (0.2124 V, against 0.2162 V from ``signoff sim signoff/sylmix.toml ranges
 alone gives the same rrf voltage extracted and on its schematic. Faults that change the bias now patch its layout script
 too, with ``build = "make layout"``, because a schematic change alone no longer
 reaches the simulated netlist.
+
+The drawn coupling, amplifier and bleeds (review R16)
+-----------------------------------------------------
+
+The last three leaves are drawn with the same module, and every row of
+signoff/sylmix.toml is now judged with every cell extracted. Each has its own
+configuration of kind analog with DRC, LVS, extraction, a row on the cell alone and
+a planted fault that fails that row at all five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Row on the cell alone
+     - Drawn, five corners
+     - Fault
+   * - sylmix_coupling
+     - 25,172 um2
+     - coupling_rf_series, rf to rfn at 2.44 GHz, 8.5 to 11.5 pF
+     - 9.01 to 11.01 pF
+     - one C_rf plate left out: 4.50 to 5.50 pF
+   * - sylmix_cmfb
+     - 3,151 um2
+     - cmfb_target, the output common mode at balance over vdd, 0.802 to 0.812
+     - 0.8042 to 0.8095
+     - a sense unit shorted: 0.905 to 0.910
+   * - sylmix_bleed
+     - 443 um2
+     - bleed_p_to_n and bleed_to_copy, each 0.99 to 1.01
+     - 1.0000 and 1.0000
+     - one xmb_n finger off: p_to_n 1.143; every finger 9.5 um: bleed_to_copy 0.951
+
+**Coupling.** C_rf would be one 81.6 um plate (6659 um2), beyond the kit's 5625 um2
+a MIM device (MIM.g), so it is two plates of 57.685 um, xc_rf1 and xc_rf2, which
+with cap_cmim's area and perimeter terms give the old 10.00 pF within 0.002 %. The
+kit's MIM corners move every plate by 10 %, hence the row's wide limits. The
+bottom plates stay on the pad side. Before drawing we estimated their
+capacitance to the substrate from Magic's Metal5 figures (7.1 aF/um2 and 27.5 aF/um
+of edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate
+     - Extracted, to vss
+     - Extracted, all
+   * - rf (C_rf's two bottom plates)
+     - 62.4 fF
+     - 61.6 fF
+     - 71.1 fF
+   * - lo_p, lo_n (LO capacitors' bottom plates)
+     - 25.7 fF each
+     - 26.3 fF each
+     - 31.7 fF each
+   * - rfn (top plates' fringe and lead)
+     - not estimated
+     - 12.8 fF
+     - 23.6 fF
+
+The schematic had 50 fF on rf for the bottom plate. It now carries only a 10 fF
+estimate of the pad lead, in the top cell, until the macro is extracted. The LO bias
+resistors are four rppd units of 1 x 9.25 um a side (9.79 kohm, the old strip within
+0.03 %), interleaved in one array with end dummies between the two LO capacitors,
+which are mirror images about the cell's centre line. The IF filter capacitor sits in
+the corner farthest from the LO.
+
+**Amplifier.** The twelve rhigh units of the sense and reference strings stand in
+one row in an order from centroid_order, so that every string is centred, with a
+dummy at each end and one in the middle. Their footers stand beside them. The input
+pair is split into two 2 um fingers each and drawn ABBA on one diffusion between
+dummies, and the PMOS mirror pair side by side. The row's bench (benches/cmfb_amp.sp)
+sweeps the output common mode and reads where the amplifier balances with vb_bleed
+held at a bleed finger's gate. The 0.4 to 1.2 % above 0.8 is the amplifier's own
+offset. The off bench reads the strings' currents from their taps, which the
+extracted cell keeps by name, and one rhigh unit on a supply of its own.
+
+**Bleeds.** The eight 10 um fingers of each bleed stand in one row in ABBA order of
+two-finger units, sharing their vdd source strips, with a dummy at each end and an
+ntap under the row. The two drain leads are matched (12.3 and 12.2 fF extracted on
+out_p and out_n). The bench holds the drains at 0.8 vdd and servos vb_bleed until a
+copy of one bleed carries 87 uA, so a finger more or less on one side moves
+bleed_p_to_n, and a slip on both sides moves bleed_to_copy.
+
+The leads between the cells (rf, out_p and out_n to the bleeds, vb_bleed) are now
+wire loads in the top cell, and benches/cmfb_loop.sp's copy of the top cell has
+them too. The faults that change these cells patch their layout scripts as well,
+with ``build = "make layout"``.
 
 Bias loops (review C4)
 ----------------------
@@ -1041,13 +1205,94 @@ The run of commit 1b0e967 also lost the LO bias fault (see "Design failures",
 388 s and the rows are CPU-bound again (5,855 CPU-seconds of user time for the
 whole CI).
 
+With every cell extracted, each run carries the coupling's MIM plates and the
+amplifier's and bleeds' fingers with their wiring. One run of each bench, rerun
+alone from its run folder of ``signoff sim signoff/sylmix.toml BENCH`` on commit
+97fa4fd on an idle machine (ngspice 45, one thread):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-seconds, every cell extracted
+     - Core and bias extracted (c950784)
+   * - conv, typical, LP
+     - 21.7
+     - 18.6
+   * - compress, typical, HL (two runs)
+     - 42.7
+     -
+   * - s11, typical, LP
+     - 45.4 (100 ns); 22.9 at 75 ns with KLU (below)
+     -
+   * - ranges, typical
+     - 5.1
+     -
+   * - cmfb_loop, typical, HL
+     - 1.6
+     -
+   * - cmfb_start, slow_cold, HL
+     - 4.8
+     -
+   * - off, typical, LP
+     - 0.6
+     - 0.6
+   * - wake, slow_hot, HL
+     - 82.8
+     - 71.4
+   * - model, slow_hot, HL (``signoff sim``, extraction included)
+     - 76.1 (37.5 s of wall time)
+     - 69.1 (36.6 s)
+
+s11 grew most: its .ac solves the extracted coupling's plates and leads at every
+frequency point. The three new leaf configurations take about 10 s of wall time
+each with their faults, beside the top configuration.
+
+The first CI run with every cell extracted went over the budget, and the s11 deck
+was cut next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run (.ci/run on a clean clone, empty HOME, 8 cores)
+     - Wall time
+     - Rows
+     - Faults
+   * - 97fa4fd, every cell extracted
+     - 1206 s (20.1 min)
+     - 672 s
+     - 507 s
+   * - 48b41ce, s11 at 75 ns with KLU
+     - 1157 s (19.3 min)
+     - 696 s
+     - 429 s
+
+In the run of commit 97fa4fd the faults phase ended with the input-match fault
+(quarter_sink_mirror), which reruns s11 at its ten points one after another, each
+at 45 CPU-seconds, behind the LO bias fault's ten model runs (432 s). The s11 deck
+now stops at 75 ns with KLU and measure.py reads the three tones over 25 to 75 ns
+(S11_WINDOW). At slow_hot and fast_cold in both ranges on commit 97fa4fd the
+figures stayed within 0.011 dB of the 100 ns deck's (50 to 100 ns), the .ac check
+was equal to the digit, and a run took 22 CPU-seconds against 45. A 15 ps largest
+step in conv, tried for the rows, moved HL gain at fast_cold by 0.16 dB and was
+left out.
+
+In the run of commit 48b41ce the faults phase ended with the LO bias fault, whose
+ten model runs follow one another at about 43 s each, and KLU in the model's two
+transient blocks gave no time back (a model run at slow_hot in HL took 39.3 s of
+wall time with it, against 37.5 s without), so it was left out. The rows are
+CPU-bound at about 5,500 CPU-seconds, conv's 110 runs making some 2,400 of them,
+and that is where the next cut must come from. The margin under 20 minutes is
+43 s.
+
 Results across corners
 ----------------------
 
-The CI run of commit 26e6127 on 2026-12-25 (.ci/run on a clean clone with an empty
-HOME) judged every row at every corner with the extracted sylmix_core and the bias,
-coupling, common-mode amplifier and bleed schematics. The datasheet's row table is
-written from it. Every row is met. The least margins are the following.
+The CI run of commit 48b41ce on 2026-12-25 (.ci/run on a clean clone with an empty
+HOME) judged every row at every corner with every cell drawn and extracted. The
+datasheet's row table is written from it. Every binding row is met, and only the
+project's noise goal (nf_dsb_lp_goal, 11.77 dB against 11 dB) is not. The least
+margins are the following.
 
 .. list-table::
    :header-rows: 1
@@ -1057,19 +1302,19 @@ written from it. Every row is met. The least margins are the following.
      - Where
      - Limit
    * - gain_lp
-     - 10.97 dB
+     - 10.86 dB
      - fast_cold
      - at least 8 dB
    * - gain_lp_lo
-     - 9.93 dB
+     - 9.76 dB
      - fast_hot, -12 dBm LO
      - at least 8 dB
    * - gain_hl_lo
-     - 5.50 dB
+     - 5.23 dB
      - fast_cold, -12 dBm LO
      - at least 4 dB
    * - s11
-     - -9.90 dB
+     - -9.52 dB
      - slow_hot, LP
      - at most -8 dB
    * - power_lp
@@ -1077,43 +1322,56 @@ written from it. Every row is met. The least margins are the following.
      - typical
      - at most 1.5 mW
    * - mismatch_gain_lp
-     - 11.41 dB
+     - 11.10 dB
      - slow_hot
      - at least 7 dB
+   * - mismatch_offset_lp
+     - 4.07 mV
+     - slow_hot
+     - within 40 mV
    * - iip3_hl (model)
-     - -7.26 dBm
+     - -7.23 dBm
      - slow_hot
      - at least -17 dBm
    * - headroom_fast_hot_low_supply
-     - 15.1 mV
+     - 11.0 mV
      - fast_hot at 1.08 V
      - at least 0 mV
+   * - cmfb_loop_gain
+     - 21.56 dB
+     - fast_hot, HL
+     - at least 20 dB
    * - if_common_mode
-     - 0.454 V
+     - 0.452 V
      - slow_cold, HL
      - 0.4 to 0.85 V
    * - off_current
-     - 0.051 uA
+     - 0.046 uA
      - typical, HL
      - at most 1 uA
    * - wake_gain_lp
-     - +0.16 dB
+     - +0.19 dB
      - slow_hot
      - within 0.5 dB
 
-With the power-down devices the netlist holds more devices, and the same seeds
-gave other mismatch samples: mismatch_gain_lp's least sample is 11.41 dB (11.29 dB
-in the run of commit 5c891aa) and the largest offset 3.17 mV (2.99 mV).
+Against the CI run of commit c950784 (core and bias extracted, the other cells
+schematic, sixteen bleed fingers), LP gain at typical fell from 11.74 to 11.65 dB and
+HL gain from 8.28 to 8.06 dB, with the narrower bleeds (see "The bleeds' noise") and
+the drawn coupling together. S11 at slow_hot in LP went from -9.77 to -9.52 dB with the drawn coupling,
+whose top plates and leads put 12.8 fF on the RF node. The largest mismatch offset
+rose from 2.96 to 4.07 mV, and the bleeds, at half their area, now mismatch about 1.4
+times as much as before. The loop gain at fast_hot in HL fell from 24.3 to
+21.6 dB with the narrower bleeds.
 
 The aims for this work were LP gain of 10 dB or more and S11 of -10 dB or better
 at every corner on the extracted core, and power_lp at most 1.4 mW. LP gain is
-10.97 dB or more and power_lp 1.394 mW, so both are met. S11 misses its aim by
-0.10 dB at slow_hot in LP (-9.90 dB, against -9.85 dB before the loop), where M1's
-gm/ID falls with temperature; the two ways to close it (a wider M1, or more
-current, which the power aim no longer allows) were tried before and rejected (see
-"Design failures"). The locked row (-8 dB) keeps 1.9 dB. The power-down's aim of
-a 1 us wake time is not met: vb_cg takes 2.4 to 3.7 us to come within 5 mV, over
-the five corners (see "Wake-up").
+10.86 dB or more and power_lp 1.394 mW, so both are met. S11 misses its aim by
+0.48 dB at slow_hot in LP (-9.52 dB), where M1's gm/ID falls with temperature and
+the drawn coupling adds its plate and lead capacitance; the two ways to close it
+(a wider M1, or more current, which the power aim no longer allows) were tried
+before and rejected (see "Design failures"). The locked row (-8 dB) keeps 1.5 dB.
+The power-down's aim of a 1 us wake time is not met: vb_cg takes 2.4 to 3.7 us to
+come within 5 mV, over the five corners (see "Wake-up").
 
 HL gain is lowest at the fast corners, where rsil is 14 % low, the HL load is
 halved as well and the loop is idle.
@@ -1345,3 +1603,28 @@ A planted slip that took its probe with it
   stop on a probe of a missing device, which is no catch. It was changed before it
   ran: the fault now ties that footer's gate to vdd, which keeps the device and
   draws 5.1 uA with en low.
+
+Probes into a drawn amplifier
+  The off bench read each string's current from its footer's device probe. Once the
+  amplifier was drawn, the extracted netlist held no device of that name, ngspice
+  voided the run and off_current went unmeasured. The bench now reads each string
+  from the voltage across its lower three units, taken at taps that the extracted
+  cell keeps by name, over one rhigh unit measured on its own supply.
+
+Dummies left in LVS
+  The amplifier's first layout gave its pair dummies their gates on cm and one
+  mirror dummy its gate on da, with both strips on another net, so LVS kept them as
+  extra devices. Every dummy now has its gate on its own strip net, and LVS drops it
+  as shorted.
+
+A servo that found a second solution
+  The bleed bench's first servo for vb_bleed had no bound and settled with the gate
+  15 V above vdd, where bleed_to_copy read 0.65. The servo is now held by a tanh
+  within 0.4 V of vdd less 0.45 V, and ngspice reaches the operating point by
+  source stepping at every corner.
+
+A lead short of its plate
+  The coupling's first TopMetal1 leads from the LO gates' via stacks stopped 2 um
+  short of the capacitors' top plates (a sign slip), and LVS found lo_gp and lo_gn
+  open. A vb_cg and vb_lo track also sat 1.57 um from the bypass plates' TopMetal1
+  (TM1.b). Both were redrawn before the cell was signed.

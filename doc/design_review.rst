@@ -262,8 +262,13 @@ built with that part.
      - The bleeds cost noise: the DSB estimate rose from 10.67 to 12.00 dB at
        typical when the loop came in.
      - medium
-     - For a later part (the loop's cells drawn).
-     - Not covered yet.
+     - The bleeds went from sixteen to eight fingers a side, 0.27 dB off at
+       typical; fewer fingers cost loop gain, and a smaller current share and
+       larger LO bias resistors were tried and left out. The bleeds alone can't
+       reach 11 dB: without their noise the estimate is 10.94 dB.
+     - row nf_dsb_lp_goal (11 dB at typical, pending with three recorded
+       attempts) and the stretch row nf_dsb_lp at every corner, in
+       signoff/sylmix.toml; the trade in the design notes ("The bleeds' noise").
    * - E3
      - The datasheet gives no LO leakage at the IF outputs or the rf port.
      - low
@@ -286,9 +291,12 @@ built with that part.
    * - R16
      - C_rf drawn as one plate breaks the kit's MIM.g rule (5625 um2 a device).
      - medium
-     - For a later part (the coupling drawn): two 5 pF plates, each its own
-       instance.
-     - Not covered yet.
+     - Two 5 pF plates of 57.685 um, xc_rf1 and xc_rf2, each its own instance.
+       Their bottom plates were estimated at 62.4 fF on the pad side and
+       extract at 61.6 fF.
+     - drc, lvs and pex of signoff/sylmix_coupling.toml, whose row
+       coupling_rf_series a missing plate fails (tests/faults/single_rf_plate.patch);
+       every row of signoff/sylmix.toml on the extracted coupling.
    * - R17
      - The wake run at the LO's 10 ps step throughout costs about 460 CPU-seconds
        extracted and can't be split.
