@@ -5,20 +5,20 @@ Device                W/L/ng (um) LP ID (uA) LP gm/ID LP VDS LP VDSsat HL ID (uA
 ===================== =========== ========== ======== ====== ========= ========== ======== ====== =========
 xcore.xcg.xm1         200/0.13/16 676.9      18.1     0.206  0.141     1334.1     15.1     0.210  0.154    
 xcore.xcg.xm2         96/0.2/16   676.9      14.2     0.285  0.151     1334.1     11.1     0.248  0.177    
-xcore.xsw.xm3         160/0.25/16 338.4      19.7     0.479  0.124     667.0      16.0     0.509  0.134    
-xcore.xsw.xm4         160/0.25/16 338.4      19.7     0.479  0.124     667.0      16.0     0.509  0.134    
+xcore.xsw.xm3         160/0.25/16 338.4      19.7     0.476  0.124     667.0      16.0     0.505  0.134    
+xcore.xsw.xm4         160/0.25/16 338.4      19.7     0.476  0.124     667.0      16.0     0.505  0.134    
 xcore.xsw.xdum        10/0.25/1   0.0        off      0.491  0.114     0.0        off      0.458  0.114    
-xcore.xld.xsw_p       20/0.13/2   0.0        off      0.230  0.122     230.3      1.0      0.024  0.603    
-xcore.xld.xsw_n       20/0.13/2   0.0        off      0.230  0.122     230.3      1.0      0.024  0.603    
-xcore.xbuf.xmf_p      120/0.5/12  184.8      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
-xcore.xbuf.xmf_n      120/0.5/12  184.8      19.1     0.577  0.124     184.6      19.1     0.580  0.124    
-xcore.xbuf.xms_p      30/1/4      184.8      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
-xcore.xbuf.xms_n      30/1/4      184.8      9.5      0.623  0.192     184.6      9.5      0.620  0.192    
+xcore.xld.xsw_p       20/0.13/2   0.0        off      0.233  0.122     234.1      1.0      0.024  0.603    
+xcore.xld.xsw_n       20/0.13/2   0.0        off      0.233  0.122     234.1      1.0      0.024  0.603    
+xcore.xbuf.xmf_p      120/0.5/12  184.6      19.1     0.579  0.124     184.4      19.1     0.583  0.123    
+xcore.xbuf.xmf_n      120/0.5/12  184.6      19.1     0.579  0.124     184.4      19.1     0.583  0.123    
+xcore.xbuf.xms_p      30/1/4      184.6      9.5      0.621  0.192     184.4      9.5      0.617  0.192    
+xcore.xbuf.xms_n      30/1/4      184.6      9.5      0.621  0.192     184.4      9.5      0.617  0.192    
 xcore.xrep.xrsw       10/0.25/1   10.9       23.0     0.262  0.121     10.9       23.0     0.262  0.121    
 xcore.xrep.xrm1       12.5/0.13/1 10.9       23.7     0.165  0.129     10.9       23.7     0.165  0.129    
 xcore.xrep.xrm1s      12.5/0.13/1 42.1       18.1     0.164  0.142     83.6       15.1     0.251  0.153    
 xcore.xrep.xrm2       6/0.2/1     42.1       14.2     0.282  0.151     83.6       11.1     0.252  0.177    
-xcore.xrep.xd_sw_com  10/0.25/1   0.0        off      0.014  0.114     0.0        off      0.048  0.114    
+xcore.xrep.xd_sw_com  10/0.25/1   0.0        off      0.015  0.114     0.0        off      0.048  0.114    
 xcore.xrep.xd_sw_end  10/0.25/1   0.0        off      0.767  0.114     0.0        off      0.767  0.114    
 xcore.xrep.xd_m1_rfn  12.5/0.13/1 0.0        off      0.055  0.124     0.0        off      0.092  0.124    
 xcore.xrep.xd_m1_end  12.5/0.13/1 0.0        off      0.506  0.124     0.0        off      0.506  0.124    
@@ -41,14 +41,14 @@ xbias.xmp_sink2       297/0.5/11  0.0        off      0.000  0.113     41.7     
 xbias.xsw_sink        40/0.13/4   0.0        off      0.755  0.122     41.7       15.9     0.054  0.143    
 xcmfb.xfoot_s         4/0.13/1    4.1        1.1      0.001  0.514     4.1        1.1      0.001  0.514    
 xcmfb.xfoot_r         4/0.13/1    4.1        1.1      0.001  0.514     4.1        1.1      0.001  0.514    
-xcmfb.xmt             2/1/1       8.9        10.7     0.380  0.179     8.8        10.7     0.378  0.179    
-xcmfb.xma             4/1/1       4.5        17.5     0.248  0.134     4.4        17.5     0.250  0.133    
-xcmfb.xmb             4/1/1       4.4        17.5     0.398  0.131     4.4        17.5     0.352  0.132    
-xcmfb.xmc             2/1/1       4.5        8.2      0.572  0.215     4.4        8.2      0.572  0.215    
-xcmfb.xmd             2/1/1       4.4        8.2      0.422  0.215     4.4        8.2      0.470  0.215    
-xcmfb.xpu_bleed       1/0.13/1    0.0        off      0.422  0.127     0.0        off      0.470  0.127    
-xbleed.xmb_p          160/0.5/16  87.4       17.3     0.230  0.132     182.2      13.4     0.233  0.153    
-xbleed.xmb_n          160/0.5/16  87.4       17.3     0.230  0.132     182.2      13.4     0.233  0.153    
+xcmfb.xmt             2/1/1       8.8        10.7     0.369  0.179     8.8        10.7     0.366  0.179    
+xcmfb.xma             4/1/2       4.4        17.4     0.260  0.133     4.4        17.4     0.263  0.133    
+xcmfb.xmb             4/1/2       4.4        17.4     0.367  0.131     4.4        17.4     0.308  0.132    
+xcmfb.xmc             2/1/1       4.4        8.2      0.572  0.214     4.4        8.2      0.571  0.214    
+xcmfb.xmd             2/1/1       4.4        8.2      0.464  0.214     4.4        8.3      0.525  0.214    
+xcmfb.xpu_bleed       1/0.13/1    0.0        off      0.464  0.127     0.0        off      0.525  0.127    
+xbleed.xmb_p          80/0.5/8    84.2       13.8     0.233  0.150     174.3      10.3     0.237  0.182    
+xbleed.xmb_n          80/0.5/8    84.2       13.8     0.233  0.150     174.3      10.3     0.237  0.182    
 ===================== =========== ========== ======== ====== ========= ========== ======== ====== =========
 
 ======================================================================== ======= =======
@@ -56,18 +56,18 @@ Node                                                                     LP     
 ======================================================================== ======= =======
 RF node (V)                                                              0.285   0.248  
 common node (V)                                                          0.491   0.458  
-load common mode (V)                                                     0.970   0.967  
-IF output (V)                                                            0.623   0.620  
+load common mode (V)                                                     0.967   0.963  
+IF output (V)                                                            0.621   0.617  
 vb_cg (V)                                                                0.767   0.767  
 vb_lo (V)                                                                0.872   0.872  
 vb_sink (V)                                                              0.445   0.502  
-vb_bleed (V)                                                             0.778   0.730  
-common-mode sense tap (V)                                                0.728   0.725  
+vb_bleed (V)                                                             0.736   0.675  
+common-mode sense tap (V)                                                0.726   0.723  
 common-mode reference (V)                                                0.720   0.720  
-supply current (mA)                                                      1.159   1.857  
-load node capacitance, differential, at 60 MHz (fF, xc_if counted twice) 639.681 643.012
-load node capacitance, differential, at 60 MHz, without xc_if (fF)       435.337 438.668
-RF node capacitance at 2.44 GHz (fF)                                     317.810 340.224
+supply current (mA)                                                      1.158   1.857  
+load node capacitance, differential, at 60 MHz (fF, xc_if counted twice) 593.952 598.210
+load node capacitance, differential, at 60 MHz, without xc_if (fF)       389.608 393.866
+RF node capacitance at 2.44 GHz (fF)                                     278.728 301.941
 ======================================================================== ======= =======
 
 sylmix_core holds 22 transistors with 112 fingers in all.
