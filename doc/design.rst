@@ -382,7 +382,7 @@ conv, ranges and cmfb_loop benches at the corners named).
 A narrower bleed runs at a lower gm/ID, but its gm is also the loop's gain, and at
 slow_hot in HL (297 uA a side with 0.216 V across it) its VDS falls short of VDSsat,
 so its output resistance begins to load the IF. Eight fingers run at a gm/ID of 13.8
-at typical in LP (the operating-point table below) and keep 1.5 dB over the
+at typical in LP (the operating-point table above) and keep 1.5 dB over the
 loop-gain row and leave HL compression (-0.10 dB) and IIP3 (-7.25 dBm) at slow_hot
 as they were. A smaller share of current in the bleeds means shorter loads, which
 take more of the current themselves, and the figure moved by 0.21 dB for 0.78 dB of
