@@ -1629,3 +1629,11 @@ A lead short of its plate
   short of the capacitors' top plates (a sign slip), and LVS found lo_gp and lo_gn
   open. A vb_cg and vb_lo track also sat 1.57 um from the bypass plates' TopMetal1
   (TM1.b). Both were redrawn before the cell was signed.
+
+CI over 20 minutes with every cell extracted
+  The first CI run with the coupling, the amplifier and the bleeds extracted (commit
+  97fa4fd) took 1206 s. The extracted coupling had doubled s11's CPU time, and the
+  input-match fault, which reruns s11 at ten points one after another, set the end of
+  the faults phase. The s11 deck now stops at 75 ns with KLU, which halved its time
+  with the figures within 0.011 dB, and the run of commit 48b41ce took 1157 s (see
+  "Simulation time").
