@@ -168,7 +168,7 @@ def lo_bias_string(path):
 
 
 def noise_sources(path):
-    """Devices outside the core that put noise into the load nodes: instance path -> part."""
+    """Devices outside the core whose IF noise the model counts: instance path -> part."""
     # the amplifier's own noise is left out, since it reaches the loads only as common mode
     sources = {}
     bleed, cmfb = instance_of(BLEED_CELL), instance_of(CMFB_CELL)

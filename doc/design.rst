@@ -1637,3 +1637,13 @@ CI over 20 minutes with every cell extracted
   the faults phase. The s11 deck now stops at 75 ns with KLU, which halved its time
   with the figures within 0.011 dB, and the run of commit 48b41ce took 1157 s (see
   "Simulation time").
+
+Two vias too close at the amplifier's diode
+  The mirror diode's gate lead and its drain lead first landed two vias 0.4 um apart
+  on the da track (V1.b). The gate pad now joins the drain's lead in Metal1, so da
+  lands once.
+
+Operating point lost under an .ac
+  The coupling bench first printed the LO bias resistances after its .ac, by which
+  time the .op's vectors were gone, and the figures came out empty. They are now
+  printed before the .ac runs.
