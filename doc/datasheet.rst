@@ -88,11 +88,17 @@ Operating conditions
    * - IF
      - 60 MHz into 2 kohm and 0.5 pF differential
    * - Reference current
-     - 20 uA; every row holds from 18 to 22 uA
+     - 20 uA. Every row holds from 18 to 22 uA except power_lp, which is met at
+       20 uA and fails at 22 uA, and the two rows named under this table, which
+       fail at 18 uA.
 
 Every row of the table below holds over the reference current and LO ranges
-given here. The rows gain_lp_iref, gain_hl_iref, gain_lp_lo, gain_hl_lo and
-compression_hl_iref judge the ends of those ranges at every corner, and the
+given here, except power_lp, which fails at 22 uA of reference current, and
+headroom_fast_hot_low_supply and cmfb_loop_gain, which fail at 18 uA at fast_hot
+in HL: -10.2 mV and 19.92 dB, from the CI's ranges and cmfb_loop decks rerun with
+only the reference current changed (Sylmix plan review, "Review of the drawn
+cells", F2 and F3). The rows gain_lp_iref, gain_hl_iref, gain_lp_lo, gain_hl_lo
+and compression_hl_iref judge the ends of those ranges at every corner, and the
 headroom rows read the switches steered by a -6 dBm LO.
 
 Conversion gain is the differential IF voltage across the 2 kohm load over the
@@ -286,5 +292,7 @@ is the same in both ranges, because the range pin does not touch the vb_cg leg.
 Supply power
 ------------
 
-At 1.2 V and typical, LP draws 1.394 mW and HL 2.235 mW, bias, buffer and
-common-mode loop included (the CI run above).
+At 1.2 V and typical, LP draws 1.394 mW and HL 2.235 mW, with the bias, the
+buffer, the common-mode loop and the 20 uA into the iref pin included (the CI run
+above). The power scales with the reference current, and at 22 uA LP exceeds the
+specification's 1.5 mW.

@@ -316,3 +316,9 @@ built with that part.
        wake time is vb_cg's settling to 5 mV.
      - wake.vb_cg_error_mv, wake.rfn_error_mv and wake.wake_time_us in the runs
        of wake_gain_lp and wake_gain_hl.
+   * - F1
+     - LP supply power exceeds 1.5 mW at 22 uA of reference current, which the
+       documents claimed every row holds; power_lp runs at 20 uA.
+     - high
+     - The documents say where power_lp fails.
+     - the datasheet and the README.

@@ -75,8 +75,9 @@ that run's values.csv.
 | nf_dsb_lp_goal (dB) | 11.77 | 11.77 (typical) | - | - | at most 11 dB | model |
 
 The model's DSB noise figure is an estimate from .noise (a stretch row). Every
-binding row is met, the project's rows at 18 and 22 uA of reference current and at
--12 and -6 dBm of LO included. Every row is judged with every cell drawn and
+binding row is met at the nominal 20 uA of reference current, and the project's
+rows at 18 and 22 uA and at -12 and -6 dBm of LO are met too. power_lp fails at
+22 uA. Every row is judged with every cell drawn and
 extracted. With en low the IP draws 0.05 uA at typical (off_current), and 2 us after
 en rises its gain is within 0.2 dB of the static gain at the slow corners
 (wake_gain_lp, wake_gain_hl). The project's noise goal of 11 dB at typical in LP
