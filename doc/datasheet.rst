@@ -295,4 +295,5 @@ Supply power
 At 1.2 V and typical, LP draws 1.394 mW and HL 2.235 mW, with the bias, the
 buffer, the common-mode loop and the 20 uA into the iref pin included (the CI run
 above). The power scales with the reference current, and at 22 uA LP exceeds the
-specification's 1.5 mW.
+specification's 1.5 mW: conv gives 1.520 mW at typical, LP, 22 uA in the CI run
+of commit 795275f on 2026-12-26, the run of the row gain_lp_iref.
