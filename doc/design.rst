@@ -1267,6 +1267,10 @@ was cut next.
      - 1157 s (19.3 min)
      - 696 s
      - 429 s
+   * - 795275f, documents only
+     - 978 s (16.3 min)
+     - 604 s
+     - 343 s
 
 In the run of commit 97fa4fd the faults phase ended with the input-match fault
 (quarter_sink_mirror), which reruns s11 at its ten points one after another, each
@@ -1283,8 +1287,9 @@ ten model runs follow one another at about 43 s each, and KLU in the model's two
 transient blocks gave no time back (a model run at slow_hot in HL took 39.3 s of
 wall time with it, against 37.5 s without), so it was left out. The rows are
 CPU-bound at about 5,500 CPU-seconds, conv's 110 runs making some 2,400 of them,
-and that is where the next cut must come from. The margin under 20 minutes is
-43 s.
+and that is where the next cut must come from. The margin under 20 minutes was
+43 s in that run and 222 s in the run of commit 795275f, whose circuits and
+benches are the same.
 
 Results across corners
 ----------------------

@@ -317,8 +317,8 @@ built with that part.
      - wake.vb_cg_error_mv, wake.rfn_error_mv and wake.wake_time_us in the runs
        of wake_gain_lp and wake_gain_hl.
    * - F1
-     - LP supply power exceeds 1.5 mW at 22 uA of reference current, which the
-       documents claimed every row holds; power_lp runs at 20 uA.
+     - LP supply power exceeds 1.5 mW at 22 uA of reference current, typical:
+       every leg copies iref, and power_lp runs at 20 uA only.
      - high
-     - The documents say where power_lp fails.
-     - the datasheet and the README.
+     - No circuit change yet; the datasheet and README say where power_lp fails.
+     - reading.
